@@ -1,0 +1,219 @@
+osc: ring VCO tuning table f(out) over bands 0..15 at vctrl = 0.28*vdd and 0.68*vdd; rows range_low, range_high, band_overlap
+* The vco (three ring_stage, ring_bias, out_buffer on out, clock tap ck and a dummy buffer)
+* with out loaded by cload and ck by the prescaler (mc held low through 1 kOhm).
+* vctrl comes from a source through 1 kOhm onto the loop filter's C2 (1.74 pF); the band bits
+* come from sources through 1 kOhm (logic outputs). Each point: a transient from its operating
+* point with the ring nodes held (below), with a maximum step of
+* a 250th of the period (0.34 ps at 12 GHz, 0.4 ps at 10 GHz), at most 1 ps; f = 3 periods / (rise 5 - rise 2)
+* at vdd/2 on out, after start-up.
+* Prints, in GHz: fmin_ghz = f(band 15, window bottom), fmax_ghz = f(band 0, window top),
+* the table flo_bNN_ghz / fhi_bNN_ghz, fine_ratio_min = least fhi/flo;
+* overlap_min_pct = min over B = 0..14 of 100*(fhi(B+1) - flo(B)) / min(span B, span B+1),
+* where a pair out of order (band B+1 not lower at either window end) scores -100 (R14);
+* kvco_7g_ghz_per_v: local gain (+-0.03*vdd) at 7 GHz, in the band holding 7 GHz nearest the
+* window's middle; osc_power_mw: the vco's supply (ring, bias, three buffers) there.
+.include blocks/vco.sp
+.param vfr = 0.28
+.param bs0 = 0 bs1 = 0 bs2 = 0 bs3 = 0
+Vdd vdd 0 {vdd}
+* the vco's own supply through a 0 V source, for its power
+Vivco vdd vddv 0
+* vctrl: source, 1 kOhm, and the loop filter's C2
+Vctl vcs 0 {vfr*vdd}
+Rctl vcs vctrl {1k*rfac}
+C2 vctrl 0 {1.74p*cfac}
+* band bits from sources through 1 kOhm
+Vb0 bs0n 0 {bs0*vdd}
+Vb1 bs1n 0 {bs1*vdd}
+Vb2 bs2n 0 {bs2*vdd}
+Vb3 bs3n 0 {bs3*vdd}
+Rb0 bs0n b0 1k
+Rb1 bs1n b1 1k
+Rb2 bs2n b2 1k
+Rb3 bs3n b3 1k
+Xvco vctrl b0 b1 b2 b3 out ck vddv 0 vco
+* loads: cload on out, the prescaler on ck (mc low through 1 kOhm, its output on a wire)
+Cl out 0 {cload}
+Xps ck mc pout vdd 0 prescaler45
+Rmc mc 0 1k
+Cw_out out 0 {cwg*cfac*wlf}
+Cw_ck ck 0 {cwg*cfac*wlf}
+Cw_vctrl vctrl 0 {cwg*cfac*wlf}
+Cw_pout pout 0 {cwg*cfac*wlf}
+* start: the three ring nodes held at a consistent state (n1 low, n2 high, n3 low) in the
+* transient's operating point and released at t = 0. A start with uic (no operating point)
+* measured 12% low over the first periods (10.27 GHz against 11.62 GHz after 50 periods, band 0,
+* tt 25 C), so the bench keeps the operating point. Open: at ss -40 C that operating point
+* finds no solution (see the note on the osc bench's start).
+.ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0
+* 1 TOhm from every node to ground, for the operating point at cold corners (under 1 pA a node)
+.options rshunt=1e12
+.control
+set num_threads=1
+* every vector the loop writes is made here, before any analysis, so it lives in the const
+* plot and outlives each transient's own plot
+let flo = vector(16)*0
+let fhi = vector(16)*0
+let vw = 0.4
+let fest = 6
+let tstop = 1e-9
+let tmax = 0.4e-12
+let vh = 0.35
+let vdv = 0.7
+let q0 = 0
+let q1 = 0
+let q2 = 0
+let q3 = 0
+let v7 = 0.5
+let vp = 0.5
+let vm = 0.5
+let fp = 0
+let fm = 0
+let ipv = 0
+let imv = 0
+let kvco = 0
+let pw = 0
+let ksel = -1
+let dbest = 1e9
+let bb = 0
+let bb = 0
+while bb < 16
+  let q3 = floor(bb/8)
+  let q2 = floor(bb/4) - 2*q3
+  let q1 = floor(bb/2) - 2*floor(bb/4)
+  let q0 = bb - 2*floor(bb/2)
+  alterparam bs0 = $&q0
+  alterparam bs1 = $&q1
+  alterparam bs2 = $&q2
+  alterparam bs3 = $&q3
+  * window top: the next band is at most ~18% below the last one; 5 periods + start;
+  * max step a 250th of the period (0.34 ps at 12 GHz), at most 1 ps
+  alterparam vfr = 0.68
+  reset
+  let tstop = 5.0/(0.82*fest*1e9) + 0.1e-9
+  let tmax = 1/(250*fest*1e9)
+  if tmax > 1e-12
+    let tmax = 1e-12
+  end
+  tran $&tmax $&tstop 0 $&tmax
+  let vh = mean(v(vdd))/2
+  meas tran t1 when v(out)=$&vh rise=2
+  meas tran t2 when v(out)=$&vh rise=5
+  let fhi[$&bb] = 3/(t2-t1)/1e9
+  let fest = fhi[$&bb]
+  * window bottom: fine ratio up to ~1.5
+  alterparam vfr = 0.28
+  reset
+  let tstop = 5.0/(0.66*fest*1e9) + 0.1e-9
+  let tmax = 1.5/(250*fest*1e9)
+  if tmax > 1e-12
+    let tmax = 1e-12
+  end
+  tran $&tmax $&tstop 0 $&tmax
+  let vh = mean(v(vdd))/2
+  meas tran t1 when v(out)=$&vh rise=2
+  meas tran t2 when v(out)=$&vh rise=5
+  let flo[$&bb] = 3/(t2-t1)/1e9
+  let bb = bb + 1
+end
+* figures from the table
+let fmin = flo[15]
+let fmax = fhi[0]
+let frmin = 100
+let ovmin = 1e9
+let bb = 0
+while bb < 16
+  let fr = fhi[$&bb]/flo[$&bb]
+  if fr < frmin
+    let frmin = fr
+  end
+  if flo[$&bb] <= 7
+    if fhi[$&bb] >= 7
+      let dm = abs(7 - (flo[$&bb] + fhi[$&bb])/2)
+      if dm < dbest
+        let dbest = dm
+        let ksel = bb
+      end
+    end
+  end
+  if bb < 15
+    let bn = bb + 1
+    let s0 = fhi[$&bb] - flo[$&bb]
+    let s1 = fhi[$&bn] - flo[$&bn]
+    let sm = s0
+    if s1 < s0
+      let sm = s1
+    end
+    let ov = 100*(fhi[$&bn] - flo[$&bb])/sm
+    if flo[$&bn] >= flo[$&bb]
+      let ov = -100
+    end
+    if fhi[$&bn] >= fhi[$&bb]
+      let ov = -100
+    end
+    if ov < ovmin
+      let ovmin = ov
+    end
+  end
+  let bb = bb + 1
+end
+let bb = 0
+while bb < 16
+  let fl = flo[$&bb]
+  let fh = fhi[$&bb]
+  set bs = $&bb
+  if bb < 10
+    echo "flo_b0{$bs}_ghz = $&fl"
+    echo "fhi_b0{$bs}_ghz = $&fh"
+  else
+    echo "flo_b{$bs}_ghz = $&fl"
+    echo "fhi_b{$bs}_ghz = $&fh"
+  end
+  let bb = bb + 1
+end
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+echo "overlap_min_pct = $&ovmin"
+echo "fine_ratio_min = $&frmin"
+* local gain at 7 GHz in the chosen band
+if ksel >= 0
+  let bb = ksel
+  let q3 = floor(bb/8)
+  let q2 = floor(bb/4) - 2*q3
+  let q1 = floor(bb/2) - 2*floor(bb/4)
+  let q0 = bb - 2*floor(bb/2)
+  alterparam bs0 = $&q0
+  alterparam bs1 = $&q1
+  alterparam bs2 = $&q2
+  alterparam bs3 = $&q3
+  let v7 = 0.28 + vw*(7 - flo[$&bb])/(fhi[$&bb] - flo[$&bb])
+  let vp = v7 + 0.03
+  let vm = v7 - 0.03
+  let tstop = 5.0/(0.82*7e9) + 0.1e-9
+  let tmax = 1/(250*7e9)
+  alterparam vfr = $&vp
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  let vdv = mean(v(vdd))
+  let vh = vdv/2
+  meas tran t1 when v(out)=$&vh rise=2
+  meas tran t2 when v(out)=$&vh rise=5
+  meas tran ip avg i(vivco) from=t1 to=t2
+  let fp = 3/(t2-t1)/1e9
+  let ipv = ip
+  alterparam vfr = $&vm
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran t1 when v(out)=$&vh rise=2
+  meas tran t2 when v(out)=$&vh rise=5
+  meas tran im avg i(vivco) from=t1 to=t2
+  let fm = 3/(t2-t1)/1e9
+  let imv = im
+  let kvco = (fp - fm)/(0.06*vdv)
+  let pw = (ipv + imv)/2*vdv*1e3
+  echo "kvco_band = $&ksel"
+  echo "kvco_7g_ghz_per_v = $&kvco"
+  echo "osc_power_mw = $&pw"
+end
+.endc
+.end

@@ -1,0 +1,311 @@
+// cli.cpp: subcommands of balro_meas. Each reads one ngspice wrdata file (written after
+// `set wr_singlescale` and `set wr_vecnames`), or for fit2 a plain table, picks its columns by
+// name and prints its figures as `name = value` lines, in the unit named by the suffix. Any
+// fault (file, column, number, rows, time order, no edges, too few cycles, a window outside the
+// data, too few distinct points) prints a message on stderr and exits non-zero, and then no
+// figure of that subcommand is printed.
+#include "cli.h"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+
+#include "edges.h"
+#include "figures.h"
+#include "wave.h"
+
+namespace meas {
+
+namespace {
+
+const char* kUsage =
+    "usage: balro_meas SUBCOMMAND --option value ...\n"
+    "  edges --file F --col COL --vth V [--hyst H] [--from T0] [--to T1] [--out FILE]\n"
+    "        rising and falling crossings of COL through V (linear interpolation);\n"
+    "        prints rising_edges, falling_edges; --out writes `t_ns dir` rows (dir rise|fall)\n"
+    "  pe    --file F --ref COL --fb COL --vth V [--last 8] [--hyst H] [--out FILE]\n"
+    "        phase error t_fb - t_ref per rising reference edge (nearest rising fb edge);\n"
+    "        prints first_pe_ps lock_pe_ps settled_pe_ps settle_ns peak_pe_ps cycles\n"
+    "        ref_skipped; --out writes `t_ref_ns pe_ps` rows\n"
+    "  pelist --file F --ref COL --fb COL --vth V [--hyst H] [--out FILE]\n"
+    "        the same pairing as pe for a run too short to settle (2 comparisons or more);\n"
+    "        prints first_pe_ps last_pe_ps cycles ref_skipped\n"
+    "  at    --file F --col COL --t T\n"
+    "        COL at time T by linear interpolation (T inside the data); prints value\n"
+    "  spur  --file F --out COL --vth V --fref HZ --from T0 --to T1 [--hyst H]\n"
+    "        reference spur from the output's edge phase over whole reference periods\n"
+    "        (at least 16) in the window; prints spur_dbc f0_ghz spur_periods spur_edges\n"
+    "  power --file F --i COL --vdd V --from T0 --to T1 [--sign -1|+1]\n"
+    "        vdd * mean(sign * i) by the trapezoidal rule; --sign defaults to -1, because\n"
+    "        ngspice gives a voltage source's current negative while it delivers power;\n"
+    "        a result that is not positive is an error; prints power_mw\n"
+    "  freq  --file F --col COL --vth V --from T0 --to T1 [--hyst H]\n"
+    "        mean frequency of the rising edges in the window; prints freq_ghz edges\n"
+    "  count --file F --clk COL --gate COL --vth V [--from T0] [--to T1] [--hyst H]\n"
+    "        rising clk edges t in each gate period g_k <= t < g_k+1, between consecutive\n"
+    "        rising gate edges in the window (an edge at a gate edge counts in the period\n"
+    "        that gate edge starts); needs at least 2 gate periods;\n"
+    "        prints count_min count_max count_periods\n"
+    "  fit2  --file F --x COL --y COL\n"
+    "        least-squares y = c0 + c1*x + c2*x^2 over the rows of a plain table (a header\n"
+    "        line of names, then rows of numbers, in any order; x need not be first nor\n"
+    "        increasing); needs at least 3 distinct x; prints fit_c0 fit_c1 fit_c2 (%.10g,\n"
+    "        units of y and x) fit_rms (rms residual, unit of y) fit_points\n"
+    "Times in seconds, voltages in volts, frequencies in hertz. Columns by header name\n"
+    "(case-insensitive); a bare node name x also matches v(x).\n";
+
+struct Usage : MeasError {
+    explicit Usage(const std::string& w) : MeasError(w) {}
+};
+
+class Opts {
+public:
+    Opts(const std::vector<std::string>& args, const std::set<std::string>& known) {
+        for (std::size_t k = 1; k < args.size(); k += 2) {
+            const std::string& key = args[k];
+            if (key.size() < 3 || key.compare(0, 2, "--") != 0)
+                throw Usage("expected an option --name, got '" + key + "'");
+            const std::string name = key.substr(2);
+            if (!known.count(name)) throw Usage("unknown option " + key + " for " + args[0]);
+            if (k + 1 >= args.size()) throw Usage("option " + key + " needs a value");
+            if (map_.count(name)) throw Usage("option " + key + " given twice");
+            map_[name] = args[k + 1];
+        }
+    }
+    bool has(const std::string& n) const { return map_.count(n) != 0; }
+    std::string str(const std::string& n) const {
+        auto it = map_.find(n);
+        if (it == map_.end()) throw Usage("missing option --" + n);
+        return it->second;
+    }
+    double num(const std::string& n) const { return parse(n, str(n)); }
+    double num(const std::string& n, double dflt) const { return has(n) ? num(n) : dflt; }
+
+private:
+    static double parse(const std::string& n, const std::string& s) {
+        char* end = nullptr;
+        errno = 0;
+        const double x = std::strtod(s.c_str(), &end);
+        if (s.empty() || *end || errno == ERANGE || !std::isfinite(x))
+            throw Usage("option --" + n + ": not a number: '" + s + "'");
+        return x;
+    }
+    std::map<std::string, std::string> map_;
+};
+
+void print(std::ostream& out, const char* name, double v, const char* fmt = "%.7g") {
+    char buf[64];
+    std::snprintf(buf, sizeof buf, fmt, v);
+    out << name << " = " << buf << "\n";
+}
+
+std::ofstream open_out(const std::string& path) {
+    std::ofstream f(path);
+    if (!f) throw MeasError(path + ": cannot write");
+    return f;
+}
+
+void window(const Opts& o, const Wave& w, double& from, double& to) {
+    from = o.num("from", w.time().front());
+    to = o.num("to", w.time().back());
+    if (!(to > from)) throw MeasError("window end --to must follow --from");
+    if (from < w.time().front() || to > w.time().back())
+        throw MeasError(w.path + ": window is not inside the data's time span");
+}
+
+int cmd_edges(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "col", "vth", "hyst", "from", "to", "out"});
+    const Wave w = read_wrdata(o.str("file"));
+    const auto& v = w.column(o.str("col"));
+    double from, to;
+    window(o, w, from, to);
+    const Edges e = find_edges(w.time(), v, o.num("vth"), o.num("hyst", 0.0), from, to);
+    if (e.rise.empty() && e.fall.empty())
+        throw MeasError("edges: no crossing of " + o.str("col") + " through " + o.str("vth"));
+    if (o.has("out")) {
+        std::ofstream f = open_out(o.str("out"));
+        f << "t_ns dir\n";
+        std::size_t r = 0, q = 0;
+        char buf[64];
+        while (r < e.rise.size() || q < e.fall.size()) {
+            const bool take_rise =
+                q >= e.fall.size() || (r < e.rise.size() && e.rise[r] < e.fall[q]);
+            const double x = take_rise ? e.rise[r++] : e.fall[q++];
+            std::snprintf(buf, sizeof buf, "%.9g", x * 1e9);
+            f << buf << (take_rise ? " rise\n" : " fall\n");
+        }
+    }
+    print(out, "rising_edges", static_cast<double>(e.rise.size()));
+    print(out, "falling_edges", static_cast<double>(e.fall.size()));
+    return 0;
+}
+
+int cmd_pe(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "ref", "fb", "vth", "last", "hyst", "out"});
+    const Wave w = read_wrdata(o.str("file"));
+    const auto& ref = w.column(o.str("ref"));
+    const auto& fb = w.column(o.str("fb"));
+    const double vth = o.num("vth"), hyst = o.num("hyst", 0.0);
+    const double last_d = o.num("last", 8.0);
+    if (last_d < 1 || last_d != std::floor(last_d) || last_d > 1e6)
+        throw Usage("option --last must be a whole number of cycles, at least 1");
+    const Edges er = find_edges(w.time(), ref, vth, hyst);
+    const Edges ef = find_edges(w.time(), fb, vth, hyst);
+    const PhaseError p = phase_error(er.rise, ef.rise, static_cast<std::size_t>(last_d));
+    if (o.has("out")) {
+        std::ofstream f = open_out(o.str("out"));
+        f << "t_ref_ns pe_ps\n";
+        char buf[96];
+        for (std::size_t k = 0; k < p.pe.size(); ++k) {
+            std::snprintf(buf, sizeof buf, "%.9g %.6g\n", p.t_ref[k] * 1e9, p.pe[k] * 1e12);
+            f << buf;
+        }
+    }
+    print(out, "first_pe_ps", p.first_pe * 1e12);
+    print(out, "lock_pe_ps", p.lock_pe * 1e12);
+    print(out, "settled_pe_ps", p.settled_pe * 1e12);
+    print(out, "settle_ns", p.settle * 1e9);
+    print(out, "peak_pe_ps", p.peak_pe * 1e12);
+    print(out, "cycles", static_cast<double>(p.pe.size()));
+    print(out, "ref_skipped", static_cast<double>(p.ref_skipped));
+    return 0;
+}
+
+int cmd_pelist(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "ref", "fb", "vth", "hyst", "out"});
+    const Wave w = read_wrdata(o.str("file"));
+    const auto& ref = w.column(o.str("ref"));
+    const auto& fb = w.column(o.str("fb"));
+    const double vth = o.num("vth"), hyst = o.num("hyst", 0.0);
+    const Edges er = find_edges(w.time(), ref, vth, hyst);
+    const Edges ef = find_edges(w.time(), fb, vth, hyst);
+    const PhaseError p = pair_edges(er.rise, ef.rise);
+    if (o.has("out")) {
+        std::ofstream f = open_out(o.str("out"));
+        f << "t_ref_ns pe_ps\n";
+        char buf[96];
+        for (std::size_t k = 0; k < p.pe.size(); ++k) {
+            std::snprintf(buf, sizeof buf, "%.9g %.6g\n", p.t_ref[k] * 1e9, p.pe[k] * 1e12);
+            f << buf;
+        }
+    }
+    print(out, "first_pe_ps", p.pe.front() * 1e12);
+    print(out, "last_pe_ps", p.pe.back() * 1e12);
+    print(out, "cycles", static_cast<double>(p.pe.size()));
+    print(out, "ref_skipped", static_cast<double>(p.ref_skipped));
+    return 0;
+}
+
+int cmd_at(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "col", "t"});
+    const Wave w = read_wrdata(o.str("file"));
+    print(out, "value", value_at(w.time(), w.column(o.str("col")), o.num("t")));
+    return 0;
+}
+
+int cmd_spur(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "out", "vth", "fref", "from", "to", "hyst"});
+    const Wave w = read_wrdata(o.str("file"));
+    const auto& v = w.column(o.str("out"));
+    const double from = o.num("from"), to = o.num("to");
+    double f_, t_;
+    window(o, w, f_, t_);
+    const Edges e = find_edges(w.time(), v, o.num("vth"), o.num("hyst", 0.0));
+    const Spur s = ref_spur(e.rise, o.num("fref"), from, to);
+    print(out, "spur_dbc", s.dbc);
+    print(out, "f0_ghz", s.f0 * 1e-9);
+    print(out, "spur_periods", static_cast<double>(s.periods));
+    print(out, "spur_edges", static_cast<double>(s.edges));
+    return 0;
+}
+
+int cmd_power(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "i", "vdd", "from", "to", "sign"});
+    const Wave w = read_wrdata(o.str("file"));
+    const auto& i = w.column(o.str("i"));
+    const double p = mean_power(w.time(), i, o.num("vdd"), o.num("sign", -1.0), o.num("from"),
+                                o.num("to"));
+    print(out, "power_mw", p * 1e3);
+    return 0;
+}
+
+int cmd_freq(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "col", "vth", "from", "to", "hyst"});
+    const Wave w = read_wrdata(o.str("file"));
+    const auto& v = w.column(o.str("col"));
+    o.num("from");  // both ends are required
+    o.num("to");
+    double from, to;
+    window(o, w, from, to);
+    const Edges e = find_edges(w.time(), v, o.num("vth"), o.num("hyst", 0.0), from, to);
+    const double f = mean_frequency(e.rise);
+    print(out, "freq_ghz", f * 1e-9);
+    print(out, "edges", static_cast<double>(e.rise.size()));
+    return 0;
+}
+
+int cmd_count(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "clk", "gate", "vth", "from", "to", "hyst"});
+    const Wave w = read_wrdata(o.str("file"));
+    const auto& clk = w.column(o.str("clk"));
+    const auto& gate = w.column(o.str("gate"));
+    const double vth = o.num("vth"), hyst = o.num("hyst", 0.0);
+    double from, to;
+    window(o, w, from, to);
+    // clk edges over the whole file: only those inside a gate period (so inside the window)
+    // are counted
+    const Edges ec = find_edges(w.time(), clk, vth, hyst);
+    const Edges eg = find_edges(w.time(), gate, vth, hyst, from, to);
+    const CycleCount c = count_cycles(ec.rise, eg.rise);
+    print(out, "count_min", static_cast<double>(c.min));
+    print(out, "count_max", static_cast<double>(c.max));
+    print(out, "count_periods", static_cast<double>(c.count.size()));
+    return 0;
+}
+
+int cmd_fit2(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "x", "y"});
+    const Table t = read_table(o.str("file"));
+    const Quadratic q = fit_quadratic(t.column(o.str("x")), t.column(o.str("y")));
+    print(out, "fit_c0", q.c0, "%.10g");
+    print(out, "fit_c1", q.c1, "%.10g");
+    print(out, "fit_c2", q.c2, "%.10g");
+    print(out, "fit_rms", q.rms, "%.10g");
+    print(out, "fit_points", static_cast<double>(q.points));
+    return 0;
+}
+
+}  // namespace
+
+int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    if (args.empty() || args[0] == "--help" || args[0] == "-h" || args[0] == "help") {
+        (args.empty() ? err : out) << kUsage;
+        return args.empty() ? 2 : 0;
+    }
+    const std::string& cmd = args[0];
+    try {
+        if (cmd == "edges") return cmd_edges(args, out);
+        if (cmd == "pe") return cmd_pe(args, out);
+        if (cmd == "pelist") return cmd_pelist(args, out);
+        if (cmd == "at") return cmd_at(args, out);
+        if (cmd == "spur") return cmd_spur(args, out);
+        if (cmd == "power") return cmd_power(args, out);
+        if (cmd == "freq") return cmd_freq(args, out);
+        if (cmd == "count") return cmd_count(args, out);
+        if (cmd == "fit2") return cmd_fit2(args, out);
+        err << "balro_meas: unknown subcommand '" << cmd << "'\n" << kUsage;
+        return 2;
+    } catch (const Usage& e) {
+        err << "balro_meas " << cmd << ": " << e.what() << "\n" << kUsage;
+        return 2;
+    } catch (const std::exception& e) {
+        err << "balro_meas: " << e.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace meas

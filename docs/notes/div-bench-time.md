@@ -1,0 +1,25 @@
+# div: the full N sweep cannot run in a few minutes on transistors
+
+## Seen
+benches/div.sp runs, for each of N = 16..28, one transient from rst release to the fourth fb
+edge (3 fb periods), at 2.5 GHz and at the corner's top frequency, with a maximum step of 1 ps.
+A local copy of the deck at tt (own folder, signoff's header with the tt values; foreach
+restricted to 11e9, N = 16, 19, 22, 25, 28) took about 2 minutes for each N at 11 GHz.
+The ngspice statistics of a 2 ns piece (`rusage all`): 2195 time points, 2.9 Newton
+iterations a point, 2.6 ms a iteration, 88% of it in device evaluation (about 300 BSIM-CMG
+devices: prescaler 60, pulse_swallow 220, the kit flop load, the kit inverter pair).
+
+## Cause
+The sweep is about 1050 input cycles a frequency. At 2.5 GHz and 1 ps steps that is 420 000
+steps, at 11 GHz 96 000; at about 7.5 ms a step this is some 65 minutes at 2.5 GHz and 12 at
+11 GHz, over two hours at a corner with the 7 GHz power run, against "a few minutes" in the
+brief and signoff's default run limit of 30 minutes.
+
+## Fix (open, for the lead)
+Not fixed here. Choices, each cutting the 2.5 GHz sweep, which is 80% of the time:
+- one fb period at each N instead of three at 2.5 GHz (about half);
+- one transient a frequency with P and S stepped after each fb edge (no restarts; 286 cycles);
+- at 2.5 GHz only N = 16, 19, 27, 28: the counters are static logic whose function does not
+  depend on the rate, and no node in the divider is dynamic, so the low end checks leakage and
+  slow edges, which any N shows;
+- or a `minutes` limit of about 150 for this development bench.

@@ -1,0 +1,22 @@
+# loop: 'timestep too small' with the co-simulated logic at a 2.8 ps step
+
+## Seen
+The whole transistor loop deck of bench/loop (first run: reference held low, 5.2 ns, tt), with
+the logic co-simulated through d_cosim and a maximum step of 2.8 ps (50 steps a cycle at 7 GHz):
+
+    doAnalyses: TRAN:  Timestep too small; time = 4.6805e-09, timestep = 3.5e-24: cause unrecorded.
+
+(with `method=gear` it stopped earlier, at 2.587 ns). The same deck ran through with a 1 ps step
+(258 s for 5.2 ns), and with 2.8 ps when the d_cosim instance and its bridges were replaced by
+fixed sources (135 s). Runs: copies of build/signoff/balro.sim.loop/spec/loop/tt/first.sp in a
+run folder, `ngspice -b`.
+
+## Cause
+The adc_bridge models had in_low = in_high = vdd/2: one threshold with no band. Each analog input
+(ref, fb, the Gray bits, el) that crosses it schedules a digital event at the crossing; with a
+single threshold the bridge's event and the analog step that found the crossing could not be
+reconciled and the step was cut to nothing (the log names no node: 'cause unrecorded').
+
+## Fix
+adc_bridge thresholds at 0.3*vdd and 0.7*vdd (the logic's input levels). The same deck then ran
+through at 2.8 ps (134 s for 5.2 ns, the same time as without the logic).

@@ -1,0 +1,33 @@
+# ring: osc bench failures (operating point, start-up, run time)
+
+**1. Operating point failed at tt -40 C, band 15.** `signoff sim signoff/balro.toml osc --corner tt`
+(first version of benches/osc.sp, .ic on ring node n1 only): at temp -40, band 15, vctrl =
+0.68*vdd, gmin and source stepping failed ("Transient op failed, timestep too small ... trouble
+with node vctrl"); the next point's stop time came from that failed figure and its measure failed
+too. Cause: with only n1 clamped, stage 1 fights the clamp and Newton found no solution from the
+zero start for that bias. Clamping the three ring nodes to one consistent state (n1 = 0, n2 = vdd,
+n3 = 0) made that tt point converge, but at ss -40 C every point still failed (all node
+voltages nan): `signoff sim signoff/balro.toml osc --corner ss`. Plain `op` of the ring
+also failed there, and succeeded only with `.options rshunt=1e12` and the prescaler replaced by
+1 fF: the static prescaler clocked from a ring at its metastable midpoint is the hard part,
+and which bias point converges changed with unrelated parameters (chaotic Newton).
+Tried: no operating point (uic start, vbp from a 3 ns warm-up). It ran everywhere but read
+12% low: band 0 top at tt 25 C gave 10.27 GHz over periods 2..5 against 11.62 GHz over periods
+50..60 of the same run (own deck), so it was dropped. The bench keeps the operating point with
+the three nodes clamped and `.options rshunt=1e12`. **Open:** ss -40 C still has no operating
+point; the next thing to try is a start that needs no op and is measured late enough (or a
+kick), with its run time counted.
+
+**2. A bare `uic` start biases the frequency.** Early exploratory decks started the ring with
+`tran ... uic` and no .ic on vbp: vbp's hold capacitor starts far from its operating point and
+settles slowly through the low-current replica diode; the frequencies came out 4..7% low (band
+0 top 11.05 GHz against 11.81 GHz from a settled operating point, tt 25 C). See item 1.
+
+**3. Run time and lost vectors.** The first bench ran 8 min for one temperature (0.4 ps steps
+everywhere, 5.6 periods plus 0.2 ns a point) and then lost its Kvco figures: ngspice makes each
+`let` vector in the current plot, and each `tran` opens a new one, so vectors first made after a
+transient vanish with the next one ("&vm: no such variable"). Fix: every vector that outlives a
+transient is made before the first analysis (const plot); the stop time is 5 estimated periods
+plus 0.1 ns from the previous band's frequency; the maximum step is a 250th of the period, at
+most 1 ps. One temperature ran in 2.6 min at tt (operating-point version); the uic version ran 5.3 min
+at ss -40 C (own run of the assembled deck): still over the 3 min aim at ss.

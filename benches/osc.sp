@@ -43,11 +43,12 @@ Cw_pout pout 0 {cwg*cfac*wlf}
 * start: the three ring nodes held at a consistent state (n1 low, n2 high, n3 low) in the
 * transient's operating point and released at t = 0. A start with uic (no operating point)
 * measured 12% low over the first periods (10.27 GHz against 11.62 GHz after 50 periods, band 0,
-* tt 25 C), so the bench keeps the operating point. Open: at ss -40 C that operating point
-* finds no solution (see the note on the osc bench's start).
+* tt 25 C), so the bench keeps the operating point.
 .ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0
-* 1 TOhm from every node to ground, for the operating point at cold corners (under 1 pA a node)
-.options rshunt=1e12
+* 1 GOhm from every node to ground and more operating-point iterations: with 1 TOhm the operating
+* point at ss -40 C had no solution (docs/notes/ring-osc-bench-start.md); 1 GOhm leaks at most
+* 0.7 nA a node, nothing against the microamperes on every node of the ring and buffers.
+.options rshunt=1e9 itl1=2000 itl6=400
 .control
 set num_threads=1
 * every vector the loop writes is made here, before any analysis, so it lives in the const

@@ -25,16 +25,19 @@
 * ---- TG latch: transparent while en = 1 (enb = !en): x = d, y = !x; clocked keeper x = !y while en = 0 ----
 .subckt mon_lat d x y en enb vdd vss
 * transmission gate: 1 fin each, it charges only the latch's own inverter and keeper
-Ntgn d   en  x   vss nmos_lvt nfin=1 l=20n
-Ntgp d   enb x   vdd pmos_lvt nfin=1 l=20n
+.param mon_nf_tg = 1
 * output inverter: 2 fins, y is a Gray output (~1 fF with the logic's input) or a data input
-Nivp y   x   vdd vdd pmos_lvt nfin=2 l=20n
-Nivn y   x   vss vss nmos_lvt nfin=2 l=20n
-* clocked keeper, 1 fin: off while the gate writes, so it never fights it
-Nkp1 k1  y   vdd vdd pmos_lvt nfin=1 l=20n
-Nkp2 x   en  k1  vdd pmos_lvt nfin=1 l=20n
-Nkn2 x   enb k2  vss nmos_lvt nfin=1 l=20n
-Nkn1 k2  y   vss vss nmos_lvt nfin=1 l=20n
+.param mon_nf_inv = 2
+* clocked keeper: 1 fin, off while the gate writes, so it never fights it
+.param mon_nf_kp = 1
+Ntgn d   en  x   vss nmos_lvt nfin={mon_nf_tg} l=20n
+Ntgp d   enb x   vdd pmos_lvt nfin={mon_nf_tg} l=20n
+Nivp y   x   vdd vdd pmos_lvt nfin={mon_nf_inv} l=20n
+Nivn y   x   vss vss nmos_lvt nfin={mon_nf_inv} l=20n
+Nkp1 k1  y   vdd vdd pmos_lvt nfin={mon_nf_kp} l=20n
+Nkp2 x   en  k1  vdd pmos_lvt nfin={mon_nf_kp} l=20n
+Nkn2 x   enb k2  vss nmos_lvt nfin={mon_nf_kp} l=20n
+Nkn1 k2  y   vss vss nmos_lvt nfin={mon_nf_kp} l=20n
 Cw_x x vss {cwl*cfac*wlf}
 .ends mon_lat
 
@@ -42,32 +45,41 @@ Cw_x x vss {cwl*cfac*wlf}
 * x and y are the next stage's clock pair: x is driven by the clocked inverter at every edge.
 .subckt mon_latc d x y en enb vdd vss
 * clocked inverter: 2 fins, it drives the next stage's clock (4 gates) and its own inverter
-Ncp1 c1  d   vdd vdd pmos_lvt nfin=2 l=20n
-Ncp2 x   enb c1  vdd pmos_lvt nfin=2 l=20n
-Ncn2 x   en  c2  vss nmos_lvt nfin=2 l=20n
-Ncn1 c2  d   vss vss nmos_lvt nfin=2 l=20n
+.param mon_nf_ci = 2
 * output inverter: 2 fins, it drives the other half of the next stage's clock pair (4 gates);
 * a fast y keeps the skew between the pair, where both latches are half open, short
-Nivp y   x   vdd vdd pmos_lvt nfin=2 l=20n
-Nivn y   x   vss vss nmos_lvt nfin=2 l=20n
-* clocked keeper, 1 fin
-Nkp1 k1  y   vdd vdd pmos_lvt nfin=1 l=20n
-Nkp2 x   en  k1  vdd pmos_lvt nfin=1 l=20n
-Nkn2 x   enb k2  vss nmos_lvt nfin=1 l=20n
-Nkn1 k2  y   vss vss nmos_lvt nfin=1 l=20n
+.param mon_nf_inv = 2
+* clocked keeper: 1 fin, as in mon_lat
+.param mon_nf_kp = 1
+Ncp1 c1  d   vdd vdd pmos_lvt nfin={mon_nf_ci} l=20n
+Ncp2 x   enb c1  vdd pmos_lvt nfin={mon_nf_ci} l=20n
+Ncn2 x   en  c2  vss nmos_lvt nfin={mon_nf_ci} l=20n
+Ncn1 c2  d   vss vss nmos_lvt nfin={mon_nf_ci} l=20n
+Nivp y   x   vdd vdd pmos_lvt nfin={mon_nf_inv} l=20n
+Nivn y   x   vss vss nmos_lvt nfin={mon_nf_inv} l=20n
+Nkp1 k1  y   vdd vdd pmos_lvt nfin={mon_nf_kp} l=20n
+Nkp2 x   en  k1  vdd pmos_lvt nfin={mon_nf_kp} l=20n
+Nkn2 x   enb k2  vss nmos_lvt nfin={mon_nf_kp} l=20n
+Nkn1 k2  y   vss vss nmos_lvt nfin={mon_nf_kp} l=20n
 Cw_x x vss {cwl*cfac*wlf}
 .ends mon_latc
 
 .subckt mon_counter clk g0 g1 g2 g3 g4 rst vdd vss
-* ---- stage -1 clock: ckb = !(clk | rst), ck = !ckb; rst holds ck high ----
-* NOR2: series pmos 2 fins, nmos 1 fin; ckb drives 5 fins of gates, its edges set the first latency
-Nnp1 nx  clk vdd vdd pmos_lvt nfin=2 l=20n
-Nnp2 ckb rst nx  vdd pmos_lvt nfin=2 l=20n
-Nnn1 ckb clk vss vss nmos_lvt nfin=1 l=20n
-Nnn2 ckb rst vss vss nmos_lvt nfin=1 l=20n
+* NOR2 ckb = !(clk | rst): series pmos 2 fins, nmos 1 fin; ckb drives 5 fins of gates, and its
+* edges set the first latency; clk sees 3 fins, a light load on the prescaler's output
+.param mon_nf_norp = 2
+.param mon_nf_norn = 1
 * ck inverter: 2 fins for 5 fins of gates
-Ncip ck  ckb vdd vdd pmos_lvt nfin=2 l=20n
-Ncin ck  ckb vss vss nmos_lvt nfin=2 l=20n
+.param mon_nf_ck = 2
+* reset devices: 2 fins against a 1-fin keeper (stacked 1 + 1 fin)
+.param mon_nf_rst = 2
+* ---- stage -1 clock: ckb = !(clk | rst), ck = !ckb; rst holds ck high ----
+Nnp1 nx  clk vdd vdd pmos_lvt nfin={mon_nf_norp} l=20n
+Nnp2 ckb rst nx  vdd pmos_lvt nfin={mon_nf_norp} l=20n
+Nnn1 ckb clk vss vss nmos_lvt nfin={mon_nf_norn} l=20n
+Nnn2 ckb rst vss vss nmos_lvt nfin={mon_nf_norn} l=20n
+Ncip ck  ckb vdd vdd pmos_lvt nfin={mon_nf_ck} l=20n
+Ncin ck  ckb vss vss nmos_lvt nfin={mon_nf_ck} l=20n
 * rstb for the pmos reset devices: 1 fin, reset is slow
 Nrip rstb rst vdd vdd pmos_lvt nfin=1 l=20n
 Nrin rstb rst vss vss nmos_lvt nfin=1 l=20n
@@ -76,25 +88,25 @@ Nrin rstb rst vss vss nmos_lvt nfin=1 l=20n
 Xgm ym xb0 yb0 ck ckb vdd vss mon_latc
 * M(-1): TG, transparent while ck = 0: xm = yb0 (= !b0)
 Xmm yb0 xm ym ckb ck vdd vss mon_lat
-* reset: xm = 0 (ym = 1, b0 = 0) against the 1-fin keeper; 2 fins
-Nrm xm rst vss vss nmos_lvt nfin=2 l=20n
+* reset: xm = 0 (ym = 1, b0 = 0)
+Nrm xm rst vss vss nmos_lvt nfin={mon_nf_rst} l=20n
 * ---- stage i = 0..3, clock pair (b(i), !b(i)) ----
 * G(i): TG, transparent while b(i) = 1: g(i) = y = !b(i+1)
 * M(i): C2MOS, transparent while b(i) = 0: b(i+1) = ym(i) = g(i)
-* reset (b(i) = 0, G opaque): xg(i) = 1 so g(i) = 0 against the 1-fin keeper; pmos 2 fins
+* reset (b(i) = 0, G opaque): xg(i) = 1 so g(i) = 0, a pmos on rstb
 Xg0 ym0 xg0 g0 xb0 yb0 vdd vss mon_lat
 Xm0 g0 xm0 ym0 yb0 xb0 vdd vss mon_latc
-Nr0 xg0 rstb vdd vdd pmos_lvt nfin=2 l=20n
+Nr0 xg0 rstb vdd vdd pmos_lvt nfin={mon_nf_rst} l=20n
 Xg1 ym1 xg1 g1 ym0 xm0 vdd vss mon_lat
 Xm1 g1 xm1 ym1 xm0 ym0 vdd vss mon_latc
-Nr1 xg1 rstb vdd vdd pmos_lvt nfin=2 l=20n
+Nr1 xg1 rstb vdd vdd pmos_lvt nfin={mon_nf_rst} l=20n
 Xg2 ym2 xg2 g2 ym1 xm1 vdd vss mon_lat
 Xm2 g2 xm2 ym2 xm1 ym1 vdd vss mon_latc
-Nr2 xg2 rstb vdd vdd pmos_lvt nfin=2 l=20n
+Nr2 xg2 rstb vdd vdd pmos_lvt nfin={mon_nf_rst} l=20n
 * stage 3: M(3) gives b4, which is g4
 Xg3 g4 xg3 g3 ym2 xm2 vdd vss mon_lat
 Xm3 g3 xm3 g4 xm2 ym2 vdd vss mon_latc
-Nr3 xg3 rstb vdd vdd pmos_lvt nfin=2 l=20n
+Nr3 xg3 rstb vdd vdd pmos_lvt nfin={mon_nf_rst} l=20n
 Cw_nx nx vss {cwl*cfac*wlf}
 Cw_ckb ckb vss {cwl*cfac*wlf}
 Cw_ck ck vss {cwl*cfac*wlf}

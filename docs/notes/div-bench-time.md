@@ -23,3 +23,19 @@ Not fixed here. Choices, each cutting the 2.5 GHz sweep, which is 80% of the tim
   depend on the rate, and no node in the divider is dynamic, so the low end checks leakage and
   slow edges, which any N shows;
 - or a `minutes` limit of about 150 for this development bench.
+
+## Fix (taken)
+benches/div.sp now runs one transient a frequency (2.5 GHz and the corner's top) in which P
+and S step through N = 16, 19, 27, 28, three fb periods each (sources through 1 kOhm with
+20 ps edges): 270 input cycles a frequency instead of about 1050. A short first run to the
+first fb edge after the release places the changes: P and s1 two input cycles before a load
+edge (state 001, where only s0 and P are read), s0 6.5 cycles before it (state 010, where only
+s1 is read), so every measured period lies wholly at one setting. Each of the 12 fb edges is
+checked against the edge expected from the first one (error if off by more than T/4). The
+kit inverter pair and kit flop in the bench were replaced by a pulse source through 1 kOhm
+and a 2 fF model of the fb load, and the divider is 158 devices instead of 310
+(div-device-count.md). `signoff sim signoff/balro.toml div --corner CORNER` took 13 min 49 s
+at tt, 12 min 13 s at ff and 14 min 27 s at ss (wall time, other benches running on the
+machine); a copy of the deck at tt in the own folder took 12 min 4 s. The 2.5 GHz run (about 110 ns at
+a 1 ps maximum step, some 110 000 steps) is most of it: "a few minutes" is not reached with a
+1 ps step at 2.5 GHz.

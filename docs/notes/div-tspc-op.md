@@ -31,3 +31,8 @@ all fail). `.options rshunt=1e9` or `tran ... uic` make it start; benches/div.sp
 every transient (nodes start at 0 V, rst is high, the divider comes up within the 3 input
 cycles before the release). With uic, ff at 13.8 GHz, N = 27 gave the right period
 (1956.56 ps against 1956.52). Other decks that hold the divider at ff need the same.
+
+## Later
+The 12-device jam-latch prescaler and the 108-device pulse_swallow that replaced these
+(div-device-count.md) have no dynamic node; their operating point at ff, -40 C converges
+with `.options itl1=500` (div-op-itl1.md), and benches/div.sp no longer uses `uic`.

@@ -20,3 +20,13 @@ reconciled and the step was cut to nothing (the log names no node: 'cause unreco
 ## Fix
 adc_bridge thresholds at 0.3*vdd and 0.7*vdd (the logic's input levels). The same deck then ran
 through at 2.8 ps (134 s for 5.2 ns, the same time as without the logic).
+
+## Seen again, and what stands now
+With the 0.3/0.7 thresholds, the transistor run of bench/loop at tt (`signoff sim
+signoff/balro.toml loop --corner tt`, tran.sp) still stopped once, 14.0 ns into the run, as fb
+rose for the fourth time ('Timestep too small; time = 1.40003e-08 ... cause unrecorded'); the
+three feedback edges before it had passed. The loop was correcting (111, 105, about 95 and 88 ps
+of phase error). Not found yet which bridged input (fb, the Gray bits at the prescaler's rate, el)
+sets it off. Since balro_ctrl's first cut reads none of fb, gray and el, the loop decks now give
+the logic a steady 0 on those inputs and bridge ref and rst_n only; the watchdog and the monitor
+need those inputs, so the cause must be found with them (signoff/pending: cosim-inputs).

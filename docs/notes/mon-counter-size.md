@@ -5,7 +5,7 @@ The first mon_counter (a synchronous binary counter b[4:0] plus a register of Gr
 from gray(b): ten static master-slave flops with NAND/NOR reset, three AND2 and seven XOR2) held
 312 transistors, a third of the 932 devices of the whole transistor loop, whose transient runs at
 15-35 s per ns and must cover 230 ns. A 10 ns transient of the counter alone at 1.75 GHz (tt, the
-gray bench's sources and loads, `tran 2p 10n 0 2p uic`, one thread) took 43.9 s; the gray bench
+gray bench's sources and loads, `tran 2p 10n 0 2p uic`, one thread) took 42 to 49 s over three runs; the gray bench
 at tt (`signoff sim signoff/balro.toml gray --corner tt`) took 8 min 51 s.
 
 ## Cause
@@ -19,7 +19,7 @@ the latch that moves at the rising edge of b(i) and b(i+1) from the one that mov
 edge; stage 3's second latch is g4. Every count moves one latch that drives an output, straight
 from its inverter, with no next-state logic. Clocked keepers on every latch, reset through the
 stage -1 clock (ck = clk | rst) and one device on the opaque latch of each stage. 103 transistors.
-The same 10 ns transient: 13.8 s. The gray bench: 2 min 47 s at tt, gray_errors = 0 at tt, ss
+The same 10 ns transient: 13 to 15 s over three runs. The gray bench: 2 min 47 s at tt, gray_errors = 0 at tt, ss
 and ff. Outputs now lag the clock by 2 (g0) to 5 (g4) latch delays: at 3.5 GHz, 55 to 108 ps at
 ss, 30 to 59 ps at ff, against the bench's reading 0.85 periods (243 ps) after the edge; the
 order of two counts holds while 3 latch delays stay under one period (g3 minus g0: 45 ps at ss).

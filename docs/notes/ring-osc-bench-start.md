@@ -31,3 +31,14 @@ transient is made before the first analysis (const plot); the stop time is 5 est
 plus 0.1 ns from the previous band's frequency; the maximum step is a 250th of the period, at
 most 1 ps. One temperature ran in 2.6 min at tt (operating-point version); the uic version ran 5.3 min
 at ss -40 C (own run of the assembled deck): still over the 3 min aim at ss.
+
+## ss -40 C: the operating point (lead)
+Seen: `signoff sim signoff/balro.toml osc --corner ss --at temp=-40` failed every point ("Transient
+op failed, timestep too small ... The operating point could not be simulated successfully"), with
+`.options rshunt=1e12`, and again with `itl1=2000 itl6=400` added. Cause: at -40 C the static
+prescaler and ring hold nodes whose only DC paths leak femtoamperes; 1 TOhm shunts are too weak
+to give the Newton iterations a path. Fix: `rshunt=1e9` (at most 0.7 nA a node) with the extra
+iterations. The same command then gave fmin_ghz = 1.62762, fmax_ghz = 8.62776,
+overlap_min_pct = 47.3139: the ring meets the three rows at ss -40 C. (The 9.8% overlap seen
+earlier at ss -40 C came from a start with uic, measured before vctrl had settled on its 1 kOhm
+and C2; it does not stand.)

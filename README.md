@@ -46,4 +46,30 @@ On a fresh machine of this kind (from the project root):
 CI (`.ci/run`) installs what it uses, builds, runs `make test`, then `signoff run
 signoff/balro.toml -j 8`, whole, and prints `signoff/pending`.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every row of the specification, with its figure, where it comes from (schematic, model or layout),
+the run that made it, and its state. **met** rows hold in CI at every corner the row names;
+**pending** rows stand in `signoff/pending` with their reason. Nothing here comes from a layout:
+ASAP7 analog is pre-layout (schematic with estimated wire loads).
+
+RESULTS_TABLE
+
+### How the loop bench runs (split)
+The whole loop on transistors ran at about 26 s per simulated ns at tt with the first-cut blocks
+(932 devices; docs/notes/loop-runtime.md), so 48 reference cycles or more would take far over 30
+minutes a corner. The loop bench therefore takes the split that the specification allows
+(bench/loop header):
+- a **transistor run**: the whole loop, every analog block on transistors (the VCO, divider,
+  pump, PFD, filter, bias, force switch, monitor counter, early/late sampler) with the logic
+  co-simulated through d_cosim on Verilator, started from the band and preset vctrl measured at
+  the corner, with the reference 10 degrees ahead of the first feedback edge, for 10 reference
+  cycles. The bench fails unless every feedback period holds N VCO edges and the loop corrects
+  with the right sign (vctrl rises, the phase error falls). Power comes from this run.
+- a **settling run**: the same top (blocks/balro.sp), deck and logic, with the VCO and the
+  divider behavioural, fitted at the corner to the transistor VCO (quadratic f(vctrl) in the
+  chosen band, vctrl input capacitance), every other block on transistors, for 64 reference
+  cycles from the same start. lock_pe_ps and the reference spur come from this run.
+
+RUNTIME_TABLE
+

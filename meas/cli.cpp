@@ -144,27 +144,37 @@ int cmd_edges(const std::vector<std::string>& a, std::ostream& out) {
     return 0;
 }
 
-int cmd_pe(const std::vector<std::string>& a, std::ostream& out) {
-    Opts o(a, {"file", "ref", "fb", "vth", "last", "hyst", "out"});
+// The per-cycle table of pe and pelist: `t_ref_ns pe_ps` rows.
+void write_pe_table(const std::string& path, const PhaseError& p) {
+    std::ofstream f = open_out(path);
+    f << "t_ref_ns pe_ps\n";
+    char buf[96];
+    for (std::size_t k = 0; k < p.pe.size(); ++k) {
+        std::snprintf(buf, sizeof buf, "%.9g %.6g\n", p.t_ref[k] * 1e9, p.pe[k] * 1e12);
+        f << buf;
+    }
+}
+
+// The two columns of a phase comparison and their rising edges.
+struct RefFb {
+    Edges ref, fb;
+};
+RefFb ref_fb_edges(const Opts& o) {
     const Wave w = read_wrdata(o.str("file"));
     const auto& ref = w.column(o.str("ref"));
     const auto& fb = w.column(o.str("fb"));
     const double vth = o.num("vth"), hyst = o.num("hyst", 0.0);
+    return {find_edges(w.time(), ref, vth, hyst), find_edges(w.time(), fb, vth, hyst)};
+}
+
+int cmd_pe(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "ref", "fb", "vth", "last", "hyst", "out"});
     const double last_d = o.num("last", 8.0);
     if (last_d < 1 || last_d != std::floor(last_d) || last_d > 1e6)
         throw Usage("option --last must be a whole number of cycles, at least 1");
-    const Edges er = find_edges(w.time(), ref, vth, hyst);
-    const Edges ef = find_edges(w.time(), fb, vth, hyst);
-    const PhaseError p = phase_error(er.rise, ef.rise, static_cast<std::size_t>(last_d));
-    if (o.has("out")) {
-        std::ofstream f = open_out(o.str("out"));
-        f << "t_ref_ns pe_ps\n";
-        char buf[96];
-        for (std::size_t k = 0; k < p.pe.size(); ++k) {
-            std::snprintf(buf, sizeof buf, "%.9g %.6g\n", p.t_ref[k] * 1e9, p.pe[k] * 1e12);
-            f << buf;
-        }
-    }
+    const RefFb e = ref_fb_edges(o);
+    const PhaseError p = phase_error(e.ref.rise, e.fb.rise, static_cast<std::size_t>(last_d));
+    if (o.has("out")) write_pe_table(o.str("out"), p);
     print(out, "first_pe_ps", p.first_pe * 1e12);
     print(out, "lock_pe_ps", p.lock_pe * 1e12);
     print(out, "settled_pe_ps", p.settled_pe * 1e12);
@@ -177,22 +187,9 @@ int cmd_pe(const std::vector<std::string>& a, std::ostream& out) {
 
 int cmd_pelist(const std::vector<std::string>& a, std::ostream& out) {
     Opts o(a, {"file", "ref", "fb", "vth", "hyst", "out"});
-    const Wave w = read_wrdata(o.str("file"));
-    const auto& ref = w.column(o.str("ref"));
-    const auto& fb = w.column(o.str("fb"));
-    const double vth = o.num("vth"), hyst = o.num("hyst", 0.0);
-    const Edges er = find_edges(w.time(), ref, vth, hyst);
-    const Edges ef = find_edges(w.time(), fb, vth, hyst);
-    const PhaseError p = pair_edges(er.rise, ef.rise);
-    if (o.has("out")) {
-        std::ofstream f = open_out(o.str("out"));
-        f << "t_ref_ns pe_ps\n";
-        char buf[96];
-        for (std::size_t k = 0; k < p.pe.size(); ++k) {
-            std::snprintf(buf, sizeof buf, "%.9g %.6g\n", p.t_ref[k] * 1e9, p.pe[k] * 1e12);
-            f << buf;
-        }
-    }
+    const RefFb e = ref_fb_edges(o);
+    const PhaseError p = pair_edges(e.ref.rise, e.fb.rise);
+    if (o.has("out")) write_pe_table(o.str("out"), p);
     print(out, "first_pe_ps", p.pe.front() * 1e12);
     print(out, "last_pe_ps", p.pe.back() * 1e12);
     print(out, "cycles", static_cast<double>(p.pe.size()));

@@ -19,14 +19,14 @@ Figures here come from schematic runs unless marked; each names the command that
 | R6 | cal_fail at rail codes | logic bench | planned (logic) |
 | R7 | one-sided band search | model: lock-point vctrl per N and corner | planned (logic, model); see also S4 |
 | R8 | settling judged against zero | loop bench figures relative to the settled value | shown in the measurement code (balro_meas pe: settle and peak from the mean of the last 8 cycles; tests in meas/tests); the model-transistor plot is planned |
-| R9 | force path leaves Cp behind | force bench: vctrl and vcp forced, settle to 1 mV | shown: vctrl_force holds both vctrl and vcp (T-switches); force bench at tt: see S1 |
+| R9 | force path leaves Cp behind | force bench: vctrl and vcp forced, settle to 1 mV | shown: vctrl_force holds both vctrl and vcp (T-switches, about 585 Ohm at tt); both within 1 mV after 320.75 ns at tt (force bench, see S1); off leakage 0.062 nA at tt (vctrl and vcp together) |
 | R10 | dead reference never flagged, pump droops | model and logic bench | planned (logic) |
 | R11 | fb-domain flops with a synchronous reset | Icarus reset test with fb still | planned (logic bench); div_rst is driven from rst_n alone already |
 | R12 | watchdog samples a ref toggle as it changes | logic bench, 10,000 locked cycles | planned (logic) |
 | R13 | early/late sampler offset of a kit DFF | monfe at +-10, +-20 ps at 3 corners | partly: el_sampler is a symmetric arbiter (mutual exclusion) with a capture flop; elsamp bench sign_errors 0 at +-5/10/20 ps, offset -0.25 / -0.33 / -0.21 ps at tt / ss / ff (`signoff sim signoff/balro.toml elsamp --corner X`); the monfe bench row: planned |
 | R14 | planted fault 2 would not fail band_overlap | osc metric: a pair out of order scores -100 | shown in benches/osc.sp (the metric); the fault entry itself: planned |
 | R15 | CI time of the whole transistor loop | loop bench run time per corner, CI wall time | shown: the loop bench splits (loop-runtime note); run times in the README |
-| S1 | the ladder's resistance leaves the Kvco count unsettled | force bench: the whole path's resistance and settle time | fixed in the circuit: 5 kOhm ladder, taps about 1.2 kOhm, whole path 1.74 kOhm at tt; the settle count that the logic must wait is printed by the force bench (settle_cycles); the sequencer that uses it is planned (pending `review-s1-settle`) |
+| S1 | the ladder's resistance leaves the Kvco count unsettled | force bench: the whole path's resistance and settle time | fixed in the circuit: a 5 kOhm ladder (taps about 1.2 kOhm); the force bench at tt with the rescaled filter (Cp + C2 = 36.5 pF) gives r_force_ohm = 1735, tau 63.4 ns, t_settle_ns = 320.75 (vctrl and vcp within 1 mV), settle_cycles = 81 (`signoff sim signoff/balro.toml force --corner tt`); the ss and ff figures were run with the first-cut filter only (force note). The sequencer that waits settle_cycles is planned (pending `review-s1-settle`); a row of the configuration is not possible (pending `review-s1-row`, tool:) |
 | S2 | a reference dead at reset is never flagged | logic bench: reference dead from reset | partly: div_rst comes from rst_n alone (balro_ctrl), so the divider runs without the reference; the watchdog and its case are planned (pending `review-s2-dead-at-reset`) |
 | S3 | lock stays set while the loop slips cycles | logic bench: accumulated count error | planned (pending `review-s3-slip`): lock detection accumulates (count - 32P) from the start of lock detection; lock clears and lol sets when the total passes +-2 |
 | S4 | band search never counts band 0 | logic bench: band 0 case | planned (pending `review-s4-band0`): the fifth count goes to B, every rejected code's count is stored; B+1 is then always counted except at B = 15 |

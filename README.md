@@ -48,28 +48,70 @@ signoff/balro.toml -j 8`, whole, and prints `signoff/pending`.
 
 ## Results
 
-Every row of the specification, with its figure, where it comes from (schematic, model or layout),
-the run that made it, and its state. **met** rows hold in CI at every corner the row names;
-**pending** rows stand in `signoff/pending` with their reason. Nothing here comes from a layout:
-ASAP7 analog is pre-layout (schematic with estimated wire loads).
+Every row of the specification, with its figure, where it comes from (schematic, model or
+layout), the run that made it, and its state: **met** (holds in CI at every corner the row names)
+or **pending** (listed in `signoff/pending` with its reason). Nothing here comes from a layout:
+the analog part is pre-layout (schematic with estimated wire loads). Figures of CI come from one
+whole run of `.ci/run` on a clean clone on 2026-12-20 (the run the table calls "CI"); development
+figures name their command.
 
-RESULTS_TABLE
+| row | limit | figure | from | run | state |
+|---|---|---|---|---|---|
+| range_low | fmin <= 4.0 GHz | 1.63 (ss -40), 1.56 (ss 125), 2.31 (tt 125), 3.36 (ff 125) GHz; tt and ff at -40 C void | schematic | CI, bench osc | pending: operating point at -40 C |
+| range_high | fmax >= 7.0 GHz | 8.63 (ss -40), 8.04 (ss 125), 11.27 (tt 125), 15.31 (ff 125) GHz; tt and ff at -40 C void | schematic | CI, bench osc | pending: as range_low |
+| band_overlap | >= 20% | 47.3 (ss -40), 44.3 (ss 125), 52.7 (tt 125), 59.8 (ff 125) %; tt and ff at -40 C void | schematic | CI, bench osc | pending: as range_low |
+| bandwidth_low, bandwidth_high, peaking | 8..16 MHz, <= 2 dB | none | model | model not built | pending |
+| cold_start | <= 5 us at ss | none | model | model not built | pending |
+| jitter (and jitter_stretch) | <= 5 ps (4 ps) at ss | none | model | model not built | pending (stretch: not measured) |
+| monitor_accuracy, _dead_ref, _freq_flag, _no_false_flag | 0.25%, 16, 256 cycles, 0 flags | none | model | model and monitor logic not built | pending |
+| monitor_front_count, monitor_front_sign | 0, 0 | none (development benches: gray_errors 0 and sign_errors 0 at tt, ss, ff) | schematic | monfe bench not built | pending |
+| static_phase_error | <= 12 ps over 20 seeds | none (pfd bench without mismatch: zero at -0.03 ps, tt) | schematic | pfdcp bench not built | pending |
+| lock_tt | <= 20 ps at tt | LOCK_TT | transistor run + settling run (split) | LOCK_TT_RUN | LOCK_TT_STATE |
+| lock_corners | <= 20 ps at every corner | LOCK_CORNERS | split runs | LOCK_CORNERS_RUN | pending: ff gives no figure |
+| ref_spur | <= -32 dBc at ss | SPUR | settling run (behavioural VCO carries the control ripple) | SPUR_RUN | SPUR_STATE |
+| power | <= 12 mW at tt | POWER | transistor run (every block on transistors, 10 cycles at 7 GHz) | POWER_RUN | POWER_STATE |
+| model_settling, model_peak_error | <= 20% | none | model against transistors | model not built | pending |
+| logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | none | logic | logic bench not built | pending |
+| flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | none | layout of the logic | flow not built | pending |
+| duty_stretch | <= 3% (stretch) | none | schematic | duty bench not built | stretch, not measured |
+| area | reported | none | model | model not built | reported row, not measured |
 
-### How the loop bench runs (split)
+
+### The loop bench runs in two parts (split)
 The whole loop on transistors ran at about 26 s per simulated ns at tt with the first-cut blocks
 (932 devices; docs/notes/loop-runtime.md), so 48 reference cycles or more would take far over 30
-minutes a corner. The loop bench therefore takes the split that the specification allows
-(bench/loop header):
-- a **transistor run**: the whole loop, every analog block on transistors (the VCO, divider,
-  pump, PFD, filter, bias, force switch, monitor counter, early/late sampler) with the logic
-  co-simulated through d_cosim on Verilator, started from the band and preset vctrl measured at
-  the corner, with the reference 10 degrees ahead of the first feedback edge, for 10 reference
-  cycles. The bench fails unless every feedback period holds N VCO edges and the loop corrects
-  with the right sign (vctrl rises, the phase error falls). Power comes from this run.
-- a **settling run**: the same top (blocks/balro.sp), deck and logic, with the VCO and the
-  divider behavioural, fitted at the corner to the transistor VCO (quadratic f(vctrl) in the
-  chosen band, vctrl input capacitance), every other block on transistors, for 64 reference
-  cycles from the same start. lock_pe_ps and the reference spur come from this run.
+minutes a corner. The loop bench takes the split that the specification allows (bench/loop,
+header):
+- **transistor run**: the whole loop, every analog block on transistors (VCO, divider, pump, PFD,
+  filter, bias, force switch, monitor counter, early/late sampler), with the logic co-simulated
+  through d_cosim on Verilator, from the band and preset vctrl that the bench measures at the
+  corner, the reference 10 degrees (111 ps) ahead of the first feedback edge, for 10 reference
+  cycles. The bench fails unless every feedback period holds N = 28 VCO edges and the loop
+  corrects with the right sign (vctrl rises and the phase error falls). Power comes from here.
+- **settling run**: the same top (blocks/balro.sp), deck and logic with the VCO and the divider
+  behavioural, fitted at the corner to the transistor VCO (quadratic f(vctrl) in the chosen band,
+  its vctrl input capacitance), every other block on transistors, for 64 reference cycles from the
+  same start. lock_pe_ps and the reference spur come from here.
 
-RUNTIME_TABLE
+The logic's clock and rst_n reach d_cosim as digital signals from the bench's reference generator,
+and fb, the Gray count and el as a steady 0 (balro_ctrl's first cut reads none of them): bridging
+analog nets into d_cosim made ngspice stop (docs/notes/loop-cosim-timestep.md; pending
+`cosim-inputs`). A loop run that stops with 'timestep too small' is run again at a 7% shorter
+maximum step, twice at most (docs/notes/loop-trap-ringing.md); the bench prints how often.
 
+### Run time (R15)
+| run | time | what |
+|---|---|---|
+| whole loop on transistors, first-cut blocks, tt | about 26 s per simulated ns at a 2.8 ps step, 50 s at 1 ps (932 devices) | run folder decks, docs/notes/loop-runtime.md |
+| loop bench, ss | 1608 s (26.8 min): band stage, transistor run (10 cycles), settling run (64 cycles) | CI run, loop_run_s |
+| loop bench, tt | about 35 min to the end of its settling run, with one retry of the transistor run (36.2 ns into it at 2.8 ps; through at 2.6 ps) | CI run (figures of the settling run refused: loop-settle-start note) |
+| loop bench, ff | stops in its band stage, 0.3 ns into the first VCO run | CI run (pending: lock_corners) |
+| settling run alone, tt, after the start fix | SETTLE_TT_TIME | run folder copy of the bench (settling part) |
+| whole CI (.ci/run, -j 8) | 2156 s (36 min) | CI run |
+
+
+## Design notes and review
+- docs/notes/: one note for each design failure met (what was seen, with the run; cause; fix).
+- docs/review.md: the design reviews' findings (R1 to R15, S1 to S4), the test or run that shows
+  each, and its state.
+- signoff/pending: every unmet row and every part not built yet, printed by CI.

@@ -25,7 +25,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | R12 | watchdog samples a ref toggle as it changes | logic bench, 10,000 locked cycles | planned (logic) |
 | R13 | early/late sampler offset of a kit DFF | monfe at +-10, +-20 ps at 3 corners | partly: el_sampler is a symmetric arbiter (mutual exclusion) with a capture flop; elsamp bench sign_errors 0 at +-5/10/20 ps, offset -0.25 / -0.33 / -0.21 ps at tt / ss / ff (`signoff sim signoff/balro.toml elsamp --corner X`); the monfe bench row: planned |
 | R14 | planted fault 2 would not fail band_overlap | osc metric: a pair out of order scores -100 | shown in benches/osc.sp (the metric); the fault entry itself: planned |
-| R15 | CI time of the whole transistor loop | loop bench run time per corner, CI wall time | shown: the loop bench splits (loop-runtime note); run times in the README |
+| R15 | CI time of the whole transistor loop | loop bench run time per corner, CI wall time | shown: the whole loop on transistors ran at about 26 s per simulated ns at tt (first-cut blocks), so the loop bench splits (loop-runtime note); loop bench 26.8 min at ss and about 35 min at tt, whole CI 36 min (CI run of 2026-12-20; README, run time) |
 | S1 | the ladder's resistance leaves the Kvco count unsettled | force bench: the whole path's resistance and settle time | fixed in the circuit: a 5 kOhm ladder (taps about 1.2 kOhm); the force bench at tt with the rescaled filter (Cp + C2 = 36.5 pF) gives r_force_ohm = 1735, tau 63.4 ns, t_settle_ns = 320.75 (vctrl and vcp within 1 mV), settle_cycles = 81 (`signoff sim signoff/balro.toml force --corner tt`); the ss and ff figures were run with the first-cut filter only (force note). The sequencer that waits settle_cycles is planned (pending `review-s1-settle`); a row of the configuration is not possible (pending `review-s1-row`, tool:) |
 | S2 | a reference dead at reset is never flagged | logic bench: reference dead from reset | partly: div_rst comes from rst_n alone (balro_ctrl), so the divider runs without the reference; the watchdog and its case are planned (pending `review-s2-dead-at-reset`) |
 | S3 | lock stays set while the loop slips cycles | logic bench: accumulated count error | planned (pending `review-s3-slip`): lock detection accumulates (count - 32P) from the start of lock detection; lock clears and lol sets when the total passes +-2 |

@@ -66,10 +66,10 @@ figures name their command.
 | monitor_accuracy, _dead_ref, _freq_flag, _no_false_flag | 0.25%, 16, 256 cycles, 0 flags | none | model | model and monitor logic not built | pending |
 | monitor_front_count, monitor_front_sign | 0, 0 | none (development benches: gray_errors 0 and sign_errors 0 at tt, ss, ff) | schematic | monfe bench not built | pending |
 | static_phase_error | <= 12 ps over 20 seeds | none (pfd bench without mismatch: zero at -0.03 ps, tt) | schematic | pfdcp bench not built | pending |
-| lock_tt | <= 20 ps at tt | LOCK_TT | transistor run + settling run (split) | LOCK_TT_RUN | LOCK_TT_STATE |
-| lock_corners | <= 20 ps at every corner | LOCK_CORNERS | split runs | LOCK_CORNERS_RUN | pending: ff gives no figure |
-| ref_spur | <= -32 dBc at ss | SPUR | settling run (behavioural VCO carries the control ripple) | SPUR_RUN | SPUR_STATE |
-| power | <= 12 mW at tt | POWER | transistor run (every block on transistors, 10 cycles at 7 GHz) | POWER_RUN | POWER_STATE |
+| lock_tt | <= 20 ps at tt | transistor run: 28 VCO edges in each of 10 feedback periods, phase error 109.4 to 37.2 ps, vctrl +1.46 mV; settling run: lock_pe_ps 10.9 ps (largest over the last 8 of 64 cycles; settled at -10.4 ps, settle_ns 117, spur -65.0 dBc) | transistor run + settling run (split) | transistor run: CI run; settling run: run folder copy of the bench's settling part after the start fix (see run time) | met in the run named; the CI run of 2026-12-20 before the start fix had refused the settling run (loop-settle-start note); the landing CI prints the row |
+| lock_corners | <= 20 ps at every corner | ss 13.5 ps (before the start fix); tt see lock_tt; ff no figure | split runs | CI run (ss before the start fix) | pending: ff gives no figure |
+| ref_spur | <= -32 dBc at ss | -65.4 dBc (ss) | settling run (behavioural VCO carries the control ripple) | CI run, ss (before the start fix) | met |
+| power | <= 12 mW at tt | 2.53 mW (tt); 1.84 mW at ss | transistor run (every block on transistors, 10 cycles at 7 GHz) | CI run, tt | met |
 | model_settling, model_peak_error | <= 20% | none | model against transistors | model not built | pending |
 | logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | none | logic | logic bench not built | pending |
 | flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | none | layout of the logic | flow not built | pending |
@@ -106,7 +106,7 @@ maximum step, twice at most (docs/notes/loop-trap-ringing.md); the bench prints 
 | loop bench, ss | 1608 s (26.8 min): band stage, transistor run (10 cycles), settling run (64 cycles) | CI run, loop_run_s |
 | loop bench, tt | about 35 min to the end of its settling run, with one retry of the transistor run (36.2 ns into it at 2.8 ps; through at 2.6 ps) | CI run (figures of the settling run refused: loop-settle-start note) |
 | loop bench, ff | stops in its band stage, 0.3 ns into the first VCO run | CI run (pending: lock_corners) |
-| settling run alone, tt, after the start fix | SETTLE_TT_TIME | run folder copy of the bench (settling part) |
+| settling run alone, tt, after the start fix | 1716 s (28.6 min) for the band stage and the settling run, with one retry (the first attempt stopped 105 ns in at 2.8 ps; through at 2.6 ps) | run folder copy of the bench (settling part) |
 | whole CI (.ci/run, -j 8) | 2156 s (36 min) | CI run |
 
 

@@ -16,12 +16,15 @@ capacitors behind small resistors, through the source's 1 kOhm: a stiff node. Th
 rule does not damp such a node; a disturbance coupled in (here the feedback edge, through the
 early/late sampler and the flop) rings from step to step until Newton's iterations fail.
 
-## Fix
-Gear was tried first and stopped sooner, with the same message (43.7 ns; 39.7 ns with 1 GOhm
-shunts). With trap and `.options rshunt=1e12` (1 TOhm from every node to ground, at most 0.7 pA
-a node, nothing against the 10 nA leakage budget of vctrl) the same settling deck ran through
-60 ns and then its whole length (copies of settle.sp, `ngspice -b`; the whole length is in the
-README's run table); with 1 GOhm it also ran through 60 ns. Every loop deck of bench/loop now
-carries the 1 TOhm shunts. The shunts give the Newton iterations a path on nodes that the
-extracted flop and the arbiter leave nearly floating between edges; the cause is not pinned down
-further.
+## Fix (partial; the cause stays open)
+- Gear stopped sooner, with the same message (43.7 ns; 39.7 ns with 1 GOhm shunts).
+- Trap with 1 TOhm shunts on every node (`rshunt=1e12`) ran the settling deck to 187.7 ns, then
+  stopped the same way.
+- Trap with 1 GOhm shunts (`rshunt=1e9`, at most 0.7 nA a node; 0.06 ps of static phase error
+  on vctrl and vcp together) and 50 Newton iterations a point (`itl4=50`) is what the loop decks
+  use now. Runs still stop at times: in the CI run of 2026-12-20 the tt transistor run stopped
+  36.2 ns in at 2.8 ps and ran through at 2.6 ps; the tt settling run (run folder copy, after the
+  start fix) stopped 105 ns in at 2.8 ps and ran through at 2.6 ps.
+- So bench/loop runs a stopped loop run again at a 7% shorter maximum step, twice at most, and
+  prints loop_retries. Looser tolerances (vntol 10 uV, abstol 10 pA; reltol 2e-3) stopped sooner
+  (6.5 and 27.1 ns) and are not used.

@@ -68,8 +68,8 @@ figures name their command.
 | static_phase_error | <= 12 ps over 20 seeds | none (pfd bench without mismatch: zero at -0.03 ps, tt) | schematic | pfdcp bench not built | pending |
 | lock_tt | <= 20 ps at tt | transistor run: 28 VCO edges in each of 10 feedback periods, phase error 109.4 to 37.2 ps, vctrl +1.46 mV; settling run: lock_pe_ps 10.9 ps (largest over the last 8 of 64 cycles; settled at -10.4 ps, settle_ns 117, spur -65.0 dBc) | transistor run + settling run (split) | transistor run: CI run; settling run: run folder copy of the bench's settling part after the start fix (see run time) | met in the run named; the CI run of 2026-12-20 before the start fix had refused the settling run (loop-settle-start note); the landing CI prints the row |
 | lock_corners | <= 20 ps at every corner | ss 13.5 ps (before the start fix); tt see lock_tt; ff no figure | split runs | CI run (ss before the start fix) | pending: ff gives no figure |
-| ref_spur | <= -32 dBc at ss | -65.4 dBc (ss) | settling run (behavioural VCO carries the control ripple) | CI run, ss (before the start fix) | met |
-| power | <= 12 mW at tt | 2.53 mW (tt); 1.84 mW at ss | transistor run (every block on transistors, 10 cycles at 7 GHz) | CI run, tt | met |
+| ref_spur | <= -32 dBc at ss | -65.4 dBc (ss) | settling run (behavioural VCO carries the control ripple) | CI run, ss (before the start fix) | met in that run; the ss settling run has not been run since the start fix |
+| power | <= 12 mW at tt | 2.53 mW (tt); 1.84 mW at ss | transistor run (every block on transistors, 10 cycles at 7 GHz) | CI run, tt (the transistor run is unchanged by the start fix) | met |
 | model_settling, model_peak_error | <= 20% | none | model against transistors | model not built | pending |
 | logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | none | logic | logic bench not built | pending |
 | flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | none | layout of the logic | flow not built | pending |

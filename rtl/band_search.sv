@@ -12,6 +12,8 @@
 // rejected, at bit k), so its count is at hand with no sixth count. The result is the nearer
 // of B and B + 1 to the target (B on a tie); at B = 15 there is no B + 1 and B is kept.
 //
+// The pins show the MSB trial from the start cycle on (never the last result or band 0).
+//
 // Cycles: 5 * (4 settle + 1 start + 32 count + 1 done) = 190 at the defaults, and one to
 // choose (the sequencer's step is 193 cycles with its hand-overs: seq.sv header).
 module band_search (
@@ -151,7 +153,9 @@ module band_search (
     end
   end
 
-  assign band_o = code_q;
+  // In the start cycle code_q still holds the last result (0 after reset): the pins show the
+  // MSB trial code at once, so band 0 (the ring's top) never reaches the divider at the start.
+  assign band_o = start_i ? 4'b1000 : code_q;
   assign done_o = done_q;
 
 endmodule

@@ -342,6 +342,22 @@ void test_monitor(const Params& p) {
     }
 }
 
+// The band search starts at the MSB code: the band pins never show band 0 (the ring's top, which
+// the divider would then see) at the search's start or anywhere in a calibration whose result is
+// not band 0 (pending band-search-start: for one reference cycle they did).
+void test_band_search_start(const Params& p) {
+    for (unsigned n : {19u, 24u}) {
+        Straps s;
+        s.n = n;
+        Loop loop(p, s, 0.0);
+        const ColdStart cs = cold_start(loop);
+        check(cs.locked && cs.band != 0, "cold start locks away from band 0, N = " + std::to_string(n));
+        long zeros = 0;
+        for (const Cycle& c : loop.cycles()) zeros += c.out.band == 0 ? 1 : 0;
+        near(double(zeros), 0, 0, "reference cycles with band 0 on the pins, N = " + std::to_string(n));
+    }
+}
+
 // A pump wired with its sign flipped must not lock, from a cold start or from a phase step.
 void test_sign_flip(const Params& p) {
     for (int sign : {+1, -1}) {
@@ -472,6 +488,7 @@ int main(int argc, char** argv) {
         test_params(text);
         const Params p = parse_params(text, path);
         test_count(p);
+        test_band_search_start(p);
         test_sign_flip(p);
         test_monitor(p);
         test_recursion();

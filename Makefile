@@ -15,13 +15,14 @@ N ?= 28
 CONFIG := signoff/balro.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all test meas cosim loop model signoff clean wireloads
+.PHONY: all test meas cosim loop model signoff clean
 
 all: meas cosim model-build
 
 include rtl/rtl.mk
 include model/model.mk
 include bench/blocks.mk
+include bench/margins.mk
 
 meas:
 	$(MAKE) -C meas
@@ -31,6 +32,7 @@ test: meas model-build
 	$(MAKE) -C meas test
 	$(MAKE) model-test
 	$(MAKE) rtl-lint
+	$(MAKE) margins-test
 
 # The whole loop on transistors at one corner, with the logic co-simulated (bench loop_full).
 loop: all
@@ -41,9 +43,6 @@ model: model-build
 	@test -f build/params/params_$(CORNER).txt || { \
 	  echo "make model: no build/params/params_$(CORNER).txt (run make blocks CORNER=$(CORNER) first)" >&2; exit 1; }
 	build/model/balro_model figures --params build/params/params_$(CORNER).txt
-
-wireloads:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 # The project's sign-off: only a last line SIGNOFF PASS is signed off.
 signoff: all

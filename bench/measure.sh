@@ -30,6 +30,8 @@
 
 MEAS_ROOT=${MEAS_ROOT:-$(pwd)}
 MEAS_BIN=$MEAS_ROOT/build/meas/balro_meas
+# the level files vco.sp, divider.sp, balro.sp (the caller may name a folder of candidate blocks)
+MEAS_LEVELS=${MEAS_LEVELS:-$MEAS_ROOT/blocks}
 
 calc() { awk "BEGIN { printf \"%.9g\", $* }"; }
 die() { echo "measure: $*" >&2; exit 1; }
@@ -75,8 +77,8 @@ meas_init() {  # $1 parameter file (absolute path)
   : "${SIGNOFF_DIR:?run me through signoff}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
   : "${SIGNOFF_CORNER:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_FREF:?}"
   : "${SIGNOFF_RFAC:?}" "${SIGNOFF_CFAC:?}"
-  for f in "$MEAS_BIN" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$MEAS_ROOT/blocks/vco.sp" \
-           "$MEAS_ROOT/blocks/divider.sp" "$MEAS_ROOT/blocks/balro.sp"; do
+  for f in "$MEAS_BIN" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$MEAS_LEVELS/vco.sp" \
+           "$MEAS_LEVELS/divider.sp" "$MEAS_LEVELS/balro.sp"; do
     [ -f "$f" ] || die "missing $f (run make all)"
   done
   command -v ngspice > /dev/null || die "ngspice not found"
@@ -195,8 +197,8 @@ ring_deck_head() {  # $1 band, $2 title, $3 vctrl source
   echo "* Balro model bench: $2 (band $1, VCO loaded by the divider)"
   meas_header
   cat <<EOD
-.include $MEAS_ROOT/blocks/vco.sp
-.include $MEAS_ROOT/blocks/divider.sp
+.include $MEAS_LEVELS/vco.sp
+.include $MEAS_LEVELS/divider.sp
 $(band_bits $1)
 * vctrl held by the bench
 Vc vctrl 0 $3
@@ -345,8 +347,8 @@ cin_deck() {  # $1 band, $2 vmid, $3 step sign
   echo "* Balro model bench: running ring's vctrl input charge, step $s x 10 mV"
   meas_header
   cat <<EOD
-.include $MEAS_ROOT/blocks/vco.sp
-.include $MEAS_ROOT/blocks/divider.sp
+.include $MEAS_LEVELS/vco.sp
+.include $MEAS_LEVELS/divider.sp
 $(band_bits $b)
 * vctrl from the source through an ammeter (no filter: the charge is the ring's alone)
 Vc vcs 0 pwl(0 $vmid 2.5n $vmid 2.52n $(calc "$vmid + $s*0.01"))
@@ -677,7 +679,7 @@ meas_leak() {
   { echo "* Balro model bench: leakage into vctrl, pump and force path off"
     meas_header
     cat <<EOD
-.include $MEAS_ROOT/blocks/vco.sp
+.include $MEAS_LEVELS/vco.sp
 Xbias iref vlo vmid vhi vdd vdd 0 bias_gen
 Xfrc vlo vmid vhi 0 0 0 vctrl vcp vdd 0 vctrl_force
 Xlf vctrl vcp 0 loop_filter
@@ -718,7 +720,7 @@ EOD
 meas_area() {
   local t0
   t0=$(date +%s)
-  cat "$SIGNOFF_NETLIST" "$MEAS_ROOT/blocks/vco.sp" "$MEAS_ROOT/blocks/divider.sp" "$MEAS_ROOT/blocks/balro.sp" > area_netlist.sp
+  cat "$SIGNOFF_NETLIST" "$MEAS_LEVELS/vco.sp" "$MEAS_LEVELS/divider.sp" "$MEAS_LEVELS/balro.sp" > area_netlist.sp
   awk -v top=balro '
     function si(s,   u, x) { s = tolower(s); if (!match(s, /^[-+]?[0-9.]+(e[-+]?[0-9]+)?/)) return "nan"
       x = substr(s, 1, RLENGTH) + 0; u = substr(s, RLENGTH + 1)

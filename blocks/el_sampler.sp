@@ -30,6 +30,11 @@ Ns_kn1  sk2 q   vss vss nmos_lvt nfin=1 l=20n
 Cw_m1 m1 vss {cwl*cfac*wlf}
 Cw_m2 m2 vss {cwl*cfac*wlf}
 Cw_s1 s1 vss {cwl*cfac*wlf}
+* the keepers' stack nodes carry their local wire too (docs/notes/mon-counter-stack-nodes.md)
+Cw_mk1 mk1 vss {cwl*cfac*wlf}
+Cw_mk2 mk2 vss {cwl*cfac*wlf}
+Cw_sk1 sk1 vss {cwl*cfac*wlf}
+Cw_sk2 sk2 vss {cwl*cfac*wlf}
 .ends el_dff
 
 .subckt el_sampler ref fb el vdd vss
@@ -86,4 +91,9 @@ Cw_c2 c2 vss {cwl*cfac*wlf}
 Cw_c3 c3 vss {cwl*cfac*wlf}
 Cw_ckb ckb vss {cwl*cfac*wlf}
 Cw_ck ck vss {cwl*cfac*wlf}
+* stack nodes of the arbiter's and the capture NANDs, the same on both halves
+Cw_xm xm vss {cwl*cfac*wlf}
+Cw_ym ym vss {cwl*cfac*wlf}
+Cw_a1 a1 vss {cwl*cfac*wlf}
+Cw_a2 a2 vss {cwl*cfac*wlf}
 .ends el_sampler

@@ -39,6 +39,10 @@ Nkp2 x   en  k1  vdd pmos_lvt nfin={mon_nf_kp} l=20n
 Nkn2 x   enb k2  vss nmos_lvt nfin={mon_nf_kp} l=20n
 Nkn1 k2  y   vss vss nmos_lvt nfin={mon_nf_kp} l=20n
 Cw_x x vss {cwl*cfac*wlf}
+* the keeper's stack nodes carry their local wire too (without it the 2.8 ps transient stopped
+* at the count 11 -> 12: docs/notes/mon-counter-stack-nodes.md)
+Cw_k1 k1 vss {cwl*cfac*wlf}
+Cw_k2 k2 vss {cwl*cfac*wlf}
 .ends mon_lat
 
 * ---- C2MOS latch: transparent while en = 1: x = !d, y = !x; clocked keeper x = !y while en = 0 ----
@@ -62,6 +66,11 @@ Nkp2 x   en  k1  vdd pmos_lvt nfin={mon_nf_kp} l=20n
 Nkn2 x   enb k2  vss nmos_lvt nfin={mon_nf_kp} l=20n
 Nkn1 k2  y   vss vss nmos_lvt nfin={mon_nf_kp} l=20n
 Cw_x x vss {cwl*cfac*wlf}
+* local wire on the stack nodes of the clocked inverter and the keeper, as in mon_lat
+Cw_c1 c1 vss {cwl*cfac*wlf}
+Cw_c2 c2 vss {cwl*cfac*wlf}
+Cw_k1 k1 vss {cwl*cfac*wlf}
+Cw_k2 k2 vss {cwl*cfac*wlf}
 .ends mon_latc
 
 .subckt mon_counter clk g0 g1 g2 g3 g4 rst vdd vss

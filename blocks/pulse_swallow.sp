@@ -18,7 +18,11 @@
 * Devices 1 fin except the clock inverter, each flop's mq gate and slave gate (2 fins; the mq
 * gate's reset device in the parallel half 1 fin), and the fb and mc drivers; slave keepers
 * 1 fin at psw_lk length.
-* Sized for clk up to 3.5 GHz (13.8 GHz / 4). 108 devices (54 here, 3 flops of 18).
+* Sized for clk up to 3.5 GHz (13.8 GHz / 4) in the first cut; measured with the TSPC prescaler
+* (div bench, N = 16, 19, 27, 28): counts right with the divider's input at 1.25 times the ring's
+* own top, pck up to 6.0 GHz at ff -40 C (24.1 GHz in) and 2.8 GHz at ss 125 C (11.2 GHz in).
+* mc must settle within four input cycles of a pck edge (prescaler45 samples it at the edge that
+* ends the prescaler cycle). 108 devices (54 here, 3 flops of 18).
 .param psw_lk = 100n
 
 .subckt pulse_swallow clk p0 p1 p2 s0 s1 rst mc fb vdd vss

@@ -1,6 +1,6 @@
 * ref_buffer: the reference input buffer (architecture section 1: ref_in -> buf). Two inverters
 * in series (non-inverting) between the IP's ref pin and the two users of the reference inside the
-* IP: the PFD's kit flop DFFASRHQNx1 (its RC-extracted CLK pin, about 0.5 fF) and the early/late
+* IP: the PFD's flop (its clock inverter, 2+2 fins) and the early/late
 * sampler's ref input (arbiter NAND 3+3 fins and capture NAND 1+1+1 fins: 9 fins), plus the global
 * wire between them: about 2 fF in all.
 * Why it is there: the pin's own source (the reference generator's 1 kOhm in the benches, a pad or

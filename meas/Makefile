@@ -1,10 +1,11 @@
 # Makefile of balro_meas, the loop bench's measurement tool, and of its tests.
 #   make -C meas          builds $(BUILD)/balro_meas
 #   make -C meas test     builds and runs the tests against signals of known answer
+#                         (test_meas, and test_gray for graycheck)
 BUILD ?= ../build/meas
 CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Wpedantic
-LIB_SRC := wave.cpp edges.cpp figures.cpp cli.cpp
+LIB_SRC := wave.cpp edges.cpp figures.cpp gray.cpp cli.cpp
 LIB_OBJ := $(LIB_SRC:%.cpp=$(BUILD)/%.o)
 HDR := $(wildcard *.h)
 
@@ -23,8 +24,12 @@ $(BUILD)/balro_meas: $(LIB_OBJ) $(BUILD)/main.o
 $(BUILD)/test_meas: $(LIB_OBJ) $(BUILD)/tests/test_meas.o
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-test: $(BUILD)/test_meas $(BUILD)/balro_meas
+$(BUILD)/test_gray: $(LIB_OBJ) $(BUILD)/tests/test_gray.o
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+test: $(BUILD)/test_meas $(BUILD)/test_gray $(BUILD)/balro_meas
 	$(BUILD)/test_meas $(BUILD)/tests/work
+	$(BUILD)/test_gray $(BUILD)/tests/work_gray
 
 $(BUILD) $(BUILD)/tests:
 	mkdir -p $@

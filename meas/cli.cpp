@@ -16,6 +16,7 @@
 
 #include "edges.h"
 #include "figures.h"
+#include "gray.h"
 #include "wave.h"
 
 namespace meas {
@@ -62,6 +63,18 @@ const char* kUsage =
     "        line of names, then rows of numbers, in any order; x need not be first nor\n"
     "        increasing); needs at least 3 distinct x; prints fit_c0 fit_c1 fit_c2 (%.10g,\n"
     "        units of y and x) fit_rms (rms residual, unit of y) fit_points\n"
+    "  graycheck --file F --clk COL --pck COL --g G4,G3,G2,G1,G0 --qn Q4,Q3,Q2,Q1,Q0\n"
+    "        --vdd V --from T0 --cycles C [--window 150e-12] [--near 25e-12] [--out FILE]\n"
+    "        the reference domain's reading of the 5-bit Gray count: flops clocked at the\n"
+    "        rising edges r_k of clk (the first C+2 at or after T0) give QN (inverted data),\n"
+    "        read at r_k+1; decoded Gray -> binary, differenced mod 32 and compared with the\n"
+    "        rising pck edges in [r_k-1, r_k); a cycle is an error when the difference is off\n"
+    "        by more than 1, a QN level lies in 0.25..0.75 V/vdd, or the reading is not the\n"
+    "        pck edges since T0 plus one offset (mod 32), edges in the last --window before\n"
+    "        r_k optional; prints gray_errors gray_cycles gray_delta_errors gray_abs_errors\n"
+    "        gray_unresolved gray_near_samples (samples within --near of a G transition)\n"
+    "        gray_min_gap_ps gray_phase_bins (of 20, r_k's phase in its pck period)\n"
+    "        gray_offset; --out writes one row a cycle\n"
     "Times in seconds, voltages in volts, frequencies in hertz. Columns by header name\n"
     "(case-insensitive); a bare node name x also matches v(x).\n";
 
@@ -319,6 +332,73 @@ int cmd_fit2(const std::vector<std::string>& a, std::ostream& out) {
     return 0;
 }
 
+// comma-separated column names
+std::vector<std::string> split_cols(const std::string& s) {
+    std::vector<std::string> v;
+    std::size_t a = 0;
+    while (true) {
+        const std::size_t b = s.find(',', a);
+        v.push_back(s.substr(a, b == std::string::npos ? std::string::npos : b - a));
+        if (b == std::string::npos) break;
+        a = b + 1;
+    }
+    return v;
+}
+
+int cmd_graycheck(const std::vector<std::string>& a, std::ostream& out) {
+    Opts o(a, {"file", "clk", "pck", "g", "qn", "vdd", "from", "cycles", "window", "near", "out"});
+    const Wave w = read_wrdata(o.str("file"));
+    const std::vector<std::string> gn = split_cols(o.str("g")), qn = split_cols(o.str("qn"));
+    if (gn.size() != kGrayBits || qn.size() != kGrayBits)
+        throw Usage("--g and --qn each name 5 columns, bit 4 first");
+    const double vdd = o.num("vdd"), vth = vdd / 2, from = o.num("from");
+    const double cyc_d = o.num("cycles");
+    if (cyc_d < 1 || cyc_d != std::floor(cyc_d) || cyc_d > 1e6)
+        throw Usage("option --cycles must be a whole number, at least 1");
+    const std::size_t cycles = static_cast<std::size_t>(cyc_d);
+    const Edges ec = find_edges(w.time(), w.column(o.str("clk")), vth, 0.0, from);
+    if (ec.rise.size() < cycles + 2)
+        throw MeasError("graycheck: fewer than cycles + 2 rising clk edges after --from");
+    const std::vector<double> r(ec.rise.begin(), ec.rise.begin() + cycles + 2);
+    std::vector<std::array<double, kGrayBits>> lv(cycles + 1);
+    for (int b = 0; b < kGrayBits; ++b) {
+        const auto& q = w.column(qn[b]);
+        for (std::size_t k = 0; k <= cycles; ++k) lv[k][b] = vdd - value_at(w.time(), q, r[k + 1]);
+    }
+    const Edges ep = find_edges(w.time(), w.column(o.str("pck")), vth);
+    std::vector<double> moves;
+    for (int b = 0; b < kGrayBits; ++b) {
+        const Edges eg = find_edges(w.time(), w.column(gn[b]), vth);
+        moves.insert(moves.end(), eg.rise.begin(), eg.rise.end());
+        moves.insert(moves.end(), eg.fall.begin(), eg.fall.end());
+    }
+    const GrayCheck c = gray_check(r, lv, vdd, ep.rise, moves, from, o.num("window", 150e-12),
+                                   o.num("near", 25e-12));
+    if (o.has("out")) {
+        std::ofstream f = open_out(o.str("out"));
+        f << "k t_ns code bin pulses delta lo hi unresolved delta_bad abs_bad gap_ps phase_bin\n";
+        char buf[160];
+        for (std::size_t k = 0; k < c.rows.size(); ++k) {
+            const GrayCycle& y = c.rows[k];
+            std::snprintf(buf, sizeof buf, "%zu %.6f %d %d %d %d %d %d %d %d %d %.2f %d\n", k,
+                          y.t * 1e9, y.code, y.bin, y.pulses, y.delta, y.lo, y.hi,
+                          y.unresolved ? 1 : 0, y.delta_bad ? 1 : 0, y.abs_bad ? 1 : 0,
+                          y.gap * 1e12, y.phase_bin);
+            f << buf;
+        }
+    }
+    print(out, "gray_errors", static_cast<double>(c.errors));
+    print(out, "gray_cycles", static_cast<double>(c.cycles));
+    print(out, "gray_delta_errors", static_cast<double>(c.delta_errors));
+    print(out, "gray_abs_errors", static_cast<double>(c.abs_errors));
+    print(out, "gray_unresolved", static_cast<double>(c.unresolved));
+    print(out, "gray_near_samples", static_cast<double>(c.near_samples));
+    print(out, "gray_min_gap_ps", c.min_gap * 1e12, "%.4g");
+    print(out, "gray_phase_bins", static_cast<double>(c.phase_bins));
+    print(out, "gray_offset", static_cast<double>(c.offset));
+    return 0;
+}
+
 }  // namespace
 
 int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
@@ -339,6 +419,7 @@ int run(const std::vector<std::string>& args, std::ostream& out, std::ostream& e
         if (cmd == "freq") return cmd_freq(args, out);
         if (cmd == "count") return cmd_count(args, out);
         if (cmd == "fit2") return cmd_fit2(args, out);
+        if (cmd == "graycheck") return cmd_graycheck(args, out);
         err << "balro_meas: unknown subcommand '" << cmd << "'\n" << kUsage;
         return 2;
     } catch (const Usage& e) {

@@ -97,10 +97,15 @@ BandPick expected_band(const Params& p, const Ring& r, unsigned n) {
 
 // Trim rule (trim_cal.sv): trim = clamp(round(K P / dK) - 8, 0, 15), dK the 128-cycle count
 // from vlo to vhi.
-double expected_trim_x(const Params& p, const Ring& r, unsigned band, unsigned n, unsigned k) {
+// The Kvco count difference dK (prescaler pulses, vhi count minus vlo count over 128 cycles) that
+// the table gives in `band` at N.
+double expected_dk(const Params& p, const Ring& r, unsigned band, unsigned n) {
     const unsigned pp = n / 4;
-    const double dk = 128.0 * pp * (r.f(band, p.vhi_v) - r.f(band, p.vlo_v)) / (n * p.fref);
-    return k * pp / dk - 8.0;
+    return 128.0 * pp * (r.f(band, p.vhi_v) - r.f(band, p.vlo_v)) / (n * p.fref);
+}
+
+double expected_trim_x(const Params& p, const Ring& r, unsigned band, unsigned n, unsigned k) {
+    return k * (n / 4) / expected_dk(p, r, band, n) - 8.0;
 }
 
 // ---- cold start -------------------------------------------------------------------------
@@ -288,10 +293,12 @@ private:
         ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
         const BandPick want = expected_band(c.p, ring, n);
         const double tx = expected_trim_x(c.p, ring, cs.band, n, kTrimKDefault);
-        // dK is counted to +-2 pulses (two 128-cycle counts, +-1 each): +-1% of K P / dK
-        // near the middle of the trim range, +-0.2 in x.
-        const double t_lo = std::clamp(std::floor(tx - 0.2 + 0.5), 0.0, 15.0);
-        const double t_hi = std::clamp(std::floor(tx + 0.2 + 0.5), 0.0, 15.0);
+        // dK is counted to +-2 pulses (two 128-cycle counts, +-1 each), so x + 8 = K P / dK is
+        // known to +-2 / dK of itself: +-0.2 in x at dK near 200, +-0.45 at dK near 95 (N = 16
+        // in a slow band; the old fixed +-0.2 held only for the larger counts).
+        const double dx = (tx + 8.0) * 2.0 / expected_dk(c.p, ring, cs.band, n);
+        const double t_lo = std::clamp(std::floor(tx - dx + 0.5), 0.0, 15.0);
+        const double t_hi = std::clamp(std::floor(tx + dx + 0.5), 0.0, 15.0);
         const bool band_ok = cs.band == want.band || (want.near_tie && cs.band == want.alt);
         const bool trim_ok = cs.trim >= t_lo - 1e-9 && cs.trim <= t_hi + 1e-9;
         const bool in_win = cs.v_lock >= c.p.win_lo_v && cs.v_lock <= c.p.win_hi_v;
@@ -303,7 +310,7 @@ private:
         std::string d = "lock " + std::string(cs.locked ? "yes" : "no") + fmt(" %.3f us", cs.lock_us) +
                         ", band " + std::to_string(cs.band) + " (expected " +
                         std::to_string(want.band) + (want.near_tie ? " or " + std::to_string(want.alt) : "") +
-                        "), trim " + std::to_string(cs.trim) + fmt(" (expected %.2f rounded)", tx) +
+                        "), trim " + std::to_string(cs.trim) + fmt(" (expected %.2f", tx) + fmt(" +- %.2f rounded)", dx) +
                         fmt(", vctrl at lock %.4f V", cs.v_lock) +
                         fmt(" (window %.3f..", c.p.win_lo_v) + fmt("%.3f)", c.p.win_hi_v) +
                         ", cal_fail " + std::to_string(cs.cal_fail) + ", lol " + std::to_string(cs.lol) +

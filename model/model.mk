@@ -29,7 +29,7 @@ MODEL_VLIB := $(MODEL_VOBJ)/libVbalro_ctrl.a $(MODEL_VOBJ)/libverilated.a
 .PHONY: model-build model-test
 
 model-build: $(MODEL_DIR)/balro_model $(MODEL_DIR)/balro_plot $(MODEL_DIR)/test_model \
-             $(MODEL_DIR)/logic_bench
+             $(MODEL_DIR)/logic_bench $(MODEL_DIR)/balro_tuning_plot
 
 # Verilate balro_ctrl. Warnings are rtl-lint's business (make rtl-lint); here they do not stop
 # the build. The library's name and the generated header are checked after the build.
@@ -68,6 +68,20 @@ $(MODEL_DIR)/balro_model: $(MODEL_DIR)/main.o $(MODEL_LIB_OBJ) $(MODEL_MEAS_OBJ)
 $(MODEL_DIR)/balro_plot: $(MODEL_DIR)/plot_main.o $(MODEL_DIR)/plot.o
 	$(MODEL_LINK)
 
+# The ring's tuning curves (f and local Kvco over the pump's window, every band of one run of
+# the tuning bench bench/tuning.sp) as a PNG: model/tuning_plot.cpp, tested against logs of
+# known answer by model/tests/tuning_plot_test.sh (part of model-test).
+#   build/model/balro_tuning_plot --log build/signoff/NAME.sim.tuning/spec/tuning/C_temp_T/run.log \
+#     --out docs/plots/tuning_C_T.png --title "... (the run)"
+$(MODEL_DIR)/balro_tuning_plot: $(MODEL_DIR)/tuning_plot.o $(MODEL_DIR)/plot.o
+	$(MODEL_LINK)
+
+.PHONY: tuning-plot-test
+tuning-plot-test: $(MODEL_DIR)/balro_tuning_plot
+	bash model/tests/tuning_plot_test.sh $(MODEL_DIR)/balro_tuning_plot $(MODEL_DIR)/tuning_test
+
+model-test: tuning-plot-test
+
 $(MODEL_DIR)/test_model: $(MODEL_DIR)/tests/test_model.o $(MODEL_LIB_OBJ) $(MODEL_MEAS_OBJ) $(MODEL_VLIB)
 	$(MODEL_LINK)
 
@@ -99,3 +113,6 @@ model-plot: $(MODEL_DIR)/balro_model $(MODEL_DIR)/balro_plot
 	  --panel "control voltage (V)" --series $$tr:t_us:vctrl_v:vctrl --series $$tr:t_us:vcp_v:vcp \
 	  --panel "band code" --series $$tr:t_us:band && \
 	echo "model-plot: wrote $$png"
+
+# the jitter estimate (balro_jitter) and its tests
+include model/noise.mk

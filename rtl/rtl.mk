@@ -13,7 +13,7 @@ COSIM_DIR  := build/cosim
 COSIM_SO   := $(COSIM_DIR)/balro_cosim.so
 
 # Port order that d_cosim sees (generated header of the Verilated top, ranges only);
-# benches/cosim_smoke.sp and the loop deck list their nodes in this order.
+# bench/cosim_smoke.sp and the loop deck list their nodes in this order.
 COSIM_IN_ORDER  := loop_i,22,0) bus_i,20,0)
 COSIM_OUT_ORDER := loop_o,17,0) bus_o,19,0)
 

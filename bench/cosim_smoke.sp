@@ -3,7 +3,7 @@ cosim_smoke: balro_ctrl co-simulated through d_cosim; reset codes from the strap
 * rises) while the reference is still stopped; the reference then starts at 10 ns, a write on
 * the register port at the ref edge at 22 ns loads BAND_TRIM, and rdata reads CTRL, ID and
 * BAND_TRIM. No transistors: run from the project root (the model card names the library by a
-* path relative to it) after `make cosim`:  ngspice -b benches/cosim_smoke.sp
+* path relative to it) after `make cosim`:  ngspice -b bench/cosim_smoke.sp
 * Straps: OVR = 1 (no calibration: band and trim from the straps), N = 27 (P 6, S 3), band 9, trim 6.
 * Written: BAND_TRIM = 0x00A5 (band 5, trim 10).
 *

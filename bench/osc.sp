@@ -4,7 +4,7 @@ osc: ring VCO tuning table f(out) over bands 0..15 at vctrl = 0.28*vdd and 0.68*
 * vctrl comes from a source through 1 kOhm onto the loop filter's C2 (1.74 pF); the band bits
 * come from sources through 1 kOhm (logic outputs). Each point: a transient from its operating
 * point with the ring nodes held (below), with a maximum step of
-* a 250th of the period (0.34 ps at 12 GHz, 0.4 ps at 10 GHz), at most 1 ps; f = 3 periods / (rise 5 - rise 2)
+* a 150th of the period (0.56 ps at 12 GHz), at most 1 ps; f = 3 periods / (rise 5 - rise 2)
 * at vdd/2 on out, after start-up.
 * Prints, in GHz: fmin_ghz = f(band 15, window bottom), fmax_ghz = f(band 0, window top),
 * the table flo_bNN_ghz / fhi_bNN_ghz, fine_ratio_min = least fhi/flo;
@@ -18,7 +18,12 @@ osc: ring VCO tuning table f(out) over bands 0..15 at vctrl = 0.28*vdd and 0.68*
 * overlap_min_pct = min over B = 0..14 of 100*(fhi(B+1) - flo(B)) / min(span B, span B+1),
 * where a pair out of order (band B+1 not lower at either window end) scores -100 (R14);
 * kvco_7g_ghz_per_v: local gain (+-0.03*vdd) at 7 GHz, in the band holding 7 GHz nearest the
-* window's middle; osc_power_mw: the vco's supply (ring, bias, three buffers) there.
+* window's middle; osc_power_mw: the vco's supply (ring, bias, three buffers) there. The point
+* where f = 7 GHz is found on the curve, not on the straight line between the window's ends: one
+* transient at the straight line's estimate, then one false-position step from it towards the
+* window end on the other side of 7 GHz (kvco_7g_vfr: vctrl/vdd of that point; kvco_7g_f_ghz: f
+* at the estimate). A tuning curve that bends put the straight line's point far off 7 GHz
+* (design review L13: at ss -40 C it read 1.67 GHz/V in the curve's flat foot).
 .include blocks/vco.sp
 .param vfr = 0.28
 .param bs0 = 0 bs1 = 0 bs2 = 0 bs3 = 0
@@ -52,9 +57,9 @@ Cw_pout pout 0 {cwg*cfac*wlf}
 * (pull-down on); each output held at vdd/2 by a source, whose current is the stage's source or
 * sink current at mid-swing with the ring's own bias: irise_*_ua, ifall_*_ua and
 * rf_*_pct = 100*(irise/ifall - 1) at both window ends. DC: read in each band-0 transient.
-Xrbc vctrl vbpc vdd 0 ring_bias
-Xsu  0   xou vctrl vbpc 0 0 0 0 vdd 0 ring_stage
-Xsd  vdd xod vctrl vbpc 0 0 0 0 vdd 0 ring_stage
+Xrbc vctrl vbnc vbpc vdd 0 ring_bias
+Xsu  0   xou vctrl vbnc vbpc 0 0 0 0 vdd 0 ring_stage
+Xsd  vdd xod vctrl vbnc vbpc 0 0 0 0 vdd 0 ring_stage
 Vou  xou 0 {vdd/2}
 Vod  xod 0 {vdd/2}
 * start: the three ring nodes held at a consistent state (n1 low, n2 high, n3 low) in the
@@ -66,6 +71,12 @@ Vod  xod 0 {vdd/2}
 * point at ss -40 C had no solution (docs/notes/ring-osc-bench-start.md); 1 GOhm leaks at most
 * 0.7 nA a node, nothing against the microamperes on every node of the ring and buffers.
 .options rshunt=1e9 itl1=2000 itl6=400
+* vbn and vbp given as a first guess to the operating point (not held): at ff -40 C, band 3 at
+* the window top, the transient's operating point with the ring nodes held failed ('timestep too
+* small') after ring_bias got its follower, and converged with these guesses
+* (docs/notes/ring-osc-bench-start.md)
+.nodeset v(xvco.vbn)={vfr*vdd+0.26} v(xvco.vbp)={vdd*(0.6-0.35*vfr)}
+.nodeset v(vbnc)={vfr*vdd+0.26} v(vbpc)={vdd*(0.6-0.35*vfr)}
 .control
 set num_threads=1
 * every vector the loop writes is made here, before any analysis, so it lives in the const
@@ -89,6 +100,7 @@ let q1 = 0
 let q2 = 0
 let q3 = 0
 let v7 = 0.5
+let f7 = 0
 let vp = 0.5
 let vm = 0.5
 let fp = 0
@@ -111,11 +123,13 @@ while bb < 16
   alterparam bs2 = $&q2
   alterparam bs3 = $&q3
   * window top: the next band is at most ~18% below the last one; 5 periods + start;
-  * max step a 250th of the period (0.34 ps at 12 GHz), at most 1 ps
+  * max step a 150th of the period (0.56 ps at 12 GHz), at most 1 ps: three times the 50 a
+  * period that frequency needs; a 250th gave the same table within 0.015% at ss 125 C and ran
+  * 334 s against 261 s on the same loaded machine (docs/notes/ring-osc-bench-start.md)
   alterparam vfr = 0.68
   reset
   let tstop = 5.0/(0.82*fest*1e9) + 0.1e-9
-  let tmax = 1/(250*fest*1e9)
+  let tmax = 1/(150*fest*1e9)
   if tmax > 1e-12
     let tmax = 1e-12
   end
@@ -141,7 +155,7 @@ while bb < 16
   alterparam vfr = 0.28
   reset
   let tstop = 5.0/(0.66*fest*1e9) + 0.1e-9
-  let tmax = 1.5/(250*fest*1e9)
+  let tmax = 1.4/(150*fest*1e9)
   if tmax > 1e-12
     let tmax = 1e-12
   end
@@ -268,10 +282,29 @@ if ksel >= 0
   alterparam bs2 = $&q2
   alterparam bs3 = $&q3
   let v7 = 0.28 + vw*(7 - flo[$&bb])/(fhi[$&bb] - flo[$&bb])
+  let tstop = 5.0/(0.82*7e9) + 0.1e-9
+  let tmax = 1/(150*7e9)
+  * f at the straight line's estimate, then one false-position step towards the far window end
+  alterparam vfr = $&v7
+  reset
+  tran $&tmax $&tstop 0 $&tmax
+  let vh = mean(v(vdd))/2
+  meas tran t1 when v(out)=$&vh rise=2
+  meas tran t2 when v(out)=$&vh rise=5
+  let f7 = 3/(t2-t1)/1e9
+  if f7 < 7
+    let v7 = v7 + (0.68 - v7)*(7 - f7)/(fhi[$&bb] - f7)
+  else
+    let v7 = v7 - (v7 - 0.28)*(f7 - 7)/(f7 - flo[$&bb])
+  end
+  if v7 > 0.65
+    let v7 = 0.65
+  end
+  if v7 < 0.31
+    let v7 = 0.31
+  end
   let vp = v7 + 0.03
   let vm = v7 - 0.03
-  let tstop = 5.0/(0.82*7e9) + 0.1e-9
-  let tmax = 1/(250*7e9)
   alterparam vfr = $&vp
   reset
   tran $&tmax $&tstop 0 $&tmax
@@ -293,6 +326,8 @@ if ksel >= 0
   let kvco = (fp - fm)/(0.06*vdv)
   let pw = (ipv + imv)/2*vdv*1e3
   echo "kvco_band = $&ksel"
+  echo "kvco_7g_vfr = $&v7"
+  echo "kvco_7g_f_ghz = $&f7"
   echo "kvco_7g_ghz_per_v = $&kvco"
   echo "osc_power_mw = $&pw"
 end

@@ -1,7 +1,7 @@
 # div: the full N sweep cannot run in a few minutes on transistors
 
 ## Seen
-benches/div.sp runs, for each of N = 16..28, one transient from rst release to the fourth fb
+bench/div.sp runs, for each of N = 16..28, one transient from rst release to the fourth fb
 edge (3 fb periods), at 2.5 GHz and at the corner's top frequency, with a maximum step of 1 ps.
 A local copy of the deck at tt (own folder, signoff's header with the tt values; foreach
 restricted to 11e9, N = 16, 19, 22, 25, 28) took about 2 minutes for each N at 11 GHz.
@@ -25,7 +25,7 @@ Not fixed here. Choices, each cutting the 2.5 GHz sweep, which is 80% of the tim
 - or a `minutes` limit of about 150 for this development bench.
 
 ## Fix (taken)
-benches/div.sp now runs one transient a frequency (2.5 GHz and the corner's top) in which P
+bench/div.sp now runs one transient a frequency (2.5 GHz and the corner's top) in which P
 and S step through N = 16, 19, 27, 28, three fb periods each (sources through 1 kOhm with
 20 ps edges): 270 input cycles a frequency instead of about 1050. A short first run to the
 first fb edge after the release places the changes: P and s1 two input cycles before a load
@@ -39,3 +39,13 @@ at tt, 12 min 13 s at ff and 14 min 27 s at ss (wall time, other benches running
 machine); a copy of the deck at tt in the own folder took 12 min 4 s. The 2.5 GHz run (about 110 ns at
 a 1 ps maximum step, some 110 000 steps) is most of it: "a few minutes" is not reached with a
 1 ps step at 2.5 GHz.
+
+## Later (2026-12-21): the command bench bench/div
+The divider must now count from 2.5 GHz to the ring's own top +10% (design review L3), which the
+bench measures first, so `div` is a command bench (bench/div) with bench/div.sp as its sweep
+template: one fb period for each of N = 16, 19, 27, 28 a frequency (90 input cycles after a
+10-cycle first run), the sweep points 2.5 GHz, 1.1 and 1.25 times the ring's top, three ring
+runs. At tt 25 C with a middle sweep point and 1.5x: 484 s (ring deck 99 s, 2.5 GHz 113 s,
+middle 93 s, 1.1x 65 s, 1.25x 73 s, 1.5x 42 s; maximum step 2 ps: div-bench-step.md), over the
+6-minute budget; the middle and 1.5x points were left out (the ring runs at the bands for N = 16
+and 28 lie between 2.5 GHz and the top).

@@ -17,6 +17,6 @@ nearly undriven), and the fall-back gmin and source stepping then fail on the bi
 The gray bench met the same (mon-gray-ff-op.md).
 
 ## Fix
-Decks that hold the divider set `.options itl1=500` (benches/div.sp does; with it `op`
+Decks that hold the divider set `.options itl1=500` (bench/div.sp does; with it `op`
 converges at ff -40 C with the clock high or low and rst high or low, and no `uic` is
 needed). The loop deck must set it too if its operating point includes the divider.

@@ -22,7 +22,7 @@ that the SPICE instance cannot guess.
 (uint32) and stay in source order. The SPICE instance still has one input bracket and one
 output bracket (d_cosim numbers the bits across the ports in header order, MSB first within
 each). `make cosim` reads the generated `inputs.h` / `outputs.h` after every build and fails if
-the order or widths change. Run: `make cosim`, then `ngspice -b benches/cosim_smoke.sp` from
+the order or widths change. Run: `make cosim`, then `ngspice -b bench/cosim_smoke.sp` from
 the project root (`smoke_failures = 0`).
 
 ## Also met

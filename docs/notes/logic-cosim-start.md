@@ -1,7 +1,7 @@
 # logic: the co-simulated logic at time zero
 
 ## Seen
-1. `benches/cosim_smoke.sp` (run from the project root after `make cosim`): the operating
+1. `bench/cosim_smoke.sp` (run from the project root after `make cosim`): the operating
    point lists every d_cosim output at 0 V, and `t_div_rst_set = 3e-11`: div_rst, held by
    rst_n = 0 from t = 0, only rises 30 ps into the run. band, trim, p and s likewise read 0
    until then.

@@ -43,3 +43,8 @@ build/signoff/loop.sim.*/spec/*/tt):
   bits tied instead ('cause unrecorded') and with fb and el tied instead ('trouble with node
   xip.up'), so the bridges alone do not set it off.
 Not found yet. The retry at a 7% shorter step stays, and loop_retries counts it.
+
+## Found (L14, 2026-12-21)
+The remaining stops are not the bridges: at the tt settling run's stop (182.219 ns, reproduced by
+hand) no bridged input is near a threshold and no event is due; the nodes that ring step to step
+are the monitor counter's unloaded stack nodes. Cause, fix and runs: loop-stops.md.

@@ -28,3 +28,9 @@ early/late sampler and the flop) rings from step to step until Newton's iteratio
 - So bench/loop runs a stopped loop run again at a 7% shorter maximum step, twice at most, and
   prints loop_retries. Looser tolerances (vntol 10 uV, abstol 10 pA; reltol 2e-3) stopped sooner
   (6.5 and 27.1 ns) and are not used.
+
+## Later (2026-12-21)
+The shunts and retries treated symptoms. The stops that remained came from stiff nodes elsewhere:
+the monitor counter's and the early/late sampler's stack nodes without wire load (loop-stops.md)
+and, at ff, the VCO's unloaded buffer copies (loop-ff-buffer-load.md). A stop's 'trouble with
+node X' names the first unconverged node in the deck's order, not necessarily the stiff one.

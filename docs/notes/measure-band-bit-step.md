@@ -36,3 +36,10 @@ corners.
   Holding them moves the ring: at tt, band 0, vmid, 6..8 ns, 9.42481 GHz with 1 kOhm against
   9.41289 GHz held (-0.13%; with 1 kOhm the kick-back holds b0 about 1.8 mV below ground, which
   turns the off switches further off). At ff with 2.0 ps no deck needed it (see the ff file).
+
+## Later (2026-12-21): the cause was not the band bits
+The node that ngspice names is the first unconverged node in the deck's order; b0 is created
+first. The stiff nodes are the outputs of the VCO's buffer copies on the clock tap and the dummy,
+whose 60/48-fin last stages drive femtofarads (loop-ff-buffer-load.md). With cload on both, the
+loop bench's ff VCO deck runs at 2.8 ps. Until vco.sp carries that load, the 2.0 ps step at ff and
+meas_sim_bits stay.

@@ -1,7 +1,7 @@
 # ring: osc bench failures (operating point, start-up, run time)
 
 **1. Operating point failed at tt -40 C, band 15.** `signoff sim signoff/balro.toml osc --corner tt`
-(first version of benches/osc.sp, .ic on ring node n1 only): at temp -40, band 15, vctrl =
+(first version of bench/osc.sp, .ic on ring node n1 only): at temp -40, band 15, vctrl =
 0.68*vdd, gmin and source stepping failed ("Transient op failed, timestep too small ... trouble
 with node vctrl"); the next point's stop time came from that failed figure and its measure failed
 too. Cause: with only n1 clamped, stage 1 fights the clamp and Newton found no solution from the
@@ -49,3 +49,26 @@ well, with either version of ring_bias (`signoff sim CONFIG osc --corner tt --at
 ff; docs/notes/ring-bias-floor-ratio.md). The same deck without the copies still failed at ff
 -40 C (bands 5, 6, 9, 10, 15). Why the copies help is not known: the start is not robust by
 design yet, and an unrelated change may break it again.
+
+## Run time (issue 7)
+Seen: `signoff sim CONFIG osc --corner ss --at temp=125` (CONFIG = signoff/balro.toml with name =
+"ring") ran 334 s with the maximum step at a 250th of the period, on a machine at load
+10 (8 cores), against a CI budget of 4 minutes a point. Cause: every one of the 35 transients
+stepped at 250 points a period; the operating points and the rest take about 150 s of it (a straight line through the two runs below). Fix: a
+150th of the period (still three times the 50 a period that a frequency needs; at most 1 ps):
+261 s on the same loaded machine, and the whole table, fmin, fmax, overlap, fine ratio, Kvco, duty
+and rise/fall figures within 0.015% of the 250th's (same command, same blocks, one run each).
+
+## ff -40 C: the operating point again (issue 7)
+Seen: with ring_bias's follower (vbn), `signoff sim CONFIG osc --corner ff --at
+temp=-40` stopped at band 3, window top ("Transient op failed, timestep too small ... The operating
+point could not be simulated successfully"; the earlier follower, a 1-fin l=100n load with 50 fF,
+had converged there). A plain `op` of the same deck converged at every point tried; the transient's
+operating point, with the three ring nodes held by .ic, did not (own copy of the run's deck, band 3,
+5 and 15, both window ends: the top failed in all three). Cause: Newton's path from the held ring
+state to the bias loop's solution (the follower and the replica now form a longer chain from vctrl
+to vbp). Fix: `.nodeset` first guesses for vbn (vctrl + 0.26 V) and vbp (vdd*(0.6 - 0.35*vfr), a
+line through the values at ss 125 C) of the vco and the DC copies; they are not held. The same copy
+then converged at all six points, and the osc bench ran through at ff -40 C (163 s; figures in
+docs/notes/ring-tuning-flat-foot.md). The start is still not robust by design (review L6): a start
+that needs no operating point remains the proper fix.

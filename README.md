@@ -273,7 +273,8 @@ Open at the crossings (pending `crossings`): the pump's up/down mismatch at ff 1
 | monfe bench | 354 s (tt, on aabc4bb, a loaded machine) | monfe run tt |
 | loop bench, tt | 1938 s (32 min), no retry | loop run tt on aabc4bb, a loaded machine |
 | spec check | 2146 s (the loop bench stopped at its transistor run's check at every corner, so short) | CI |
-| whole CI (.ci/run, -j 8) | WALL | CI |
+| faults | 3524 s (fault 1 reruns the model bench at every corner; the machine also carried the single bench runs of aabc4bb and the margins runs) | CI |
+| whole CI (.ci/run, -j 8) | 5773 s (96 min; far over the 30-minute aim) | CI |
 
 ### CI run
 `.ci/run` on a clean clone of commit 6952cbe (the code of this issue before aabc4bb) with an empty
@@ -291,11 +292,12 @@ Not met:
   transistor run corrected with the wrong sign at tt, ss and ff (vctrl -41, -42, -51 mV in 10
   cycles): the detector's own flops started with dn set (docs/notes/loop-pfd-start-state.md). The
   ff transistor run went through its 10 cycles with no stop (L6, L14). Repaired in aabc4bb: the
-  loop run tt then meets every loop row (table); LOOPSSFF
+  loop run tt then meets every loop row (table); the same bench at ss and ff on aabc4bb was
+  started at 07:57 UTC (below, if it finished in the session).
 - static_phase_error at ff (pending: seed 2 has no operating point); flow rows (pending, issue 8).
-Faults: FAULTS
-Verdict: VERDICT. These rows were met before this issue (lock and loop rows, CI of 8599f70), so the
-run is red: the repairs of aabc4bb are shown by single bench runs at tt only, and CI has not been
+Faults: PASS, 3 of 3 (3524 s): pump_mirror_half caught by bandwidth_high (22.7 to 27.4 MHz, over 16 at all three corners), bank_bit3_1x (fault 2, new) by band_overlap (-100% at all six pairs), band_search_keep_low by logic_bench (12 failures).
+Verdict: SIGNOFF FAIL (.ci/run exit 1), wall time 5773 s. The lock and loop rows were met before this issue (CI of 8599f70), so the run is red and
+they are not on signoff/pending: the repairs of aabc4bb are shown by single bench runs at tt only, and CI has not been
 run on them.
 
 ## Design notes and review

@@ -292,8 +292,12 @@ Not met:
   transistor run corrected with the wrong sign at tt, ss and ff (vctrl -41, -42, -51 mV in 10
   cycles): the detector's own flops started with dn set (docs/notes/loop-pfd-start-state.md). The
   ff transistor run went through its 10 cycles with no stop (L6, L14). Repaired in aabc4bb: the
-  loop run tt then meets every loop row (table); the same bench at ss and ff on aabc4bb was
-  started at 07:57 UTC (below, if it finished in the session).
+  loop run tt then meets every loop row (table). The same bench at ss and ff on aabc4bb
+  (`signoff sim signoff/balro.toml loop --corner ss|ff`, started 07:57 UTC): by the end of the
+  session both had passed their transistor runs (schematic, every block on transistors, 10
+  cycles, no retry, no stop): ss from the calibrated band 0, trim 12: 110.8 -> -5.1 ps, 28 VCO
+  edges in every period, 2.15 mW; ff from band 7, trim 13: 110.8 -> -9.3 ps, 28 edges, 4.87 mW.
+  Their settling runs (lock_pe_ps, spur, agree_*) had not finished when the session ended.
 - static_phase_error at ff (pending: seed 2 has no operating point); flow rows (pending, issue 8).
 Faults: PASS, 3 of 3 (3524 s): pump_mirror_half caught by bandwidth_high (22.7 to 27.4 MHz, over 16 at all three corners), bank_bit3_1x (fault 2, new) by band_overlap (-100% at all six pairs), band_search_keep_low by logic_bench (12 failures).
 Verdict: SIGNOFF FAIL (.ci/run exit 1), wall time 5773 s. The lock and loop rows were met before this issue (CI of 8599f70), so the run is red and

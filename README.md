@@ -299,7 +299,9 @@ Not met:
   edges in every period, 2.15 mW; ff from band 7, trim 13: 110.8 -> -9.3 ps, 28 edges, 4.87 mW.
   The ss bench then finished (schematic; settling run against the model): lock_pe_ps 7.77 ps,
   spur -61.7 dBc, agree_settle_pct 11.9%, agree_peak_pct 10.5%, no retry: every loop row met at ss.
-  The ff settling run had not finished when the session ended.
+  The ff bench finished too: lock_pe_ps 4.81 ps (lock_corners met at ff for the first time), spur
+  -58.5 dBc, agree_settle_pct 18.2%, but agree_peak_pct 57.4% (model_peak_error missed at ff; not
+  yet looked into; the next CI decides its pending row), no retry.
 - static_phase_error at ff (pending: seed 2 has no operating point); flow rows (pending, issue 8).
 Faults: PASS, 3 of 3 (3524 s): pump_mirror_half caught by bandwidth_high (22.7 to 27.4 MHz, over 16 at all three corners), bank_bit3_1x (fault 2, new) by band_overlap (-100% at all six pairs), band_search_keep_low by logic_bench (12 failures).
 Verdict: SIGNOFF FAIL (.ci/run exit 1), wall time 5773 s. The lock and loop rows were met before this issue (CI of 8599f70), so the run is red and

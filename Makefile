@@ -4,7 +4,7 @@
 #   make test                 the tests: balro_meas and the model against cases of known answer,
 #                             and the logic's lint (Verilator -Wall)
 #   make loop CORNER=tt N=28  the whole loop on transistors for 48 reference cycles or more
-#                             (bench loop_full; 45 to 90 minutes; BALRO_CYCLES sets the length)
+#                             (bench loop; 6 to 11 minutes; BALRO_CYCLES=110 shows the lock flag)
 #   make blocks CORNER=ff     the block measurements of the model bench at that corner, written
 #                             as the model's parameter file build/params/params_ff.txt
 #   make model CORNER=ff      the model on that file (after make blocks at the same corner)
@@ -38,9 +38,9 @@ test: meas model-build
 	$(MAKE) rtl-lint
 	$(MAKE) margins-test
 
-# The whole loop on transistors at one corner, with the logic co-simulated (bench loop_full).
+# The whole loop on transistors at one corner, with the logic co-simulated (bench loop).
 loop: all
-	BALRO_N=$(N) signoff sim $(CONFIG) loop_full --corner $(CORNER)
+	BALRO_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The model on the parameter file that `make blocks CORNER=...` wrote.
 model: model-build

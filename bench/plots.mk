@@ -12,8 +12,7 @@
 #   folder at every run, so keep each corner's spec/tuning/C folder (run.log, run.sp) elsewhere
 #   before the next corner runs, and point TUNING_RUN there.
 # Lock transient: the loop bench's phase error at the detector against reference cycles from
-#   the first comparison: the settling run (step 3 of bench/loop: every block on transistors but
-#   the ring and the divider's count, behavioural and fitted at the corner) and the model from
+#   the first comparison: the whole loop on transistors (step 3 of bench/loop) and the model from
 #   the same start (step 4), from the bench's tables meas_pe_from0.txt and model_pe_from0.txt in
 #   LOOP_RUN/spec/loop/C, drawn by build/model/balro_plot. The reference frequency is the run's
 #   own (its header.spice).
@@ -29,7 +28,7 @@
 # newer than its run's files is not redrawn (make's rule): remove it to redraw it with a new title.
 # Include this file after the top Makefile's first target (its first target is plots).
 PLOTS_CORNERS ?= tt ss ff
-LOCK_CORNERS ?= tt
+LOCK_CORNERS ?= tt ss ff
 TUNING_RUN ?= build/signoff/balro.sim.tuning
 LOOP_RUN ?= build/signoff/balro
 LOCK_NAME ?=
@@ -73,7 +72,7 @@ $(PLOTS_DIR)/tuning_%.png: $(TUNING_RUN)/spec/tuning/%/run.log build/model/balro
 	  > $(PLOTS_WORK)/tuning_$*.txt
 	$(plots_size_check)
 
-# the lock transient at one corner: settling run and model against reference cycles
+# the lock transient at one corner: transistors and model against reference cycles
 $(PLOTS_DIR)/lock_%.png: $(LOOP_RUN)/spec/loop/%/meas_pe_from0.txt \
                          $(LOOP_RUN)/spec/loop/%/model_pe_from0.txt build/model/balro_plot
 	@mkdir -p $(PLOTS_WORK) $(@D)
@@ -93,7 +92,7 @@ $(PLOTS_DIR)/lock_%.png: $(LOOP_RUN)/spec/loop/%/meas_pe_from0.txt \
 	build/model/balro_plot --out $@ --title "$$title" \
 	  --xlabel "reference cycles from the first comparison" \
 	  --panel "phase error at the detector (ps)" \
-	  --series "$(PLOTS_WORK)/lock_$*_meas.txt:cycle:pe_ps:settling run" \
+	  --series "$(PLOTS_WORK)/lock_$*_meas.txt:cycle:pe_ps:transistors" \
 	  --series $(PLOTS_WORK)/lock_$*_model.txt:cycle:pe_ps:model > /dev/null
 	$(plots_size_check)
 
@@ -101,4 +100,4 @@ $(PLOTS_DIR)/lock_%.png: $(LOOP_RUN)/spec/loop/%/meas_pe_from0.txt \
 $(TUNING_RUN)/spec/tuning/%/run.log:
 	@echo "plots: no $@ (signoff sim signoff/balro.toml tuning --corner $* makes it)" >&2; exit 1
 $(LOOP_RUN)/spec/loop/%/meas_pe_from0.txt $(LOOP_RUN)/spec/loop/%/model_pe_from0.txt:
-	@echo "plots: no $@ (the loop bench's settling run and model at $*: signoff sim signoff/balro.toml loop --corner $*)" >&2; exit 1
+	@echo "plots: no $@ (the loop bench at $*: signoff sim signoff/balro.toml loop --corner $*)" >&2; exit 1

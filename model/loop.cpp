@@ -62,7 +62,8 @@ struct Loop::Impl {
     std::size_t pe_next = 0;
 
     Impl(const Params& pp, const Straps& s, double v0)
-        : p(pp), ring(p), pump(p), pfd(p.pfd_delay_s, p.pfd_reset_s), ref(p.fref, 1.0 / p.fref) {
+        : p(pp), ring(p), pump(p), pfd(p.pfd_delay_s, p.pfd_reset_s, skew(p)),
+          ref(p.fref, 1.0 / p.fref) {
         net.rp = p.rp_ohm;
         net.cp = p.cp_f;
         net.c2 = p.c2_f + p.ring_cin_f;
@@ -70,6 +71,14 @@ struct Loop::Impl {
         in.straps = s;
         in.rst_n = false;
         eval_apply();
+    }
+
+    // the detector's skew from its measured zero at the trim and vctrl where it was measured
+    static double skew(const Params& q) {
+        if (!q.has_det_zero) return 0;
+        const Pump pu(q);
+        return pfd_skew(pu.i_up(q.det_zero_trim, q.det_zero_v), pu.i_dn(q.det_zero_trim, q.det_zero_v),
+                        q.pfd_reset_s, q.det_zero_s);
     }
 
     FilterDrive drive(double v) const {

@@ -1,5 +1,6 @@
 // main.cpp: balro_model, the event-driven loop model's programs (interface contract, C).
 //   balro_model figures   --params F
+//   balro_model params    --params F   (reads a whole parameter file, prints what it holds)
 //   balro_model calibrate --params F --n N [--trace FILE]   (FILE: one row a reference cycle)
 //   balro_model step      --params F --n N --band B --trim T --vpre V --pe0-ps X --cycles C
 //                         --out FILE
@@ -28,6 +29,7 @@ using namespace balro;
 
 const char* kUsage =
     "usage: balro_model figures   --params F\n"
+    "       balro_model params    --params F\n"
     "       balro_model calibrate --params F --n N [--trace FILE]\n"
     "       balro_model step      --params F --n N --band B --trim T (--vpre V | --fpre-hz F)\n"
     "                             --pe0-ps X --cycles C --out FILE\n";
@@ -259,6 +261,26 @@ int cmd_figures(int argc, char** argv) {
     return fault ? 1 : 0;
 }
 
+// params: a whole parameter file (every key, all 16 bands) read and summed up
+int cmd_params(int argc, char** argv) {
+    const Opts o(argc, argv, {"params"}, {});
+    const Params p = load_params(o.v.at("params"));
+    require_all_bands(p);
+    print("params_bands", static_cast<double>(p.ring_f.size()));
+    print("params_ring_points", static_cast<double>(p.ring_vpts.size()));
+    print("params_trims", static_cast<double>(p.icp_up.size()));
+    print("params_pump_points", static_cast<double>(p.pump_vpts.size()));
+    print("ring_band0_top_ghz", p.ring_f.at(0).back() * 1e-9);
+    print("ring_band15_bottom_ghz", p.ring_f.at(15).front() * 1e-9);
+    print("rp_ohm", p.rp_ohm);
+    print("ring_cin_ff", p.ring_cin_f * 1e15);
+    print("pfd_reset_ps", p.pfd_reset_s * 1e12);
+    print("div_delay_ps", p.div_delay_s * 1e12);
+    print("force_settle_ns", p.force_settle_s * 1e9);
+    print("leak_na", p.leak_a * 1e9);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -267,6 +289,7 @@ int main(int argc, char** argv) {
         const std::string cmd = argv[1];
         if (cmd == "step") return cmd_step(argc, argv);
         if (cmd == "figures") return cmd_figures(argc, argv);
+        if (cmd == "params") return cmd_params(argc, argv);
         if (cmd == "calibrate") return cmd_calibrate(argc, argv);
         throw Usage("unknown command '" + cmd + "'");
     } catch (const Usage& e) {

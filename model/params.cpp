@@ -94,6 +94,13 @@ Params parse_params(const std::string& text, const std::string& name) {
         } else if (num.count(l.key)) {
             if (l.vals.size() != 1) fail(name, l.no, l.key, "needs exactly one value");
             *num[l.key] = number(name, l, l.vals[0]);
+        } else if (l.key == "det_zero") {
+            if (p.has_det_zero) fail(name, l.no, l.key, "given twice");
+            if (l.vals.size() != 3) fail(name, l.no, l.key, "needs the zero (s), the trim and vctrl");
+            p.has_det_zero = true;
+            p.det_zero_s = number(name, l, l.vals[0]);
+            p.det_zero_trim = static_cast<unsigned>(integer(name, l, l.vals[1], 0, 15));
+            p.det_zero_v = number(name, l, l.vals[2]);
         } else if (l.key == "ring_vpts" || l.key == "pump_vpts") {
             if (l.vals.empty()) fail(name, l.no, l.key, "needs a count and the values");
             const int k = integer(name, l, l.vals[0], 2, 10000);
@@ -165,6 +172,13 @@ Params parse_params(const std::string& text, const std::string& name) {
     if (p.ring_vpts.front() > p.win_lo_v || p.ring_vpts.back() < p.win_hi_v)
         fail(name, 0, "ring_vpts", "grid does not cover the window win_lo_v..win_hi_v");
     return p;
+}
+
+void require_all_bands(const Params& p) {
+    std::string gone;
+    for (int b = 0; b < 16; ++b)
+        if (!p.ring_f.count(b)) gone += (gone.empty() ? "" : " ") + std::to_string(b);
+    if (!gone.empty()) throw ParamError(p.source + ": ring_f: bands " + gone + " missing");
 }
 
 Params load_params(const std::string& path) {

@@ -43,6 +43,11 @@ struct Params {
     double pfd_delay_s = 0;   // ref (fb) edge to up (dn) rising
     double div_delay_s = 0;   // ring clock-tap edge to fb edge
     double leak_a = 0;        // into vctrl with pump and force off (signed, + into vctrl)
+    // Optional `det_zero Z T V`: the detector's measured zero (the offset t_fb - t_ref at which
+    // one comparison's net charge is 0, s) at trim T and vctrl V (the loop bench writes it).
+    bool has_det_zero = false;
+    double det_zero_s = 0, det_zero_v = 0;
+    unsigned det_zero_trim = 0;
     double area_est_um2 = 0;
 };
 
@@ -51,5 +56,8 @@ Params load_params(const std::string& path);
 
 // The same from text (tests); `name` stands for the file name in messages.
 Params parse_params(const std::string& text, const std::string& name);
+
+// Throws ParamError naming every band of 0..15 that the ring table lacks (a whole table).
+void require_all_bands(const Params& p);
 
 }  // namespace balro

@@ -14,7 +14,7 @@ void Pfd::ref_edge(double t) {
 void Pfd::fb_edge(double t) {
     if (qdn_ || t_reset_ < kInf) return;
     qdn_ = true;
-    t_dn_ = t + delay_;
+    t_dn_ = t + delay_ + skew_;
 }
 
 double Pfd::next_event() const { return std::min({t_up_, t_dn_, t_reset_}); }
@@ -37,6 +37,10 @@ void Pfd::fire(double t) {
             if (up_) t_reset_ = te + reset_;
         }
     }
+}
+
+double pfd_skew(double icp_up, double icp_dn, double reset, double zero) {
+    return (icp_dn - icp_up) * reset / icp_up - zero;  // s = x0(s = 0) - zero
 }
 
 }  // namespace balro

@@ -5,6 +5,10 @@
 //   that comes while its flop is set, or while the reset is pending, is lost (the flop is held
 //   or already set), as in the circuit.
 //   Up pulse width = (t_fb - t_ref) + pfd_reset when the reference leads, else pfd_reset.
+//   Skew s: the dn output rises delay + s after its fb edge, so the up pulse grows by s. With
+//   Icp_up, Icp_dn, the net charge q = Icp_up (x + s + reset) - Icp_dn reset is 0 at
+//     x0 = (Icp_dn - Icp_up) reset / Icp_up - s,
+//   and s is chosen so that x0 is the detector's measured zero (pfd_skew below).
 #pragma once
 
 #include <limits>
@@ -13,7 +17,7 @@ namespace balro {
 
 class Pfd {
 public:
-    Pfd(double delay, double reset) : delay_(delay), reset_(reset) {}
+    Pfd(double delay, double reset, double skew = 0) : delay_(delay), reset_(reset), skew_(skew) {}
     void ref_edge(double t);
     void fb_edge(double t);
     // Time of the next output change (infinity: none pending).
@@ -25,10 +29,13 @@ public:
 
 private:
     static constexpr double kInf = std::numeric_limits<double>::infinity();
-    double delay_, reset_;
+    double delay_, reset_, skew_;
     bool qup_ = false, qdn_ = false;  // flop states
     bool up_ = false, dn_ = false;    // outputs
     double t_up_ = kInf, t_dn_ = kInf, t_reset_ = kInf;
 };
+
+// The skew that puts the detector's zero at `zero` (s) with these pump currents.
+double pfd_skew(double icp_up, double icp_dn, double reset, double zero);
 
 }  // namespace balro

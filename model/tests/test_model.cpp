@@ -436,6 +436,47 @@ void test_missing_band(const std::string& text) {
     check(band == 8, "missing band 8 is named (got " + std::to_string(band) + ")");
 }
 
+// The detector's measured zero: the skew's formula with unequal currents, and a loop that settles
+// at the zero given (+3 ps and -2 ps, equal currents: no other offset), a short det_zero refused.
+void test_det_zero() {
+    near(pfd_skew(40e-6, 41e-6, 50e-12, 2e-12), -0.75e-12, 1e-18, "skew for a 2 ps zero (s)");
+    near(pfd_skew(41e-6, 40e-6, 50e-12, 0), -50e-12 / 41, 1e-18, "skew for a 0 ps zero, up stronger (s)");
+    const double fref = 250e6, f0 = 28 * fref, v0 = 0.34;
+    for (double z : {3e-12, -2e-12}) {
+        std::ostringstream extra;
+        extra << "det_zero " << z << " 8 " << v0 << "\n";
+        const Params p = parse_params(linear_params(f0, 10e9, v0, 45e-6) + extra.str(), "zero");
+        Straps s;
+        s.n = 28;
+        s.band = 8;
+        s.trim = 8;
+        s.ovr = true;
+        Loop loop(p, s, v0);
+        loop.start_phase_step(20e-12);
+        loop.run_cycles(800);
+        const double pe = loop.cycles()[loop.cycles().size() - 2].pe;
+        near(pe, z, 0.05e-12, "loop settles at the detector's zero " + std::to_string(z * 1e12) + " ps (s)");
+    }
+    bool threw = false;
+    try { parse_params(linear_params(f0, 10e9, v0, 45e-6) + "det_zero 3e-12 8\n", "short"); }
+    catch (const ParamError&) { threw = true; }
+    check(threw, "det_zero without its vctrl refused");
+}
+
+// A whole table passes; one without band 8 and band 15 is refused, naming both.
+void test_all_bands(const std::string& text) {
+    bool threw = false;
+    try { require_all_bands(parse_params(text, "whole")); } catch (const ParamError&) { threw = true; }
+    check(!threw, "a table of 16 bands is whole");
+    std::string what;
+    try {
+        require_all_bands(parse_params(drop(drop(text, "ring_f", "15"), "ring_f", "8"), "short"));
+    } catch (const ParamError& e) {
+        what = e.what();
+    }
+    check(what.find("bands 8 15 missing") != std::string::npos, "bands 8 and 15 named (got '" + what + "')");
+}
+
 // PNG pieces against published check values, and the deflate stream through its inverse.
 void test_png() {
     const std::string s9 = "123456789", wiki = "Wikipedia", iend = "IEND";
@@ -483,6 +524,8 @@ int main(int argc, char** argv) {
         test_monitor(p);
         test_recursion();
         test_missing_band(text);
+        test_all_bands(text);
+        test_det_zero();
     } catch (const std::exception& e) {
         std::cout << "FAIL exception: " << e.what() << "\n";
         ++g_fail;

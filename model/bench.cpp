@@ -262,6 +262,19 @@ long mon_false_flags(Loop& loop, long cycles, double jitter, std::uint64_t seed)
     return flags;
 }
 
+double vctrl_for(const Params& p, unsigned band, double f) {
+    const Ring ring(p);
+    double lo = 0, hi = p.vdd;
+    if (!(ring.f(band, lo) <= f && f <= ring.f(band, hi)))
+        throw std::runtime_error("the ring's table does not reach " + std::to_string(f) +
+                                 " Hz in band " + std::to_string(band));
+    for (int k = 0; k < 60; ++k) {
+        const double mid = 0.5 * (lo + hi);
+        (ring.f(band, mid) < f ? lo : hi) = mid;
+    }
+    return 0.5 * (lo + hi);
+}
+
 StepRun phase_step(const Params& p, unsigned n, unsigned band, unsigned trim, double vpre,
                    double pe0, long cycles) {
     Straps s;

@@ -110,6 +110,10 @@ struct StepRun {
     long pump_off_cycles = 0;  // reference edges after the first at which pump_en_o was 0
     long lock_cycle = -1;      // reference edge (0: the first) at which lock_o rose; -1: never
 };
+// The control voltage at which the ring's table gives f in this band: bisection over 0..vdd
+// (the curve rises with vctrl; ring.h). Throws when the band does not reach f there.
+double vctrl_for(const Params& p, unsigned band, double f);
+
 StepRun phase_step(const Params& p, unsigned n, unsigned band, unsigned trim, double vpre,
                    double pe0, long cycles);
 

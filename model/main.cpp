@@ -34,21 +34,6 @@ const char* kUsage =
     "       balro_model step      --params F --n N --band B --trim T (--vpre V | --fpre-hz F)\n"
     "                             --pe0-ps X --cycles C --out FILE\n";
 
-// The control voltage at which the ring's table gives f in this band: bisection over 0..vdd
-// (the curve rises with vctrl; ring.h).
-double vctrl_for(const Params& p, unsigned band, double f) {
-    const Ring ring(p);
-    double lo = 0, hi = p.vdd;
-    if (!(ring.f(band, lo) <= f && f <= ring.f(band, hi)))
-        throw std::runtime_error("the ring's table does not reach " + std::to_string(f) +
-                                 " Hz in band " + std::to_string(band));
-    for (int k = 0; k < 60; ++k) {
-        const double mid = 0.5 * (lo + hi);
-        (ring.f(band, mid) < f ? lo : hi) = mid;
-    }
-    return 0.5 * (lo + hi);
-}
-
 // A phase step from the preset: --vpre starts the ring at that control voltage; --fpre-hz starts
 // it where its table gives that frequency (the frequency that the transistor ring ran at from its
 // own preset), so that both start from the same phase and frequency error.

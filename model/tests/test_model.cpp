@@ -463,6 +463,18 @@ void test_det_zero() {
     check(threw, "det_zero without its vctrl refused");
 }
 
+// balro_model step --fpre-hz: the control voltage for a frequency, on a straight ring
+// (f = f0 + kvco (v - v0)) at both sides of v0, and a frequency the band cannot reach refused.
+void test_vctrl_for() {
+    const double f0 = 7e9, kv = 10e9, v0 = 0.34;
+    const Params p = parse_params(linear_params(f0, kv, v0, 45e-6), "linear");
+    near(vctrl_for(p, 3, f0 + kv * 0.012), v0 + 0.012, 1e-9, "vctrl for f0 + 120 MHz (V)");
+    near(vctrl_for(p, 3, f0 - kv * 0.05), v0 - 0.05, 1e-9, "vctrl for f0 - 500 MHz (V)");
+    bool threw = false;
+    try { vctrl_for(p, 3, f0 + kv * 1.0); } catch (const std::runtime_error&) { threw = true; }
+    check(threw, "a frequency above the band's top refused");
+}
+
 // A whole table passes; one without band 8 and band 15 is refused, naming both.
 void test_all_bands(const std::string& text) {
     bool threw = false;
@@ -526,6 +538,7 @@ int main(int argc, char** argv) {
         test_missing_band(text);
         test_all_bands(text);
         test_det_zero();
+        test_vctrl_for();
     } catch (const std::exception& e) {
         std::cout << "FAIL exception: " << e.what() << "\n";
         ++g_fail;

@@ -1,8 +1,9 @@
 # Design review: findings and the tests or runs that show them
 
 The plan's review (findings R1 to R15, in the design review of the plan), a second review of the
-plan (cases S1 to S4) and the review of the first landing (findings L1 to L16) each name a failing
-case and a fix. This table names, for each, the test or
+plan (cases S1 to S4), the review of the first landing (findings L1 to L16), the review of the
+third landing (findings M1 to M11) and the review of the spread-spectrum plan (findings N1 to N5)
+each name a failing case and a fix. This table names, for each, the test or
 run of this project that shows it and its state. States: **shown** (the named test or run exists
 and passed, figure and run given), **partly** (a part is shown, the rest is named), **planned**
 (the part that shows it is not built yet; it stands in signoff/pending), **open** (built, and
@@ -19,20 +20,20 @@ Figures here come from schematic runs unless marked; each names the command that
 | R5 | static phase error from mirror mismatch | pfdcp over 20 seeds at 3 corners; leakage at ss 125 C | partly: the pfdcp bench (20 seeds, Pelgrom draws on every transistor, the flops included) is built; with the kit-flop PFD tt gave 15.85 ps (seed 20, 10.5 ps of it from the kit flops' 1..3-fin devices, docs/notes/pfdcp-pfd-flop-mismatch.md); with the own-flop PFD the CI run of 6952cbe gives 5.89 ps (tt) and 9.55 ps (ss) over 20 seeds, and no figure at ff (seed 2 has no operating point, docs/notes/pfdcp-ff-seed2-op.md; pending); leakage 0.15 nA at 25 C, 0.53..0.61 nA at 125 C (pfdcp runs tt) |
 | R6 | cal_fail at rail codes | logic bench | shown: cal_fail only from counts (trim_cal.sv); N = 28 at ss calibrates to band 0 with no cal_fail; a ring 10% slower than band 0 allows raises cal_fail (logic bench cases) |
 | R7 | one-sided band search | model: lock-point vctrl per N and corner | shown: lock_vctrl_v_nNN for every N; 0.296..0.351 V (tt), 0.277..0.363 (ss), 0.335..0.368 (ff), all inside vlo..vhi (model runs) |
-| R8 | settling judged against zero | loop bench figures relative to the settled value | shown: balro_meas pe takes the settled value given (--settled) or the mean of the last 8; the loop bench settles against the detector's measured zero; model and settling run in one plot (docs/plots/phase_step_tt_settling_vs_model.png); the model now starts where its ring runs at the measured ring's preset frequency (a phase step with no frequency error): agree_peak_pct at ff 57.4% -> 0.7%, replayed on the CI run of f98a25e's data, and in the CI run of 6039ab0 agree_peak_pct 2.23 / 9.78 / 0.69% (tt / ss / ff) (docs/notes/loop-model-start-frequency.md) |
+| R8 | settling judged against zero | loop bench figures relative to the settled value | shown: balro_meas pe takes the settled value given (--settled) or the mean of the last 8; the loop bench settles against the detector's measured zero; model and transistors in one plot (docs/plots/lock_tt.png, lock_ss.png, lock_ff.png: the whole loop on transistors since M10); the model now starts where its ring runs at the measured ring's preset frequency (a phase step with no frequency error): agree_peak_pct at ff 57.4% -> 0.7%, replayed on the CI run of f98a25e's data, and in the CI run of 6039ab0 agree_peak_pct 2.23 / 9.78 / 0.69% (tt / ss / ff) (docs/notes/loop-model-start-frequency.md) |
 | R9 | force path leaves Cp behind | force path settle | shown: vctrl_force holds vctrl and vcp; the model bench's measurement gives 81 (tt), 109 (ss), 59 (ff) cycles to 1 mV, held by the own row force_settle (<= 120, the sequencer's SETTLE) |
 | R10 | dead reference never flagged, pump droops | model and logic bench | shown (model): dead_ref 12 fb cycles after the last reference edge in lock (logic bench; mon_stop_cycles 13 in the model bench), pump held after 5 (hold after 2 lone fb cycles of the watchdog's own count), droop -19.0 mV, re-lock 100 cycles after the reference returns |
 | R11 | fb-domain flops with a synchronous reset | Icarus reset test with fb still | shown: watchdog with an asynchronous reset; tests/reset: reset_unknown = 0 with the reference running, stopped, and with OVR (fb held still); its self-test counts 32 unknown bits with a deliberate X |
 | R12 | watchdog samples a ref toggle as it changes | logic bench, 10,000 locked cycles | shown (model): the ref-domain toggle (a 4-bit Gray count, docs/notes/logic-watchdog-alias.md) is launched on ref's falling edge; 10,000 locked cycles with +-20 ps offsets give no dead_ref, hold, lol or frequency flag |
 | R13 | early/late sampler offset of a kit DFF | monfe at +-10, +-20 ps at 3 corners | shown: monfe sign_errors 0 at tt, ss, ff (offsets measured at the pins, within 0.1 ps of target; monfe runs of 2026-12-21, README; the CI run of 6952cbe failed at once, the kit flop missing from the netlist, repaired in aabc4bb: tt 0 and 0); elsamp offset -0.25 / -0.33 / -0.21 ps (tt / ss / ff) |
 | R14 | planted fault 2 would not fail band_overlap | osc metric: a pair out of order scores -100 | shown: fault bank_bit3_1x (tests/faults/bank_bit3_1x.patch, bit 3 on the 1x capacitor) gives band_overlap = -100 at tt at both temperatures on a patched copy (ring helper's run, 2026-12-21); in CI (6952cbe) the [[fault]] passed: band_overlap -100% at all six corner/temperature pairs |
-| R15 | CI time of the whole transistor loop | loop bench run time per corner, CI wall time | shown: the whole loop on transistors ran at about 26 s per simulated ns at tt (first-cut blocks), so the loop bench splits (loop-runtime note); loop bench 26.8 min at ss and about 35 min at tt, whole CI 36 min (CI run of 2026-12-20; README, run time); the CI run of 6952cbe took 5773 s (96 min: spec check 2146 s with the loop bench stopping early, faults 3524 s on a machine that also carried other runs); pending `ci-time` |
+| R15 | CI time of the whole transistor loop | loop bench run time per corner, CI wall time | shown: the whole loop on transistors ran at about 26 s per simulated ns at tt (first-cut blocks), so the loop bench splits (loop-runtime note); loop bench 26.8 min at ss and about 35 min at tt, whole CI 36 min (CI run of 2026-12-20; README, run time); the CI run of 6952cbe took 5773 s (96 min: spec check 2146 s with the loop bench stopping early, faults 3524 s on a machine that also carried other runs); pending `ci-time`; since M10 the whole loop on transistors runs in CI at every corner (7 to 11 minutes a corner alone; the split is gone) |
 | S1 | the ladder's resistance leaves the Kvco count unsettled | force path settle and the sequencer's wait | shown: a 5 kOhm ladder (taps about 1.2 kOhm); the sequencer waits SETTLE = 120 cycles after each force step (seq.sv); the force path settles in 81 (tt), 109 (ss), 59 (ff) cycles (model bench measurements), held by the own row force_settle at every corner (L7) |
 | S2 | a reference dead at reset is never flagged | logic bench: reference dead from reset | shown (model): div_rst from rst_n alone; the watchdog runs from reset; dead_ref 13 fb cycles after release with the reference dead from reset (logic bench) |
 | S3 | lock stays set while the loop slips cycles | logic bench: accumulated count error | shown (model): lock_detect accumulates (count - 32P); a loop slipping one cycle in 250 sets lol after 88 cycles; a copy without the accumulation misses it (logic bench) |
 | S4 | band search never counts band 0 | logic bench: band 0 case | shown (model): the fifth count goes to B, every rejected code's count is kept; a part that only band 0 serves calibrates to band 0 (logic bench), as ss does at N = 28 (model bench) |
 | L1 | the settling run's slow behavioural fb edge | settled offset beside the detector's zero | shown at tt: the behavioural divider drives fb through a copy of pulse_swallow's fb output stage (and pck through the prescaler's); the detector zero measured in the loop bench's own script is 0.18 ps (pfd bench -0.02 ps); the whole transistor run's tail extrapolates to -0.4..-0.95 ps (docs/notes/loop-settle-offset.md; loop run tt) |
-| L2 | make loop ran the split bench | one whole 48-cycle run at tt | partly: `make loop` runs bench loop_full; its run at tt on the blocks of 9a2690d with the three load fixes ran its 48 cycles with no stop (lock_pe 6.48 ps, power 2.99 mW, agree 16.4 / 17.3%; README); not yet run on this commit's ring and PFD (`loop-full-rerun`) |
+| L2 | make loop ran the split bench | one whole 48-cycle run at every corner | shown: `make loop` and CI's loop bench are one bench (bench/loop, the whole loop on transistors); the loop runs of 92315fc ran 48 cycles at tt, ss and ff with no stop (M10) |
 | L3 | divider tested below the ring's top | div bench at the ring's top +10% | shown: bench/div measures the ring's top (band 0, vctrl at vdd) at its corner and temperature (tt 14.26 / 12.38, ss 10.22 / 8.99, ff 19.26 / 16.55 GHz at -40 / 125 C), counts N = 16, 19, 27, 28 right at 2.5 GHz, 1.1x and 1.25x that top and in the runaway cases (the real ring at vctrl = vdd in the bands for N = 16 and 28); own rows div_count (0) and div_margin (25%, the highest tested) at all six pairs (div runs of 2026-12-21 05:22..05:57, README) |
 | L4 | TSPC prescaler replaced by static latches | div bench at both ends | shown: prescaler45 is a TSPC 4/5 prescaler with weak keepers on its floating nodes (div-tspc-op note); the div bench at both temperature ends of every corner, including 2.5 GHz at 125 C (div runs) |
 | L5 | ring_bias floor copies at 1/24 against tuned at 1/40 | osc bench rise and fall currents | shown by the output's duty: every copy at 1/8 of a stage; the window top's DC shortfall of the pull-up (-12..-18%) comes from the replica's pmos diode at its own Vsg against the stage's starving pmos at about 0.2 V (a core-pmos copy in the replica moved the running ring's duty further from 50% and was reverted: docs/notes/ring-bias-floor-ratio.md). The figure the specification holds, the output's duty cycle at 7 GHz over 20 mismatch seeds (bench duty, new in issue 8): duty_err_pct 1.48 (tt), 1.41 (ss), 1.11% (ff) against the stretch row's 3%, nominal 50.30 / 50.10 / 50.08% (`signoff sim <config> duty --corner C`, helper runs of 2026-12-21 11:16..11:28); the item `ring-duty` is closed |
@@ -47,3 +48,19 @@ Figures here come from schematic runs unless marked; each names the command that
 | L14 | stops at the reference net | loop bench with loop_retries = 0 | shown: three causes found and removed: the unloaded buffer copies (vco.sp), the unloaded stack nodes of mon_counter and el_sampler, and the kit flops of the PFD (own flops) (docs/notes/loop-stops.md); the CI run of f98a25e (2026-12-21 10:41, clean clone) ran the loop bench's decks at tt, ss and ff with loop_retries 0, and make loop at tt on 82e0e37 ran its 48 cycles with none; the retry loop is removed from bench/loop (6a52dd3): a stop now fails the bench |
 | L15 | 64 cycles do not settle with this filter | settled value from the detector's zero | shown at tt: agree_settle_pct 13.7 / 12.5 / 11.9% and agree_peak_pct 12.6 / 11.8 / 11.1% for the settled value -1 / 0 / +1 ps (loop run tt) |
 | L16 | ring measured before its bias settled | frequency at the preset | shown at tt: the ring measured over 8..12 ns (the slow part is the off bank plates, not vbp); with 1 kOhm on the band pins the transistor run's ring is -0.0008% off N*fref at the preset (loop run tt; docs/notes/loop-ring-settling.md) |
+| M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | planned (issue 15; pending `bias-icp-spread`) |
+| M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | planned (issue 16; pending `temp-tracking`) |
+| M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | planned (issue 16; pending `regs-latched`) |
+| M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | planned (issue 14; pending `ci-time`) |
+| M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | planned (issue 15; pending `wireloads`) |
+| M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | planned (issue 15; pending `ring-table-top`) |
+| M7 | README a run log; sources open with their history | reading | planned (issue 14): bench/loop now opens with what a reader of the deck needs (its history is in the notes) |
+| M8 | a note names a lead; --fpre-hz untested; mismatch.awk silent on an unknown model; layout PNG 214 kB | tests; reading | planned (issue 14) |
+| M9 | static_phase_error holds only as the worst of 20 drawn seeds | own row: abs(mean) + 3 sigma at each window point | planned (issue 15; pending `spe-sigma`) |
+| M10 | the loop bench's split is no longer allowed and hid a 32% disagreement at ss | loop bench at tt, ss, ff: the whole loop on transistors, agree_* <= 20% | shown: bench/loop runs the whole loop on transistors for 48 cycles at every corner (the split and bench loop_full are gone; `make loop` runs the same bench). Cause at ss: the bank's floating plates were still settling when the loop started (about 100 ns from the operating point; 2 MHz of drift after the release); every VCO and loop run now starts them at their running level, and the model takes the detector's measured zero (docs/notes/loop-plate-start.md). agree_settle_pct 0.19 / 1.82 / 0.95 %, agree_peak_pct 1.52 / 6.35 / 1.06 % (tt / ss / ff; was 3.6 / 32.7 / 0.8 and 3.6 / 32.2 / 0.2), loop runs of 92315fc (`signoff sim` of a copy of signoff/balro.toml, bench loop, 2026-12-21 19:15..19:35 UTC); CI of this issue: README |
+| M11 | make blocks printed eleven 'not measured' lines and ignored a make error | reading the target's output | shown: `make blocks CORNER=ff` runs bench `blocks` (the model bench's measurements alone), reads the file back with `balro_model params` (every key, all 16 bands, or exit 1), prints what it holds and the seconds of each measurement, and exits 0 (run of 2026-12-21 18:51..18:57 UTC, 387 s) |
+| N1 | down-spread loads P = 3, which pulse_swallow never ends | div bench: every ratio 14..29 counted | planned (spread-spectrum mode, later work; not built) |
+| N2 | S read live lands one period late | div bench with codes changed at the modulator's edge | planned (spread-spectrum mode; not built) |
+| N3 | lock detection and monitor count against 32*P, 256*P | logic bench cases in SSC mode | planned (spread-spectrum mode; not built) |
+| N4 | a bleed current big enough costs -33..-29 dBc of spur | the mode's spur and jitter rows | planned (spread-spectrum mode; not built) |
+| N5 | MASH-2 noise 5.1 ps at 1.2x loop gain | the model's jitter estimate in SSC mode | planned (spread-spectrum mode; not built) |

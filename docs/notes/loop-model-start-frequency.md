@@ -46,5 +46,6 @@ At ff the model's first cycles then read 110.7, 97.0, 79.4, 62.0 ps, against the
 
 The bench's own run: the CI run of 6039ab0 (clean clone, 2026-12-21 12:50 UTC, SIGNOFF PASS)
 printed agree_settle_pct 0.5096 / 10.33 / 1.655% and agree_peak_pct 2.231 / 9.782 / 0.6888%
-(tt / ss / ff), model_vpre_v as above. Not covered by a test: `balro_model step --fpre-hz`
-(its bisection, vctrl_for in model/main.cpp) has no known-answer case in model/tests yet.
+(tt / ss / ff), model_vpre_v as above. The bisection behind --fpre-hz (vctrl_for, now in
+model/bench.cpp) has a known-answer test in model/tests (test_vctrl_for: a straight ring at both
+sides of its centre, and a frequency above the band refused).

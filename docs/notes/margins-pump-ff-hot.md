@@ -21,5 +21,5 @@ the miss is smaller (2.27 %) but remains. The shape (a steep rise over the windo
 
 ## Fix (for the pump's owner; not made here)
 A rail-to-rail servo with a constant-gm input stage, or a level shift of vrep and vctrl into the
-pmos pair's range. Until then the case stays listed as a crossing miss (lead: a row or the
+pmos pair's range. Until then the case stays listed as a crossing miss (a row or the
 pending list). Its effect on the static phase error was not run here.

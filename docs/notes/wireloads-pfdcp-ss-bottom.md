@@ -17,7 +17,7 @@ With every wire load doubled, static_phase_error at ss would read 14.18 ps again
 The move is mostly systematic (the mean at the window bottom moves by -3.5 ps; the seeds'
 spread about the same), and largest at the window bottom.
 
-## Cause (not found; the lead's reading, no run yet)
+## Cause (not found; a reading of the netlist, no run yet)
 A systematic shift that scales with the wire loads points at charge on a wired node that the
 pump steers between vctrl and vdump: each switching moves the node by the dump buffer's offset
 (vdump about 9 mV below vctrl in the window's middle at ff; not measured at the ss bottom) and

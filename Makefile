@@ -9,13 +9,15 @@
 #                             as the model's parameter file build/params/params_ff.txt
 #   make model CORNER=ff      the model on that file (after make blocks at the same corner)
 #   make signoff              the project's sign-off, whole (what CI runs)
+#   make model-long CORNER=C  the model bench with its ring table in the long form (the short
+#                             form's reference, docs/notes/model-bench-cost.md)
 SHELL := /bin/bash
 CORNER ?= tt
 N ?= 28
 CONFIG := signoff/balro.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all test meas cosim loop model signoff clean
+.PHONY: all test meas cosim loop model model-long signoff clean
 
 all: meas cosim model-build
 
@@ -47,6 +49,10 @@ model: model-build
 	@test -f build/params/params_$(CORNER).txt || { \
 	  echo "make model: no build/params/params_$(CORNER).txt (run make blocks CORNER=$(CORNER) first)" >&2; exit 1; }
 	build/model/balro_model figures --params build/params/params_$(CORNER).txt
+
+# The long forms of shortened measurements, the references of their notes.
+model-long: all
+	BALRO_MODEL_LONG=1 signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The project's sign-off: only a last line SIGNOFF PASS is signed off.
 signoff: all

@@ -15,12 +15,12 @@
 # Steps (in $SIGNOFF_DIR):
 #  1. the lock point at N = 28: balro_model calibrate (band, trim, vctrl of the model's cold
 #     start on this corner's parameter file)
-#  2. the ISF: the VCO as in the ring table (bench/measure.sh, ring_deck_head: divider on the
-#     clock tap, cload on out) at that band and vctrl, JIT_KICKS charge kicks of JIT_Q on ring
-#     node n1, JIT_SPACE cycles apart, each a little later in the cycle, in ONE transient at
-#     200 steps a cycle; each kick's lasting phase shift from the output's rising edges
-#     (balro_jitter isf), and the stage's input and output voltages at each kick's phase in a
-#     clean cycle before the first kick
+#  2. the ISF: the VCO as in the ring table (bench/measure.sh, ring_deck_head: the divider, or in
+#     the short form prescaler45 alone, on the clock tap, cload on out) at that band and vctrl,
+#     JIT_KICKS charge kicks of JIT_Q on ring node n1, JIT_SPACE cycles apart, each a little
+#     later in the cycle, in ONE transient at 200 steps a cycle; each kick's lasting phase
+#     shift from the output's rising edges (balro_jitter isf), and the stage's input and output
+#     voltages at each kick's phase in a clean cycle before the first kick
 #  3. .noise of one ring_stage (its input n3 and output n1 held at those voltages, its bias nets
 #     from a ring_bias, both wired as in vco.sp; band bits at the band's levels) at each kick's
 #     phase: the noise current into n1 of every device (ngspice's per-device densities, thermal
@@ -84,7 +84,11 @@ jitter_kick_source() {  # $1 kicks table
 }
 
 jitter_isf_deck() {  # $1 band, $2 vctrl, $3 kicks table, $4 step, $5 stop
-  ring_deck_head "$1" "ring ISF from $JIT_KICKS charge kicks at the lock point" "$2"
+  if [ "${MEAS_RING_FORM:-long}" = short ]; then
+    ring_deck_head "$1" "ring ISF from $JIT_KICKS charge kicks at the lock point" "$2" prescaler
+  else
+    ring_deck_head "$1" "ring ISF from $JIT_KICKS charge kicks at the lock point" "$2"
+  fi
   jitter_kick_source "$3"
   cat <<EOD
 .control

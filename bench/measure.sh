@@ -14,7 +14,8 @@
 #                       (blocks/divider.sp, P = 7, S = 0, running) on its clock tap and cload on
 #                       out, vctrl held by the bench and stepped through the grid, one transient
 #                       (one ngspice session) a band; the frequency of out over the end of each
-#                       hold, after the ring's bias has settled (balro_meas freq)
+#                       hold, after the ring's bias has settled (balro_meas freq); with
+#                       MEAS_RING_FORM=short (bench/model) the short form of the table
 #   meas_ring_settle    ring_vbp_settle_ns, ring_settle_ns: how long the ring takes from its start
 #                       until vbp, and then its frequency, stay at their 8..12 ns values
 #   meas_cin            ring_cin_f: charge drawn by a +-10 mV vctrl step while the ring runs
@@ -154,6 +155,24 @@ RING_TW=2.5e-9
 RING_STEP=2.8p   # at ff 2.0 ps (meas_init): the ring runs up to 15 GHz there, and at 2.8 ps the
                  # band 0 run stopped at its start whatever drove the bits (measure-band-bit-step.md)
 
+# The short form (MEAS_RING_FORM=short, the model bench's; the note "model bench: the ring table
+# in its short form") keeps the grid, the step and the staircase and changes three things:
+# - the clock tap drives prescaler45 alone, its mc held low. At S = 0 pulse_swallow never raises
+#   mc, so the tap sees the same load, and the deck loses half its devices. The settle
+#   and cin decks of this form do the same; the divider delay needs fb and keeps the divider.
+# - each off bit's plate starts near its running level (.ic, as bench/loop does), so the first
+#   point needs no 8 ns run from the operating point.
+# - a window is 1.0..2.5 ns, long enough for 3 periods at 0.8 times the lowest frequency of the
+#   band measured before it (bands slow by 16% a code at most, so balro_meas freq finds its 3
+#   rising edges), and 2.5 ns for the first band. A window that still holds too few edges has
+#   its band run again with 2.5 ns.
+MEAS_RING_FORM=${MEAS_RING_FORM:-long}
+RING_LEAD1=1.5e-9     # start to the first window
+RING_LEAD=1.0e-9      # step to its window, the early window from 0.5 ns
+RING_TW_MIN=1.0e-9
+RING_PLATE_13=0.12    # out - x of an off plate at t = 0 over vdd, stages 1 and 3
+RING_PLATE_2=0.15     # stage 2 (bench/loop's fits: 0.11..0.14 and 0.145..0.165 at tt, ss, ff)
+
 # the band bits b3..b0 of band $1 with the global wire load on each: from the logic's level
 # through 1 kOhm; or, once a run at this corner has stopped at a band bit (MEAS_BIT_DRIVE=direct:
 # 'timestep too small, trouble with node "b0"', docs/notes/measure-band-bit-step.md), held at the
@@ -192,9 +211,20 @@ meas_sim_bits() {  # $1 deck, $2... deck writer
   die "$deck failed (see $SIGNOFF_DIR/$log)"
 }
 
-# the deck of the ring with vctrl from the source Vc; $3 is Vc's value or a pwl(...)
-ring_deck_head() {  # $1 band, $2 title, $3 vctrl source
-  echo "* Balro model bench: $2 (band $1, VCO loaded by the divider)"
+# the deck of the ring with vctrl from the source Vc; $3 is Vc's value or a pwl(...); $4
+# "prescaler" puts prescaler45 alone on the clock tap (the short ring table)
+ring_deck_head() {  # $1 band, $2 title, $3 vctrl source, [$4 load]
+  local load
+  if [ "${4:-divider}" = prescaler ]; then
+    load="* the divider's prescaler at N = 28 (S = 0: pulse_swallow holds mc low), running
+Xpre ck 0 pck vdd 0 prescaler45
+Cw_pck pck 0 {cwg*cfac*wlf}"
+    echo "* Balro model bench: $2 (band $1, VCO loaded by the prescaler)"
+  else
+    load="* divider at N = 28 (P = 7, S = 0), running, as in lock
+Xdiv ck vdd vdd vdd 0 0 0 fb pck vdd 0 divider"
+    echo "* Balro model bench: $2 (band $1, VCO loaded by the divider)"
+  fi
   meas_header
   cat <<EOD
 .include $MEAS_LEVELS/vco.sp
@@ -203,8 +233,7 @@ $(band_bits $1)
 * vctrl held by the bench
 Vc vctrl 0 $3
 Xvco vctrl b0 b1 b2 b3 out ck vdd 0 vco
-* divider at N = 28 (P = 7, S = 0), running, as in lock
-Xdiv ck vdd vdd vdd 0 0 0 fb pck vdd 0 divider
+$load
 Cload out 0 {cload}
 Cw_vctrl vctrl 0 {cwg*cfac*wlf}
 Cw_ck ck 0 {cwg*cfac*wlf}
@@ -213,8 +242,27 @@ Cw_out out 0 {cwg*cfac*wlf}
 EOD
 }
 
+# the plates of band $1's off bits started near their running level: x = out(0) - level, with
+# n1 and n3 low and n2 high at the start
+ring_plate_ic() {  # $1 band
+  local k j line=".ic"
+  for j in 0 1 2 3; do
+    [ "$(bit "$1" $j)" = 0 ] || continue
+    for k in 1 2 3; do
+      if [ $k = 2 ]; then line="$line v(xvco.xs$k.x$j)={(1-$RING_PLATE_2)*vdd}"
+      else line="$line v(xvco.xs$k.x$j)={-$RING_PLATE_13*vdd}"; fi
+    done
+  done
+  [ "$line" = .ic ] || echo "$line"
+}
+
 ring_table_deck() {  # $1 band, $2 vctrl pwl, $3 points
-  ring_deck_head "$1" "ring table" "$2"
+  if [ "$MEAS_RING_FORM" = short ]; then
+    ring_deck_head "$1" "ring table" "$2" prescaler
+    ring_plate_ic "$1"
+  else
+    ring_deck_head "$1" "ring table" "$2"
+  fi
   cat <<EOD
 .control
 set wr_singlescale
@@ -227,52 +275,101 @@ wrdata ring_b$1.txt v(out)
 EOD
 }
 
+# holds of the band about to run: RT1 (first point), RTS (every later one), RTW (window)
+ring_holds() {  # $1 band, $2 the band measured before it in this call (or empty), [$3 window]
+  RTW=${3:-$RING_TW}
+  if [ "$MEAS_RING_FORM" != short ]; then
+    RT1=$RING_T1; RTS=$RING_TS; RTW=$RING_TW
+    return 0
+  fi
+  if [ -z "${3:-}" ] && [ -n "$2" ] && [ "$2" -lt "$1" ]; then
+    RTW=$(awk -v hi="$RING_TW" -v lo="$RING_TW_MIN" '{ f = $3; for (k = 4; k <= NF; k++) if ($k < f) f = $k
+      w = int(3/(0.8*f)*1e10 + 0.999)/1e10; if (w < lo) w = lo; if (w > hi) w = hi; printf "%.3g", w }' "ring_f_b$2.txt")
+  fi
+  RT1=$(calc "$RTW + $RING_LEAD1")
+  RTS=$(calc "$RTW + $RING_LEAD")
+}
+
 # end of the hold of grid point k (0-based)
-ring_t_end() { calc "$RING_T1 + $1*$RING_TS"; }
+ring_t_end() { calc "$RT1 + $1*$RTS"; }
+
+# the staircase: point k held until ring_t_end k, 50 ps ramps
+ring_pwl() {
+  local k=0 v pwl="pwl(0 ${MEAS_VPTS%% *}"
+  for v in $MEAS_VPTS; do
+    [ $k -gt 0 ] && pwl="$pwl $(calc "$(ring_t_end $((k - 1))) + 50e-12") $v"
+    pwl="$pwl $(ring_t_end $k) $v"
+    k=$((k + 1))
+  done
+  echo "$pwl)"
+}
+
+# the frequencies of band $1's run, and each window against the same window 0.5 ns earlier
+# (settled within the hold); fails when a window holds too few edges
+ring_read() {  # $1 band
+  local b=$1 k=0 v te f fe row="ring_f $1"
+  : > "ring_half_b$b.txt"
+  for v in $MEAS_VPTS; do
+    te=$(ring_t_end $k)
+    "$MEAS_BIN" freq --file "ring_b$b.txt" --col out --vth "$VTH" --from "$(calc "$te - $RTW")" \
+      --to "$te" > "ring_b${b}_p$k.freq" 2> "ring_b${b}_p$k.err" || return 1
+    "$MEAS_BIN" freq --file "ring_b$b.txt" --col out --vth "$VTH" --from "$(calc "$te - $RTW - 0.5e-9")" \
+      --to "$(calc "$te - 0.5e-9")" > early.freq 2> "ring_b${b}_p$k.err" || return 1
+    f=$(fig freq_ghz "ring_b${b}_p$k.freq"); fe=$(fig freq_ghz early.freq)
+    [ -n "$f" ] && [ -n "$fe" ] || return 1
+    echo "$b $v $(calc "($f/$fe - 1)*100")" >> "ring_half_b$b.txt"
+    row="$row $(calc "$f*1e9")"
+    k=$((k + 1))
+  done
+  echo "$row" > "ring_f_b$b.txt"
+}
+
+ring_run() {  # $1 band, $2 points
+  local deck=ring_b$1.sp pwl
+  pwl=$(ring_pwl)
+  ring_table_deck "$1" "$pwl" "$2" > "$deck"
+  meas_sim_bits "$deck" ring_table_deck "$1" "$pwl" "$2"
+}
 
 meas_ring() {  # [bands...] (default 0..15)
-  local t0 bands b k v deck f row pwl te npts
+  local t0 bands b prev= npts
   t0=$(date +%s)
   bands=${*:-$(seq 0 15)}
   npts=$(echo $MEAS_VPTS | wc -w)
   echo "ring_vpts $npts $MEAS_VPTS" > ring_vpts.txt
-  # the staircase: point k held until ring_t_end k, 50 ps ramps
-  pwl="pwl(0 ${MEAS_VPTS%% *}"
-  k=0
-  for v in $MEAS_VPTS; do
-    te=$(ring_t_end $k)
-    [ $k -gt 0 ] && pwl="$pwl $(calc "$(ring_t_end $((k - 1))) + 50e-12") $v"
-    pwl="$pwl $te $v"
-    k=$((k + 1))
-  done
-  pwl="$pwl)"
   : > ring_half_diff.txt
+  : > ring_windows.txt
+  : > ring_window_retry.txt
   for b in $bands; do
-    deck=ring_b$b.sp
-    ring_table_deck "$b" "$pwl" "$npts" > "$deck"
-    meas_sim_bits "$deck" ring_table_deck "$b" "$pwl" "$npts"
-    row="ring_f $b"
-    k=0
-    for v in $MEAS_VPTS; do
-      te=$(ring_t_end $k)
-      "$MEAS_BIN" freq --file "ring_b$b.txt" --col out --vth "$VTH" --from "$(calc "$te - $RING_TW")" \
-        --to "$te" > "ring_b${b}_p$k.freq" || die "no frequency at band $b, vctrl $v"
-      f=$(fig freq_ghz "ring_b${b}_p$k.freq")
-      [ -n "$f" ] || die "no frequency at band $b, vctrl $v"
-      # settled within the hold: the window against the same window 0.5 ns earlier
-      "$MEAS_BIN" freq --file "ring_b$b.txt" --col out --vth "$VTH" --from "$(calc "$te - $RING_TW - 0.5e-9")" \
-        --to "$(calc "$te - 0.5e-9")" > early.freq || die "no frequency (early window) at band $b, vctrl $v"
-      echo "$b $v $(calc "($f/$(fig freq_ghz early.freq) - 1)*100")" >> ring_half_diff.txt
-      row="$row $(calc "$f*1e9")"
-      k=$((k + 1))
-    done
+    ring_holds "$b" "$prev"
+    ring_run "$b" "$npts"
+    if ! ring_read "$b"; then
+      # too few edges in a short window: the band again with the long one
+      if [ "$MEAS_RING_FORM" = short ] && awk -v w="$RTW" -v l="$RING_TW" 'BEGIN { exit !(w < l) }'; then
+        echo "$b" >> ring_window_retry.txt
+        ring_holds "$b" "" "$RING_TW"
+        ring_run "$b" "$npts"
+        ring_read "$b" || { cat "ring_b${b}"_p*.err >&2; die "no frequency at band $b"; }
+      else
+        cat "ring_b${b}"_p*.err >&2; die "no frequency at band $b"
+      fi
+    fi
+    cat "ring_half_b$b.txt" >> ring_half_diff.txt
+    echo "$b $(calc "$RTW*1e9")" >> ring_windows.txt
     rm -f "ring_b$b.txt"
-    echo "$row" > "ring_f_b$b.txt"
+    prev=$b
   done
   RING_HALF_PCT=$(awk '{ d = $3 < 0 ? -$3 : $3; if (d > m) m = d } END { printf "%.3g", m }' ring_half_diff.txt)
   {
-    echo "# ring: VCO + divider (P 7, S 0, running) on ck + cload; vctrl held by the bench, one staircase a band:"
-    echo "# first point $(calc "$RING_T1*1e9") ns, then $(calc "$RING_TS*1e9") ns a point; f of out over the last $(calc "$RING_TW*1e9") ns of each hold;"
+    if [ "$MEAS_RING_FORM" = short ]; then
+      echo "# ring (short form): VCO + prescaler45 (mc low, as at S 0) on ck + cload; the off bits' plates started at out - x = $RING_PLATE_13 vdd (stages 1, 3),"
+      echo "# $RING_PLATE_2 vdd (stage 2); vctrl held by the bench, one staircase a band: first point window + $(calc "$RING_LEAD1*1e9") ns, then window + $(calc "$RING_LEAD*1e9") ns a point;"
+      echo "# f of out over the last window of each hold, window (ns) by band: $(awk '{ printf "%s%s:%s", s, $1, $2; s = " " }' ring_windows.txt);"
+      [ ! -s ring_window_retry.txt ] || echo "# bands run again with the long window (too few edges in the short one): $(tr '\n' ' ' < ring_window_retry.txt)"
+    else
+      echo "# ring: VCO + divider (P 7, S 0, running) on ck + cload; vctrl held by the bench, one staircase a band:"
+      echo "# first point $(calc "$RING_T1*1e9") ns, then $(calc "$RING_TS*1e9") ns a point; f of out over the last $(calc "$RING_TW*1e9") ns of each hold;"
+    fi
     echo "# trap, max step $RING_STEP: reads slow by 3.8*(step*f)^2, $(calc "380*(${RING_STEP%p}e-12*7e9)^2")% at 7 GHz (docs/notes/measure-ring-step.md);"
     echo "# each window and the same window 0.5 ns earlier differ by $RING_HALF_PCT% at most"
     cat ring_vpts.txt
@@ -292,7 +389,11 @@ ring_band_near() {  # $1 target frequency
 # on; ring_settle_ns: the frequency of out over 0.5 ns windows within 0.02% of its 8..12 ns value
 # from then on (the bank's floating plates keep it moving after vbp has settled).
 ring_settle_deck() {  # $1 band, $2 vctrl
-  ring_deck_head "$1" "ring settle from its start" "$2"
+  if [ "$MEAS_RING_FORM" = short ]; then
+    ring_deck_head "$1" "ring settle from its start" "$2" prescaler
+  else
+    ring_deck_head "$1" "ring settle from its start" "$2"
+  fi
   cat <<EOD
 .control
 set wr_singlescale
@@ -343,7 +444,10 @@ meas_ring_settle() {
 # after 2.2 ns to the first after 3.8 ns. The charge less the no-step run's mean current times
 # that span, over the step, is the capacitance; ring_cin_f is the mean of the two signs.
 cin_deck() {  # $1 band, $2 vmid, $3 step sign
-  local b=$1 vmid=$2 s=$3
+  local b=$1 vmid=$2 s=$3 load
+  load="Xdiv ck vdd vdd vdd 0 0 0 fb pck vdd 0 divider"
+  [ "$MEAS_RING_FORM" != short ] || load="Xpre ck 0 pck vdd 0 prescaler45
+Cw_pck pck 0 {cwg*cfac*wlf}"
   echo "* Balro model bench: running ring's vctrl input charge, step $s x 10 mV"
   meas_header
   cat <<EOD
@@ -354,7 +458,7 @@ $(band_bits $b)
 Vc vcs 0 pwl(0 $vmid 2.5n $vmid 2.52n $(calc "$vmid + $s*0.01"))
 Vam vcs vctrl 0
 Xvco vctrl b0 b1 b2 b3 out ck vdd 0 vco
-Xdiv ck vdd vdd vdd 0 0 0 fb pck vdd 0 divider
+$load
 Cload out 0 {cload}
 .ic v(xvco.n1)=0 v(xvco.n2)={vdd}
 .control

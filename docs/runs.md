@@ -26,7 +26,12 @@ The whole loop on transistors, in one script at the corner:
    docs/plots/lock_C.png (`make plots`).
 
 The lock flag needs three good 32-cycle counts after the release (about 100 cycles): 48 cycles do
-not show it, and CI's budget does not hold 100 cycles at three corners.
+not show it, and CI's budget does not hold 110 cycles at three corners (about 1.8 times the CPU).
+`make loop BALRO_CYCLES=110` shows it: the run at tt on 92315fc's bench (`BALRO_CYCLES=110 signoff
+sim <config> loop --corner tt`, 19:33..19:47 UTC, 837 CPU s beside other runs) raised the lock flag
+at cycle 100, with lock_pe_ps 2.22 over the last 8 cycles, spur -101 dBc over the last 16 (at 48
+cycles the loop is still settling, and the spur figure carries that drift), power 3.28 mW, and the
+same agreement as the 48-cycle run.
 
 Loop runs of 92315fc (`signoff sim <config> loop --corner C`, 19:15..19:35 UTC, three corners side
 by side with other runs), schematic:

@@ -56,8 +56,20 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(BALRO_ROOT)/flow/post_cts.tcl
 # SDC_FILE is unset by the time POST_CTS_TCL runs: the path under a name of our own.
 export BALRO_SDC              = $(SDC_FILE)
-# A cap on the optimisation iterations of each timing repair after the tree and after global
-# routing (flow/repair_bound.tcl): the real design needs no setup iteration and about 15 for
-# hold; with every endpoint failing (fault 4) each repair would take minutes and gain nothing.
-export BALRO_REPAIR_ITERATIONS = 300
+# A cap on the optimisation iterations of each timing repair, at the floorplan, after the tree
+# and after global routing (flow/repair_bound.tcl): the real design needs at most 15 (hold
+# after the tree), so 50 never binds it. With every endpoint failing (fault 4) a repair would
+# otherwise run for minutes and gain nothing (docs/notes/flow-fault-repair-time.md).
+export BALRO_REPAIR_ITERATIONS = 50
+export PRE_FLOORPLAN_TCL       = $(BALRO_ROOT)/flow/repair_bound.tcl
 export PRE_GLOBAL_ROUTE_TCL    = $(BALRO_ROOT)/flow/repair_bound.tcl
+
+# ---- routing and reports ----
+# The detailed router reuses the access points that global routing computed and kept up to
+# date through its repairs, instead of computing them a second time (98 s of CPU).
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+# The bench's figures come from flow/final_sta.tcl and the router's own DRC count, so the
+# flow's per-stage metrics reports and its IR drop analysis are not run.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES   =
+export GND_NETS_VOLTAGES   =

@@ -2,28 +2,62 @@
 
 Usage: $PYTHON_EXE flow/layout_png.py RUN_GDS OUT_PNG "CAPTION"
 
-Draws the cell boundary, M1..M7 and the vias between them in fixed colours (KLayout's own
-renderer, klayout.lay), with the caption (the run that made the layout) written below the
-die as polygons from KLayout's text generator, so that no image library is needed.
+Draws the die outline and M1..M7 in fixed colours with solid fill (KLayout's own renderer,
+klayout.lay), with the caption (the run that made the layout) written below the die as
+polygons from KLayout's text generator. The picture has nine colours and is written as a
+4-bit palette PNG with zlib and struct alone, so that no image library is needed. An RGB file
+of it would be over 200 kB.
 """
+import struct
 import sys
+import zlib
 
 import klayout.db as db
 import klayout.lay as lay
 
 # (layer, datatype, colour, dither pattern) of the kit's GDS map (asap7 layer properties).
+# Solid fill (pattern 0): a hatch would add noise that no PNG compresses.
 LAYERS = [
     (100, 0, 0x808080, 1),   # BOUNDARY: the die outline
-    (19, 0, 0x5e8ab4, 5),    # M1 (cells' pins and rails)
-    (20, 0, 0x2e7d32, 5),    # M2
-    (30, 0, 0xc62828, 5),    # M3
-    (40, 0, 0x6a1b9a, 5),    # M4
-    (50, 0, 0xef6c00, 5),    # M5
-    (60, 0, 0x00838f, 5),    # M6
-    (70, 0, 0xad1457, 5),    # M7
+    (19, 0, 0x5e8ab4, 0),    # M1 (cells' pins and rails)
+    (20, 0, 0x2e7d32, 0),    # M2
+    (30, 0, 0xc62828, 0),    # M3
+    (40, 0, 0x6a1b9a, 0),    # M4
+    (50, 0, 0xef6c00, 0),    # M5
+    (60, 0, 0x00838f, 0),    # M6
+    (70, 0, 0xad1457, 0),    # M7
 ]
 CAPTION_LAYER = (255, 0)
 WIDTH_PX = 900
+
+
+def png_chunk(kind, data):
+    return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data))
+
+
+def write_palette_png(pixels, path):
+    width, height = pixels.width(), pixels.height()
+    palette = {}
+    rows = [[palette.setdefault(pixels.pixel(x, y) & 0xFFFFFF, len(palette)) for x in range(width)]
+            for y in range(height)]
+    if len(palette) > 16:
+        sys.exit(f"layout_png: {len(palette)} colours, the 4-bit palette holds 16")
+
+    # Two pixels a byte, each line led by its filter type (0, none).
+    data = bytearray()
+    for row in rows:
+        row = row + [0] * (width % 2)
+        data.append(0)
+        data += bytes((row[i] << 4) | row[i + 1] for i in range(0, width, 2))
+
+    colours = sorted(palette, key=palette.get)
+    header = struct.pack(">IIBBBBB", width, height, 4, 3, 0, 0, 0)
+    with open(path, "wb") as out:
+        out.write(b"\x89PNG\r\n\x1a\n")
+        out.write(png_chunk(b"IHDR", header))
+        out.write(png_chunk(b"PLTE", b"".join(c.to_bytes(3, "big") for c in colours)))
+        out.write(png_chunk(b"IDAT", zlib.compress(bytes(data), 9)))
+        out.write(png_chunk(b"IEND", b""))
 
 
 def main():
@@ -75,7 +109,7 @@ def main():
     full = top.dbbox().enlarged(box.width() * 0.03, box.width() * 0.03)
     view.zoom_box(full)
     height_px = int(WIDTH_PX * full.height() / full.width())
-    view.save_image(png, WIDTH_PX, height_px)
+    write_palette_png(view.get_pixels(WIDTH_PX, height_px), png)
 
 
 if __name__ == "__main__":

@@ -24,3 +24,9 @@ in 621 s. Under the fault with the cap (build/flow/fault/tree, 12:04 UTC) the re
 tree took 37 s and the one after global routing 39 s; the run took 792 s and printed
 setup_slack_ns = -1.9035 (hold_slack_ns = -0.1536: the ports' minimum input delays, a share of
 the period, shrink with it).
+
+## Seen later
+Under fault 4 the cap does not bound the repair's pass over each failing endpoint: with the cap at
+50 the log after global routing still has 1,090 iteration rows and the repair takes about 40 s, as
+with 300 (flow bench runs of 2026-12-21 20:02 UTC, docs/notes/flow-bench-cost.md). The cap now
+also applies at the floorplan, where it cut that repair from 42 to 15 s.

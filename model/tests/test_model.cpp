@@ -69,6 +69,16 @@ std::string drop(const std::string& text, const std::string& key, const std::str
 
 // A loop of exactly known gain: a straight-line ring (f = f0 + K (v - v0) in every band), a
 // pump flat in vctrl and equal up and down, no leakage. Made-up round numbers.
+// N = 28, band 8, trim 8, no calibration (the loop bench's start)
+Straps ovr_straps() {
+    Straps s;
+    s.n = 28;
+    s.band = 8;
+    s.trim = 8;
+    s.ovr = true;
+    return s;
+}
+
 std::string linear_params(double f0, double kvco, double v0, double icp) {
     std::ostringstream s;
     s.precision(12);
@@ -387,11 +397,7 @@ void test_recursion() {
     const double fref = 250e6, T = 1 / fref, n = 28, f0 = n * fref, kv = 10e9, v0 = 0.34;
     const double icp = 45e-6;
     const Params p = parse_params(linear_params(f0, kv, v0, icp), "linear");
-    Straps s;
-    s.n = 28;
-    s.band = 8;
-    s.trim = 8;
-    s.ovr = true;
+    const Straps s = ovr_straps();
     Loop loop(p, s, v0);
     loop.start_phase_step(0.0);
     loop.run_cycles(200);
@@ -446,11 +452,7 @@ void test_det_zero() {
         std::ostringstream extra;
         extra << "det_zero " << z << " 8 " << v0 << "\n";
         const Params p = parse_params(linear_params(f0, 10e9, v0, 45e-6) + extra.str(), "zero");
-        Straps s;
-        s.n = 28;
-        s.band = 8;
-        s.trim = 8;
-        s.ovr = true;
+        const Straps s = ovr_straps();
         Loop loop(p, s, v0);
         loop.start_phase_step(20e-12);
         loop.run_cycles(800);

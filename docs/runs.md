@@ -152,9 +152,11 @@ el_sampler before their stack-node loads):
 | pump (mismatch, leakage; design targets 2%, 10 nA) | 0.14%, 0.02 nA | **2.27%** (window bottom), 0.08 nA | 1.37%, 0.17 nA | 0.15%, 0.06 nA |
 | elsamp (sign errors, offset) | 0, -0.21 ps | 0, -0.49 ps | 0, -0.41 ps | 0, -0.18 ps |
 | gray (count errors) | 0 | 0 | 0 | 0 |
-| force, monfe, pfdcp | not run through (force over 30 minutes at ss -40 C) | | | |
+| monfe (count, sign errors) | no figure: the sign deck has no operating point (singular matrix at the PFD flop node xpfd.xffu.a57) | no figure: the count deck has no operating point (trouble with node xvco.vbn) | 0, 0: met | 0, 0: met |
+| force, pfdcp | not run through (force over 30 minutes at ss -40 C) | | | |
 
-Open at the crossings (pending `crossings`): the pump's up/down mismatch at ff 125 C, 0.665 V
+The monfe line is from `make crossings` with XING_BENCHES = monfe on 07c9ebd (MARGINS_OUT=build/xing,
+20:44..20:47 UTC, 179 s). Open at the crossings (pending `crossings`): the pump's up/down mismatch at ff 125 C, 0.665 V
 (docs/notes/margins-pump-ff-hot.md); the runs not done. The div run at ff 125 C, 0.665 V:
 `signoff sim <config> div --corner ff --at temp=125 --at vdd=0.665` on 47f678b's bench, 11:18 UTC.
 

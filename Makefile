@@ -11,13 +11,15 @@
 #   make signoff              the project's sign-off, whole (what CI runs)
 #   make model-long CORNER=C  the model bench with its ring table in the long form (the short
 #                             form's reference, docs/notes/model-bench-cost.md)
+#   make pfdcp-long CORNER=C  the detector and pump bench in its long form
+#                             (docs/notes/pfdcp-bench-cost.md)
 SHELL := /bin/bash
 CORNER ?= tt
 N ?= 28
 CONFIG := signoff/balro.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all test meas cosim loop model model-long signoff clean
+.PHONY: all test meas cosim loop model model-long pfdcp-long mismatch-test signoff clean
 
 all: meas cosim model-build
 
@@ -39,6 +41,21 @@ test: meas model-build
 	$(MAKE) model-test
 	$(MAKE) rtl-lint
 	$(MAKE) margins-test
+	$(MAKE) mismatch-test
+
+# bench/mismatch.awk on two decks of known answer: five transistors drawn (two instances of a
+# subcircuit copied apart), and a transistor of a model with no mismatch refused by name.
+mismatch-test:
+	@mkdir -p build/mismatch_test
+	@ok=0; bad=0; \
+	if awk -v seed=1 -v sig2=0.015 -v tag=build/mismatch_test/lvt -f bench/mismatch.awk tests/cases/mismatch_lvt.sp \
+	   && [ "$$(wc -l < build/mismatch_test/lvt.draws)" = 5 ]; then ok=$$((ok + 1)); \
+	else bad=$$((bad + 1)); echo "FAIL mismatch_lvt.sp: not five draws"; fi; \
+	if awk -v seed=1 -v sig2=0.015 -v tag=build/mismatch_test/nokit -f bench/mismatch.awk tests/cases/mismatch_nokit.sp \
+	   2> build/mismatch_test/nokit.err; then bad=$$((bad + 1)); echo "FAIL mismatch_nokit.sp: accepted"; \
+	elif grep -q "model nokit_nmos" build/mismatch_test/nokit.err; then ok=$$((ok + 1)); \
+	else bad=$$((bad + 1)); echo "FAIL mismatch_nokit.sp: refused without naming the model"; fi; \
+	echo "mismatch-test: $$ok passed, $$bad failed"; [ $$bad = 0 ]
 
 # The whole loop on transistors at one corner, with the logic co-simulated (bench loop).
 loop: all
@@ -53,6 +70,9 @@ model: model-build
 # The long forms of shortened measurements, the references of their notes.
 model-long: all
 	BALRO_MODEL_LONG=1 signoff sim $(CONFIG) model --corner $(CORNER)
+
+pfdcp-long: all
+	BALRO_PFDCP_LONG=1 signoff sim $(CONFIG) pfdcp --corner $(CORNER)
 
 # The project's sign-off: only a last line SIGNOFF PASS is signed off.
 signoff: all

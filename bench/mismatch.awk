@@ -12,9 +12,10 @@
 #   the files: the cells' netlist first, then level files (blocks/vco.sp), then the top lines of
 #   a deck. Writes TAG.spice (every subcircuit, copies included), TAG.top (the lines outside any
 #   subcircuit) and TAG.draws (device path, nfin, l, sigma, draw).
-# Fails (exit 1, a message on stderr) on a transistor line whose nfin or l it cannot read, on a
-# line that already has a delvtrand, and when, after the rewrite, a subcircuit that holds
-# transistors is still instantiated more than once over the hierarchy (top = 1).
+# Fails (exit 1, a message on stderr) on a transistor line (M or N, outside .control) of a model
+# other than nmos_lvt and pmos_lvt, on one whose nfin or l it cannot read, on a line that already
+# has a delvtrand, and when, after the rewrite, a subcircuit that holds transistors is still
+# instantiated more than once over the hierarchy (top = 1).
 # (In this BSIM-CMG a positive delvtrand raises the drain current: it lowers |Vt|.)
 function si(s,   u, x, m) {
   s = tolower(s); m["f"]=1e-15; m["p"]=1e-12; m["n"]=1e-9; m["u"]=1e-6; m["m"]=1e-3; m["k"]=1e3
@@ -32,6 +33,14 @@ function pval(v,   e, k) {
   if (!(e in par)) return ""
   v = si(par[e]); return (v == "") ? "" : k * v
 }
+# model of a transistor line ("" for any other line): the last field that is not a parameter
+function devmodel(t,   f, m, j) {
+  if (t !~ /^[MmNn]/) return ""
+  sub(/[ \t]+\$.*$/, "", t); m = split(t, f, /[ \t]+/)
+  for (j = m; j > 1; j--) if (f[j] !~ /=/) return f[j]
+  return "?"
+}
+function lvt(mdl) { mdl = tolower(mdl); return mdl == "nmos_lvt" || mdl == "pmos_lvt" }
 # MINSTD (Park and Miller): x = 48271 x mod (2^31 - 1); exact in doubles
 function urand() { st = (48271 * st) % 2147483647; return st / 2147483647 }
 function grand(   u1, u2) { u1 = urand(); u2 = urand(); return sqrt(-2 * log(u1)) * cos(6.283185307179586 * u2) }
@@ -43,12 +52,22 @@ tolower($1) == ".param" { s = $0; sub(/^\.[pP][aA][rR][aA][mM][ \t]+/, "", s); g
   k2 = split(s, kv, /[ \t]+/); for (j = 1; j <= k2; j++) { split(kv[j], p, "="); par[p[1]] = p[2] } }
 END {
   # subcircuits: body ranges, which hold transistors
-  cur = ""
+  cur = ""; inctl = 0
   for (i = 1; i <= n; i++) {
     t = line[i]; w1 = tolower(substr(t, 1, 7))
+    # lines of a .control block hold no devices
+    w = tolower(t); sub(/[ \t].*$/, "", w)
+    if (w == ".control") inctl = 1
+    if (inctl) { ctl[i] = 1; if (w == ".endc") inctl = 0; continue }
     if (w1 == ".subckt") { split(t, f, /[ \t]+/); cur = f[2]; sstart[cur] = i; nsub++; sname[nsub] = cur; continue }
     if (tolower(substr(t, 1, 5)) == ".ends") { send[cur] = i; cur = ""; continue }
-    if (t ~ /^[Nn]/ && t ~ /(nmos|pmos)_lvt/) { if (cur != "") hasdev[cur] = 1; else topdev = 1 }
+    mdl = devmodel(t)
+    if (mdl != "" && !lvt(mdl)) {
+      split(t, f, /[ \t]+/)
+      print "mismatch: " file[i] ": transistor " (cur == "" ? "" : cur ".") f[1] " has model " mdl ", which has no mismatch here (only nmos_lvt and pmos_lvt)" > "/dev/stderr"
+      exit 1
+    }
+    if (mdl != "") { if (cur != "") hasdev[cur] = 1; else topdev = 1 }
     if (t ~ /^[Xx]/) { m = split(t, f, /[ \t]+/); mdl = ""
       for (j = m; j > 1; j--) if (f[j] !~ /=/ && f[j] !~ /^\$/) { mdl = f[j]; break }
       xline[i] = mdl; xin[i] = cur }
@@ -74,12 +93,15 @@ END {
 function check(f1, f2,   fl, q, t, g, m, j, cur, mdl, e, hpar, hchi, hdev, cnt, c2, it, k, x, bad) {
   fl[1] = f1; fl[2] = f2
   for (q = 1; q <= 2; q++) {
-    cur = ""
+    cur = ""; inctl = 0
     while ((getline t < fl[q]) > 0) {
       m = split(t, g)
+      if (tolower(g[1]) == ".control") { inctl = 1; continue }
+      if (tolower(g[1]) == ".endc") { inctl = 0; continue }
+      if (inctl) continue
       if (tolower(g[1]) == ".subckt") { cur = g[2]; continue }
       if (tolower(g[1]) == ".ends") { cur = ""; continue }
-      if (t ~ /^[Nn]/ && t ~ /(nmos|pmos)_lvt/) { if (cur != "") hdev[cur] = 1; continue }
+      if (devmodel(t) != "") { if (cur != "") hdev[cur] = 1; continue }
       if (t ~ /^[Xx]/) { mdl = ""; for (j = m; j > 1; j--) if (g[j] !~ /=/) { mdl = g[j]; break }
         e++; hpar[e] = cur; hchi[e] = mdl }
     }
@@ -107,7 +129,7 @@ function emit_sub(nm, ncop,   c, j, suf, t) {
   }
 }
 function emit_line(t, i, where, dest,   f, m, j, nfin, l, lv, sg, d, nm, mdl) {
-  if (t ~ /^[Nn]/ && t ~ /(nmos|pmos)_lvt/) {
+  if (!(i in ctl) && devmodel(t) != "") {
     if (t ~ /delvtrand/) { print "mismatch: " t " already has a delvtrand" > "/dev/stderr"; exit 1 }
     sub(/[ \t]+\$.*$/, "", t)
     m = split(t, f, /[ \t]+/); nfin = ""; l = ""

@@ -266,17 +266,21 @@ vctrl/vdd over the pump's window 0.28..0.68 vdd, and the local gain between adja
 
 ![Tuning curves, ff](plots/tuning_ff.png)
 
-**Lock transient, tt** (run CI-6039ab0: the loop bench at tt, N = 28; drawn by `make plots`). The
-phase error at the detector against reference cycles after a 10 degree step, from the calibrated
-band 3 and trim 13 and a preset control voltage (0.3416 V): the loop bench's settling run (every
-block on transistors but the ring and the divider's count, which are behavioural and fitted at
-the corner; labelled 'settling run') and the model from the same phase error and ring frequency.
-Lock 6.43 ps over the last 8 cycles; the model agrees within 0.51% on settling time and 2.23% on
-peak error. The whole loop on transistors went through the 10 cycles before it with 28 VCO edges
-in every period and a correction of the right sign, 3.29 mW. The lock flag needs about 100 cycles
-(three 32-cycle counts) and does not rise in these 48.
+**Lock transient at tt, ss and ff** (runs LB-tt, LB-ss, LB-ff: the loop bench, N = 28; drawn by
+`make plots`). The phase error at the detector against reference cycles after a 10 degree step,
+from the calibrated band and trim (band 3 trim 13 at tt, band 0 trim 12 at ss, band 7 trim 13 at
+ff) and a preset control voltage: the whole loop on transistors, the logic co-simulated
+('transistors'), and the model from the same phase error and ring frequency ('model'). Lock
+7.79 / 9.58 / 5.91 ps over the last 8 cycles; the model agrees within 0.19 / 1.82 / 0.95% on
+settling time and 1.52 / 6.35 / 1.06% on peak error (tt / ss / ff). The lock flag needs about 100
+cycles (three 32-cycle counts) and does not rise in these 48; run LT-tt, 110 cycles, raised it at
+cycle 100.
 
-![Lock transient at tt: settling run and model (CI run of 6039ab0)](plots/lock_tt.png)
+![Lock transient at tt: transistors and model](plots/lock_tt.png)
+
+![Lock transient at ss: transistors and model](plots/lock_ss.png)
+
+![Lock transient at ff: transistors and model](plots/lock_ff.png)
 
 **Phase noise by source, ss** (model, an estimate; the model runs of 2026-12-21 from 05:13 UTC,
 README, section "Results").
@@ -299,12 +303,12 @@ control voltage and band code from power-up to lock.
 | CI-6039ab0 | CI run of 6039ab0: `.ci/run` on a clean clone with an empty HOME, 2026-12-21 from 12:50 UTC (`signoff run signoff/balro.toml -j 8`): spec check PASS, 30 of 30 items, 3494 s; the faults and verdict: README, section "CI run". Every figure of the parameter table comes from it |
 | CI-6952cbe | CI run of 6952cbe: `.ci/run` on a clean clone, 2026-12-21 06:34 UTC (`signoff run signoff/balro.toml -j 8`, spec check 2146 s). Its blocks are those of f98a25e and of the tree of this draft (the later commits changed benches, the model's code, tests and comments; no block's circuit). README, section "CI run" |
 | CI-f98a25e | CI run of f98a25e: `.ci/run` in a clean clone, 2026-12-21 from 10:42 UTC (`signoff run signoff/balro.toml -j 8`, on a machine also carrying the helpers' single runs). Spec check: 15 of 30 items passed in 4823 s; every figure it gave equals CI-6952cbe's or the L runs' to the digits printed; no loop retry at any corner (loop bench 3122 s at tt, 2934 s at ss, 2928 s at ff). Timed out: the model bench at ff (60 minutes), monfe at ff (15 minutes, after its count part had printed 0), pfdcp at every corner (45 minutes). Missed: model_peak_error at ff (57.4%). The fault checks and the verdict: pending at the time of this draft |
-| L-tt, L-ss, L-ff | `signoff sim signoff/balro.toml loop --corner tt / ss / ff` on aabc4bb (the loop bench, split: transistor run of 10 cycles, settling run and model of 48 cycles), 2026-12-21 between 07:16 and 08:44 UTC; README, "The loop bench (split) and the model beside it" and "CI run" |
+| LB-tt, LB-ss, LB-ff | `signoff sim <config> loop --corner tt / ss / ff` on 92315fc (the loop bench: the whole loop on transistors for 48 cycles after the step, and the model from the same start), 2026-12-21 19:15..19:35 UTC, three corners side by side; docs/runs.md, "The loop bench" |
+| LT-tt | `BALRO_CYCLES=110 signoff sim <config> loop --corner tt` on 92315fc's bench, 19:33..19:47 UTC: lock flag at cycle 100, lock_pe 2.22 ps over the last 8 cycles; docs/runs.md |
 | M-tt | `signoff sim signoff/balro.toml monfe --corner tt` on aabc4bb (354 s); README, "Monitor front end" |
 | F-1 | `signoff sim <config> flow` (bench/flow: OpenROAD-flow-scripts on asap7, flow/config.mk) on 13a3988 with the flow files of 8539ed2, 2026-12-21 12:32..12:42 UTC, 565 s: the layout of the logic (flow) |
 | D-tt, D-ss, D-ff | `signoff sim <config> duty --corner C` (bench/duty, 20 seeds), helper runs of 2026-12-21 11:16..11:28 UTC on the blocks of f98a25e |
 | P-ff | `signoff sim <config> pfdcp --corner ff` on 8539ed2's bench (itl1 5000; the servo's nodeset in the rerun), 2026-12-21 from 12:31 UTC: see the README |
-| LF-tt | `make loop CORNER=tt` (bench loop_full, 48 cycles on transistors) on 82e0e37, 11:18..12:16 UTC: no stop; lock_pe 7.30 ps, power 3.28 mW; README, "make loop" |
 | T-tt, T-ss, T-ff | `signoff sim signoff/balro.toml tuning --corner tt`, then `ss`, then `ff` (one at a time, each corner at its own supply and temperature), 2026-12-21: tt 10:44..11:04 UTC on dcda36e, clean tree; ss 11:04..11:25 on dcda36e; ff 11:25..11:43 on 82e0e37. dcda36e and 82e0e37 carry the blocks of f98a25e (their changes: ring_bias's comments, a ring_bias bench, the model's option parser and the C++ tests' helpers); during ss and ff other helpers had uncommitted edits elsewhere in the tree (the flow, the duty and pfdcp benches), none in the files the tuning bench reads (blocks/, bench/tuning.sp, signoff/). Schematic, 16 bands x 9 points, about 20 minutes a corner on a machine loaded by CI |
 
 ## 11. Open items

@@ -193,41 +193,41 @@ logic's routed layout). The run keys are in section 10.
 
 | parameter | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| range_low: lowest output frequency reached | band 15, vctrl 0.28 vdd; every corner at -40 and 125 C | 1.402 (ss 125 C) | 2.475 (-40 C), 2.098 (125 C) | 3.680 (ff -40 C) | GHz | <= 4.0 | schematic | CI-6039ab0 |
-| range_high: highest output frequency reached | band 0, vctrl 0.68 vdd; every corner at -40 and 125 C | 8.409 (ss 125 C) | 13.40 (-40 C), 11.67 (125 C) | 18.28 (ff -40 C) | GHz | >= 7.0 | schematic | CI-6039ab0 |
-| band_overlap: least overlap of adjacent bands | share of the smaller span over 0.28..0.68 vdd; every corner at -40 and 125 C | 36.5 (ss -40 C) | 44.0 (-40 C), 51.9 (125 C) | 57.1 (ff 125 C) | % | >= 20 | schematic | CI-6039ab0 |
-| bandwidth_low: least closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 10.59 (ff) | 11.72 | 11.72 (tt) | MHz | >= 8 | model | CI-6039ab0 |
-| bandwidth_high: greatest closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 12.39 (ss) | 12.40 | 13.22 (ff) | MHz | <= 16 | model | CI-6039ab0 |
-| peaking: greatest closed-loop peaking | N = 16..28 after calibration and trim | 1.30 (ss) | 1.46 | 1.87 (ff) | dB | <= 2 | model | CI-6039ab0 |
-| cold_start: reset released to lock flag | N = 28, ss | | | 4.33 | us | <= 5 | model | CI-6039ab0 |
-| jitter: integrated random jitter, an estimate | 1 to 125 MHz, 7.0 GHz, ss; from .noise and the ring's impulse sensitivity (ngspice has no periodic noise analysis) | | | 1.51 | ps rms | <= 5 | model | CI-6039ab0 |
-| jitter_stretch | as jitter (stretch goal) | | | 1.51 | ps rms | <= 4 (stretch) | model | CI-6039ab0 |
-| monitor_accuracy: worst error of the frequency read | 256 reference cycles, N = 16..28 | 0.071 (tt, ss) | 0.071 | 0.074 (ff) | % | <= 0.25 | model | CI-6039ab0 |
-| monitor_dead_ref: last reference edge to the stopped-reference flag | every corner | 13 | 13 | 13 | fb cycles | <= 16 | model | CI-6039ab0 |
-| monitor_freq_flag: 1% frequency error to its flag | begun at any point of a counting window; every corner | 185 | 185 | 185 | ref cycles | <= 256 | model | CI-6039ab0 |
-| monitor_no_false_flag: flags while locked with no error | every N, every corner | 0 | 0 | 0 | flags | 0 | model | CI-6039ab0 |
-| monitor_front_count: Gray count read wrong by the reference domain | ring at band 0, window top, whole divider at N = 27, 8 reference cycles | 0 | 0 | 0 | counts | 0 | schematic | CI-6039ab0 |
-| monitor_front_sign: early/late decisions of the wrong sign | fb at -20, -10, +10, +20 ps | 0 | 0 | 0 | decisions | 0 | schematic | CI-6039ab0 |
-| static_phase_error: worst static phase error before trim | 20 fixed-seed mismatch samples, vctrl 0.28, 0.48, 0.68 vdd | 5.09 (ff) | 5.89 | 9.55 (ss) | ps | <= 12 | schematic | CI-6039ab0 |
-| lock_tt: largest phase error over the last 8 of 48 cycles | N = 28, tt, from the calibrated band and trim, preset vctrl, 10 degree step | | 6.43 | | ps | <= 20 | schematic (settling run) | CI-6039ab0 |
-| lock_corners: the same at every corner | as lock_tt | 4.81 (ff) | 6.43 | 7.77 (ss) | ps | <= 20 | schematic (settling run) | CI-6039ab0 |
-| ref_spur: reference spur in lock | 7.0 GHz, ss (tt and ff for information) | -61.7 (ss) | -59.7 | -58.5 (ff) | dBc | <= -32 at ss | schematic (settling run) | CI-6039ab0 |
-| power: supply power of every transistor block in lock | 7.0 GHz, tt (ss and ff for information); logic not included | 2.15 (ss) | 3.29 | 4.87 (ff) | mW | <= 12 at tt | schematic (transistor run) | CI-6039ab0 |
-| model_settling: model against transistors, settling time | phase step of 10 degrees, N = 28 | 0.51 (tt) | 0.51 | 10.3 (ss) | % | <= 20 | model against schematic | CI-6039ab0 |
-| model_peak_error: model against transistors, peak error | as model_settling | 0.69 (ff) | 2.23 | 9.78 (ss) | % | <= 20 | model against schematic | CI-6039ab0 |
-| logic_bench: failures of the self-checking bench | closed around the model, with a case where calibration can't succeed | | 0 | | failures | 0 | RTL | CI-6039ab0 |
-| logic_cases: cases the bench ran | | | 25 | | cases | >= 10 | RTL | CI-6039ab0 |
-| logic_reset: output bits unknown after reset | Icarus | | 0 | | bits | 0 | RTL | CI-6039ab0 |
-| flow_setup: worst setup slack of the routed logic | slow and fast corners, 5% derate, ref 250 MHz, fb 1.2 GHz | | 0.094 (slow; fast 0.124) | | ns | >= 0 | layout of the logic (flow) | CI-6039ab0 |
-| flow_hold: worst hold slack of the routed logic | slow and fast corners, 5% derate | | 0.019 (fast; slow 0.054) | | ns | >= 0 | layout of the logic (flow) | CI-6039ab0 |
-| flow_violations: routing, placement and DRC violations | DRC, antenna, unrouted, max slew, cap, fanout | | 0 | | violations | 0 | layout of the logic (flow) | CI-6039ab0 |
-| duty_stretch: output duty cycle's distance from 50% | 7 GHz, 20 fixed-seed mismatch samples (stretch) | 1.11 (ff) | 1.48 | 1.41 (ss) | % | <= 3 (stretch) | schematic | CI-6039ab0 |
-| area: estimated active and capacitor area | reported, never binding | | 4069 | | um2 | reported | model (from the netlist) | CI-6039ab0 |
-| force_settle (own row): force path settle after the largest step | vctrl and vcp within 1 mV, vlo to vhi | 58 (ff) | 81 | 109 (ss) | ref cycles | <= 120 | schematic | CI-6039ab0 |
-| div_count (own row): divider periods miscounted | N = 16, 19, 27, 28 from 2.5 GHz to 1.25x the ring's top; the real ring at vctrl = vdd in band 0 and the bands for N = 16, 28; every corner at -40 and 125 C | 0 | 0 | 0 | periods | 0 | schematic | CI-6039ab0 |
-| div_margin (own row): input frequency counted right over the ring's top | tested at 1.1x and 1.25x the ring's top (band 0, vctrl = vdd); every corner at -40 and 125 C | 25 | 25 | 25 | % | >= 10 | schematic | CI-6039ab0 |
+| range_low: lowest output frequency reached | band 15, vctrl 0.28 vdd; every corner at -40 and 125 C | 1.402 (ss 125 C) | 2.475 (-40 C), 2.098 (125 C) | 3.680 (ff -40 C) | GHz | <= 4.0 | schematic | CI-29d4a37 |
+| range_high: highest output frequency reached | band 0, vctrl 0.68 vdd; every corner at -40 and 125 C | 8.409 (ss 125 C) | 13.40 (-40 C), 11.67 (125 C) | 18.28 (ff -40 C) | GHz | >= 7.0 | schematic | CI-29d4a37 |
+| band_overlap: least overlap of adjacent bands | share of the smaller span over 0.28..0.68 vdd; every corner at -40 and 125 C | 36.5 (ss -40 C) | 44.0 (-40 C), 51.9 (125 C) | 57.1 (ff 125 C) | % | >= 20 | schematic | CI-29d4a37 |
+| bandwidth_low: least closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 10.59 (ff) | 11.72 | 11.72 (tt) | MHz | >= 8 | model | CI-29d4a37 |
+| bandwidth_high: greatest closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 12.38 (ss) | 12.57 | 13.21 (ff) | MHz | <= 16 | model | CI-29d4a37 |
+| peaking: greatest closed-loop peaking | N = 16..28 after calibration and trim | 1.30 (ss) | 1.46 | 1.87 (ff) | dB | <= 2 | model | CI-29d4a37 |
+| cold_start: reset released to lock flag | N = 28, ss | | | 4.20 | us | <= 5 | model | CI-29d4a37 |
+| jitter: integrated random jitter, an estimate | 1 to 125 MHz, 7.0 GHz, ss; from .noise and the ring's impulse sensitivity (ngspice has no periodic noise analysis) | | | 1.50 | ps rms | <= 5 | model | CI-29d4a37 |
+| jitter_stretch | as jitter (stretch goal) | | | 1.50 | ps rms | <= 4 (stretch) | model | CI-29d4a37 |
+| monitor_accuracy: worst error of the frequency read | 256 reference cycles, N = 16..28 | 0.071 (tt, ss) | 0.071 | 0.074 (ff) | % | <= 0.25 | model | CI-29d4a37 |
+| monitor_dead_ref: last reference edge to the stopped-reference flag | every corner | 13 | 13 | 13 | fb cycles | <= 16 | model | CI-29d4a37 |
+| monitor_freq_flag: 1% frequency error to its flag | begun at any point of a counting window; every corner | 185 | 185 | 185 | ref cycles | <= 256 | model | CI-29d4a37 |
+| monitor_no_false_flag: flags while locked with no error | every N, every corner | 0 | 0 | 0 | flags | 0 | model | CI-29d4a37 |
+| monitor_front_count: Gray count read wrong by the reference domain | ring at band 0, window top, whole divider at N = 27, 8 reference cycles | 0 | 0 | 0 | counts | 0 | schematic | CI-29d4a37 |
+| monitor_front_sign: early/late decisions of the wrong sign | fb at -20, -10, +10, +20 ps | 0 | 0 | 0 | decisions | 0 | schematic | CI-29d4a37 |
+| static_phase_error: worst static phase error before trim | 20 fixed-seed mismatch samples, vctrl 0.28, 0.48, 0.68 vdd | 5.13 (ff) | 5.89 | 9.55 (ss) | ps | <= 12 | schematic | CI-29d4a37 |
+| lock_tt: largest phase error over the last 8 of 48 cycles | N = 28, tt, from the calibrated band and trim, preset vctrl, 10 degree step | | 7.79 | | ps | <= 20 | schematic (whole loop) | CI-29d4a37 |
+| lock_corners: the same at every corner | as lock_tt | 5.91 (ff) | 7.79 | 9.58 (ss) | ps | <= 20 | schematic (whole loop) | CI-29d4a37 |
+| ref_spur: reference spur, last 16 of 48 cycles | 7.0 GHz, ss (tt and ff for information) | -61.0 (ss) | -59.2 | -57.7 (ff) | dBc | <= -32 at ss | schematic (whole loop) | CI-29d4a37 |
+| power: supply power of every transistor block in lock | 7.0 GHz, tt (ss and ff for information); logic not included | 2.14 (ss) | 3.28 | 4.86 (ff) | mW | <= 12 at tt | schematic (whole loop) | CI-29d4a37 |
+| model_settling: model against transistors, settling time | phase step of 10 degrees, N = 28 | 0.19 (tt) | 0.19 | 1.82 (ss) | % | <= 20 | model against the whole loop | CI-29d4a37 |
+| model_peak_error: model against transistors, peak error | as model_settling | 1.06 (ff) | 1.52 | 6.35 (ss) | % | <= 20 | model against the whole loop | CI-29d4a37 |
+| logic_bench: failures of the self-checking bench | closed around the model, with a case where calibration can't succeed | | 0 | | failures | 0 | RTL | CI-29d4a37 |
+| logic_cases: cases the bench ran | | | 25 | | cases | >= 10 | RTL | CI-29d4a37 |
+| logic_reset: output bits unknown after reset | Icarus | | 0 | | bits | 0 | RTL | CI-29d4a37 |
+| flow_setup: worst setup slack of the routed logic | slow and fast corners, 5% derate, ref 250 MHz, fb 1.2 GHz | | 0.094 (slow; fast 0.124) | | ns | >= 0 | layout of the logic (flow) | CI-29d4a37 |
+| flow_hold: worst hold slack of the routed logic | slow and fast corners, 5% derate | | 0.019 (fast; slow 0.054) | | ns | >= 0 | layout of the logic (flow) | CI-29d4a37 |
+| flow_violations: routing, placement and DRC violations | DRC, antenna, unrouted, max slew, cap, fanout | | 0 | | violations | 0 | layout of the logic (flow) | CI-29d4a37 |
+| duty_stretch: output duty cycle's distance from 50% | 7 GHz, 20 fixed-seed mismatch samples (stretch) | 1.11 (ff) | 1.48 | 1.41 (ss) | % | <= 3 (stretch) | schematic | CI-29d4a37 |
+| area: estimated active and capacitor area | reported, never binding | | 4069 | | um2 | reported | model (from the netlist) | CI-29d4a37 |
+| force_settle (own row): force path settle after the largest step | vctrl and vcp within 1 mV, vlo to vhi | 58 (ff) | 81 | 109 (ss) | ref cycles | <= 120 | schematic | CI-29d4a37 |
+| div_count (own row): divider periods miscounted | N = 16, 19, 27, 28 from 2.5 GHz to 1.25x the ring's top; the real ring at vctrl = vdd in band 0 and the bands for N = 16, 28; every corner at -40 and 125 C | 0 | 0 | 0 | periods | 0 | schematic | CI-29d4a37 |
+| div_margin (own row): input frequency counted right over the ring's top | tested at 1.1x and 1.25x the ring's top (band 0, vctrl = vdd); every corner at -40 and 125 C | 25 | 25 | 25 | % | >= 10 | schematic | CI-29d4a37 |
 
-Jitter by source (model, ss, run CI-6952cbe, the same total in CI-6039ab0; an estimate): ring_bias 0.94, Rp 0.86, ring 0.73, pump 0.33,
+Jitter by source (model, ss, run CI-6952cbe, the total 1.51 ps then; 1.50 ps in CI-29d4a37; an estimate): ring_bias 0.94, Rp 0.86, ring 0.73, pump 0.33,
 bias_gen 0.09, reference 0.04, divider 0.02 ps rms (root sum of squares 1.51 ps); not in it: the
 divider's gates before the fb driver, the PFD's flops, the external reference's own noise.
 
@@ -283,7 +283,7 @@ cycle 100.
 ![Lock transient at ff: transistors and model](plots/lock_ff.png)
 
 **Phase noise by source, ss** (model, an estimate; the model runs of 2026-12-21 from 05:13 UTC,
-README, section "Results").
+docs/runs.md, section "Jitter estimate").
 
 ![Phase noise by source, ss](plots/phase_noise_ss_model.png)
 
@@ -300,31 +300,37 @@ control voltage and band code from power-up to lock.
 
 | key | run |
 |---|---|
-| CI-6039ab0 | CI run of 6039ab0: `.ci/run` on a clean clone with an empty HOME, 2026-12-21 from 12:50 UTC (`signoff run signoff/balro.toml -j 8`): spec check PASS, 30 of 30 items, 3494 s; the faults and verdict: README, section "CI run". Every figure of the parameter table comes from it |
-| CI-6952cbe | CI run of 6952cbe: `.ci/run` on a clean clone, 2026-12-21 06:34 UTC (`signoff run signoff/balro.toml -j 8`, spec check 2146 s). Its blocks are those of f98a25e and of the tree of this draft (the later commits changed benches, the model's code, tests and comments; no block's circuit). README, section "CI run" |
+| CI-29d4a37 | CI run of 29d4a37: `.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine, 2026-12-21 21:44..22:03 UTC (`signoff run signoff/balro.toml -j 8`): SIGNOFF PASS, spec 30 of 30 items (559 s), faults 4 of 4 (516 s), wall 1151 s, sign-off CPU 4713 s. Every figure of the parameter table comes from it |
+| CI-6039ab0 | CI run of 6039ab0: `.ci/run` on a clean clone with an empty HOME, 2026-12-21 from 12:50 UTC (`signoff run signoff/balro.toml -j 8`): spec check PASS, 30 of 30 items, 3494 s; the faults and verdict: docs/runs.md, section "CI run". the parameter table's figures of the draft before |
+| CI-6952cbe | CI run of 6952cbe: `.ci/run` on a clean clone, 2026-12-21 06:34 UTC (`signoff run signoff/balro.toml -j 8`, spec check 2146 s). Its blocks are those of f98a25e and of the tree of this draft (the later commits changed benches, the model's code, tests and comments; no block's circuit). docs/runs.md, section "CI run" |
 | CI-f98a25e | CI run of f98a25e: `.ci/run` in a clean clone, 2026-12-21 from 10:42 UTC (`signoff run signoff/balro.toml -j 8`, on a machine also carrying the helpers' single runs). Spec check: 15 of 30 items passed in 4823 s; every figure it gave equals CI-6952cbe's or the L runs' to the digits printed; no loop retry at any corner (loop bench 3122 s at tt, 2934 s at ss, 2928 s at ff). Timed out: the model bench at ff (60 minutes), monfe at ff (15 minutes, after its count part had printed 0), pfdcp at every corner (45 minutes). Missed: model_peak_error at ff (57.4%). The fault checks and the verdict: pending at the time of this draft |
 | LB-tt, LB-ss, LB-ff | `signoff sim <config> loop --corner tt / ss / ff` on 92315fc (the loop bench: the whole loop on transistors for 48 cycles after the step, and the model from the same start), 2026-12-21 19:15..19:35 UTC, three corners side by side; docs/runs.md, "The loop bench" |
 | LT-tt | `BALRO_CYCLES=110 signoff sim <config> loop --corner tt` on 92315fc's bench, 19:33..19:47 UTC: lock flag at cycle 100, lock_pe 2.22 ps over the last 8 cycles; docs/runs.md |
-| M-tt | `signoff sim signoff/balro.toml monfe --corner tt` on aabc4bb (354 s); README, "Monitor front end" |
+| M-tt | `signoff sim signoff/balro.toml monfe --corner tt` on aabc4bb (354 s); docs/runs.md, "Monitor front end" |
 | F-1 | `signoff sim <config> flow` (bench/flow: OpenROAD-flow-scripts on asap7, flow/config.mk) on 13a3988 with the flow files of 8539ed2, 2026-12-21 12:32..12:42 UTC, 565 s: the layout of the logic (flow) |
 | D-tt, D-ss, D-ff | `signoff sim <config> duty --corner C` (bench/duty, 20 seeds), helper runs of 2026-12-21 11:16..11:28 UTC on the blocks of f98a25e |
-| P-ff | `signoff sim <config> pfdcp --corner ff` on 8539ed2's bench (itl1 5000; the servo's nodeset in the rerun), 2026-12-21 from 12:31 UTC: see the README |
+| P-ff | `signoff sim <config> pfdcp --corner ff` on 8539ed2's bench (itl1 5000; the servo's nodeset in the rerun), 2026-12-21 from 12:31 UTC: see docs/runs.md, "Detector and pump over mismatch" |
 | T-tt, T-ss, T-ff | `signoff sim signoff/balro.toml tuning --corner tt`, then `ss`, then `ff` (one at a time, each corner at its own supply and temperature), 2026-12-21: tt 10:44..11:04 UTC on dcda36e, clean tree; ss 11:04..11:25 on dcda36e; ff 11:25..11:43 on 82e0e37. dcda36e and 82e0e37 carry the blocks of f98a25e (their changes: ring_bias's comments, a ring_bias bench, the model's option parser and the C++ tests' helpers); during ss and ff other helpers had uncommitted edits elsewhere in the tree (the flow, the duty and pfdcp benches), none in the files the tuning bench reads (blocks/, bench/tuning.sp, signoff/). Schematic, 16 bands x 9 points, about 20 minutes a corner on a machine loaded by CI |
 
 ## 11. Open items
 
 From the project's list of pending rows and open parts, and the runs above:
-- Every row of the specification is met in CI-6039ab0 (schematic and model; the logic on its
+- Every row of the specification is met in CI-29d4a37 (schematic and model; the logic on its
   routed layout). The analog part has no layout: on ASAP7 its wire loads are estimates, and
   `make wireloads` doubles them. With them doubled, the detector-and-pump bench at ss reads
   14.18 ps of static phase error at the window bottom (19 of 20 seeds), over the row's 12 ps,
   against 9.55 ps at the estimated loads; cause not found (docs/notes/wireloads-pfdcp-ss-bottom.md).
 - Margins: at the crossings the pump's up/down mismatch at ff 125 C, 0.665 V is 2.27%, over its
-  2% design target; the force, monfe and pfdcp benches have not been run at the crossings.
+  2% design target; monfe has no operating point at ss -40 C and at ff 125 C, 0.665 V (its two
+  other crossings are met); the force and pfdcp benches have not been run at the crossings.
 - The ring's DC pull-up falls 12 to 18% short of its pull-down at the window top (design review
   L5); the output's duty over 20 mismatch seeds stays within 1.5% of 50% (D-tt, D-ss, D-ff).
 - The pump current spreads 12.8% (one sigma) over the mismatch seeds, from bias_gen's mirror and
   OTA; the bandwidth rows (model, no mismatch) do not see it.
 - The divider bench's monitor counter read one count behind at ff 125 C, 18.2 GHz (1.1x the
   ring's top); cause not found.
-- CI's wall time (96 minutes in CI-6952cbe) is far over its 30-minute aim.
+- The osc bench reads band 0's top about 2.6% above the running ring (it measures in the ring's
+  first nanosecond; docs/notes/osc-bench-early-window.md), so range_high's margin is that much
+  smaller than printed.
+- Temperature drift after calibration and register writes during calibration (design review M2,
+  M3) are not handled yet.

@@ -51,11 +51,11 @@ Figures here come from schematic runs unless marked; each names the command that
 | M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | planned (issue 15; pending `bias-icp-spread`) |
 | M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | planned (issue 16; pending `temp-tracking`) |
 | M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | planned (issue 16; pending `regs-latched`) |
-| M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | planned (issue 14; pending `ci-time`) |
+| M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI |
 | M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | planned (issue 15; pending `wireloads`) |
-| M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | planned (issue 15; pending `ring-table-top`) |
-| M7 | README a run log; sources open with their history | reading | planned (issue 14): bench/loop now opens with what a reader of the deck needs (its history is in the notes) |
-| M8 | a note names a lead; --fpre-hz untested; mismatch.awk silent on an unknown model; layout PNG 214 kB | tests; reading | planned (issue 14) |
+| M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | open (issue 15; pending `ring-table-top`): cause found, the osc bench reads the ring 0.2..0.6 ns after its start, 2.6% fast at ss band 0 (docs/notes/osc-bench-early-window.md); not mended |
+| M7 | README a run log; sources open with their history | reading | partly: the README is a product page (diagram, results with their run, the two commands, tools, CI) and the run records are in docs/runs.md; bench/loop opens with what a reader of the deck needs; the other sources' headers are not cut yet (issue 15 asks it of the blocks it touches) |
+| M8 | a note names a lead; --fpre-hz untested; mismatch.awk silent on an unknown model; layout PNG 214 kB | tests; reading | shown: the two notes mended; test_vctrl_for in model/tests (a straight ring at both sides of its centre, a frequency above the band refused); bench/mismatch.awk stops on a transistor of any other model, naming it (make mismatch-test: tests/cases/mismatch_lvt.sp draws five, mismatch_nokit.sp is refused); docs/plots/layout_balro_ctrl.png 80 kB (flow/layout_png.py, 4-bit palette; docs/notes/flow-bench-cost.md) |
 | M9 | static_phase_error holds only as the worst of 20 drawn seeds | own row: abs(mean) + 3 sigma at each window point | planned (issue 15; pending `spe-sigma`) |
 | M10 | the loop bench's split is no longer allowed and hid a 32% disagreement at ss | loop bench at tt, ss, ff: the whole loop on transistors, agree_* <= 20% | shown: bench/loop runs the whole loop on transistors for 48 cycles at every corner (the split and bench loop_full are gone; `make loop` runs the same bench). Cause at ss: the bank's floating plates were still settling when the loop started (about 100 ns from the operating point; 2 MHz of drift after the release); every VCO and loop run now starts them at their running level, and the model takes the detector's measured zero (docs/notes/loop-plate-start.md). agree_settle_pct 0.19 / 1.82 / 0.95 %, agree_peak_pct 1.52 / 6.35 / 1.06 % (tt / ss / ff; was 3.6 / 32.7 / 0.8 and 3.6 / 32.2 / 0.2), loop runs of 92315fc (`signoff sim` of a copy of signoff/balro.toml, bench loop, 2026-12-21 19:15..19:35 UTC); CI of this issue: README |
 | M11 | make blocks printed eleven 'not measured' lines and ignored a make error | reading the target's output | shown: `make blocks CORNER=ff` runs bench `blocks` (the model bench's measurements alone), reads the file back with `balro_model params` (every key, all 16 bands, or exit 1), prints what it holds and the seconds of each measurement, and exits 0 (run of 2026-12-21 18:51..18:57 UTC, 387 s) |

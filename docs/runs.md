@@ -160,7 +160,7 @@ The monfe line is from `make crossings` with XING_BENCHES = monfe on 07c9ebd (MA
 (docs/notes/margins-pump-ff-hot.md); the runs not done. The div run at ff 125 C, 0.665 V:
 `signoff sim <config> div --corner ff --at temp=125 --at vdd=0.665` on 47f678b's bench, 11:18 UTC.
 
-## Run time (R15)
+## Run time of the CI run of 6039ab0 (R15)
 | run | time | what |
 |---|---|---|
 | model bench's measurements | 1452 s (tt), 1304 s (ss), 1930 s (ff) | CI of 6039ab0 (measure_times.txt); the ring table of 16 bands x 9 points is most of it (1166 s at tt) |
@@ -177,7 +177,22 @@ The monfe line is from `make crossings` with XING_BENCHES = monfe on 07c9ebd (MA
 | faults | 3226 s (fault 1 reruns the model bench at every corner: its ff run is most of it) | CI of 6039ab0 |
 | whole CI (.ci/run, -j 8) | 6829 s (114 min; near the 120-minute limit, far over the 30-minute aim) | CI of 6039ab0 |
 
-## CI run
+## CI runs
+`.ci/run` on a clean clone of 29d4a37 with an empty HOME and CI=true, beside a read-only copy of
+shared/, 2026-12-21 21:44..22:03 UTC, alone on this 8-core machine (the helpers' runs were stopped
+before it started): `make test` 216 (balro_meas), 33 (graycheck), 9 (tuning_plot), 89 (noise),
+265 (model), 50 (balro_margins), 2 (mismatch) passed, 0 failed, lint clean. `signoff run
+signoff/balro.toml -j 8`: lock PASS, spec **PASS, 30 of 30 items, 559 s**, faults **PASS, 4 of 4,
+516 s** (pump_mirror_half by bandwidth_high 22.7..27.4 MHz, bank_bit3_1x by band_overlap -100%,
+band_search_keep_low by logic_bench 12 failures, flow_sdc_ns by flow_setup -1.91 ns), **SIGNOFF
+PASS**. Wall 1151 s (sign-off 1076 s), sign-off CPU 4713 s; each bench's CPU seconds are in the
+README. Against the review's run of 9c69384 (2702 s wall, about 13,000 CPU s): the whole loop
+replaced the split (loop 998 CPU s for three corners), the model bench's ring table and the pfdcp
+bench have short forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md), the flow lost its
+second pin-access pass and unused reports (docs/notes/flow-bench-cost.md), and the machine ran
+nothing beside CI.
+
+The run before, on 6039ab0:
 `.ci/run` on a clean clone of commit 6039ab0 with an empty HOME, started 2026-12-21 12:50 UTC
 (beside it ran two single pfdcp benches for its first 26 minutes, and a release run of another
 clone for 90 seconds at 13:58, with its build). `make test`: 216

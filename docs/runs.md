@@ -192,6 +192,13 @@ bench have short forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md), th
 second pin-access pass and unused reports (docs/notes/flow-bench-cost.md), and the machine ran
 nothing beside CI.
 
+`signoff run signoff/balro.toml --release -j 8` in the same clone, updated to 91b1ee4 (docs and
+signoff/pending changed since 29d4a37), 2026-12-21 22:13..22:32 UTC, alone on the machine: lock
+PASS, spec PASS 30 of 30 (599 s), faults PASS 4 of 4 (542 s), **SIGNOFF PASS**, exit 0, 1143 s.
+The command's release bars hold; the project still cuts no release while signoff/pending lists
+parts of its own not done (the datasheet's read-through, wire loads, crossings and the design
+review's open findings).
+
 The run before, on 6039ab0:
 `.ci/run` on a clean clone of commit 6039ab0 with an empty HOME, started 2026-12-21 12:50 UTC
 (beside it ran two single pfdcp benches for its first 26 minutes, and a release run of another

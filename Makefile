@@ -4,7 +4,7 @@
 #   make test                 the tests: balro_meas and the model against cases of known answer,
 #                             and the logic's lint (Verilator -Wall)
 #   make loop CORNER=tt N=28  the whole loop on transistors for 48 reference cycles or more
-#                             (bench loop; 6 to 11 minutes; BALRO_CYCLES=110 shows the lock flag)
+#                             (bench loop; 5 to 7 minutes alone; BALRO_CYCLES=110 shows the lock flag)
 #   make blocks CORNER=ff     the block measurements of the model bench at that corner, written
 #                             as the model's parameter file build/params/params_ff.txt
 #   make model CORNER=ff      the model on that file (after make blocks at the same corner)

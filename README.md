@@ -89,7 +89,7 @@ On a fresh machine of this kind, from the project root:
     make test                    # builds and runs the tests (balro_meas, the model, the logic's lint, balro_margins)
 
 `make loop` runs bench loop: every analog block on transistors, the logic co-simulated, 48
-reference cycles after a 10 degree step from the calibrated band and trim (7 to 11 minutes a corner;
+reference cycles after a 10 degree step from the calibrated band and trim (5 to 7 minutes a corner alone, CI of 29d4a37;
 `BALRO_CYCLES=110` runs long enough for the lock flag). Other targets: `make blocks CORNER=ff` (the
 model's parameter file from block simulations), `make model CORNER=ff`, `make wireloads`, `make
 crossings`, `make flow` and `make flow-png`, `make plots`, and `make signoff` (what CI runs).

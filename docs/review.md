@@ -27,7 +27,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | R12 | watchdog samples a ref toggle as it changes | logic bench, 10,000 locked cycles | shown (model): the ref-domain toggle (a 4-bit Gray count, docs/notes/logic-watchdog-alias.md) is launched on ref's falling edge; 10,000 locked cycles with +-20 ps offsets give no dead_ref, hold, lol or frequency flag |
 | R13 | early/late sampler offset of a kit DFF | monfe at +-10, +-20 ps at 3 corners | shown: monfe sign_errors 0 at tt, ss, ff (offsets measured at the pins, within 0.1 ps of target; monfe runs of 2026-12-21, README; the CI run of 6952cbe failed at once, the kit flop missing from the netlist, repaired in aabc4bb: tt 0 and 0); elsamp offset -0.25 / -0.33 / -0.21 ps (tt / ss / ff) |
 | R14 | planted fault 2 would not fail band_overlap | osc metric: a pair out of order scores -100 | shown: fault bank_bit3_1x (tests/faults/bank_bit3_1x.patch, bit 3 on the 1x capacitor) gives band_overlap = -100 at tt at both temperatures on a patched copy (ring helper's run, 2026-12-21); in CI (6952cbe) the [[fault]] passed: band_overlap -100% at all six corner/temperature pairs |
-| R15 | CI time of the whole transistor loop | loop bench run time per corner, CI wall time | shown: the whole loop on transistors ran at about 26 s per simulated ns at tt (first-cut blocks), so the loop bench splits (loop-runtime note); loop bench 26.8 min at ss and about 35 min at tt, whole CI 36 min (CI run of 2026-12-20; README, run time); the CI run of 6952cbe took 5773 s (96 min: spec check 2146 s with the loop bench stopping early, faults 3524 s on a machine that also carried other runs); pending `ci-time`; since M10 the whole loop on transistors runs in CI at every corner (7 to 11 minutes a corner alone; the split is gone) |
+| R15 | CI time of the whole transistor loop | loop bench run time per corner, CI wall time | shown: the whole loop on transistors ran at about 26 s per simulated ns at tt (first-cut blocks), so the loop bench splits (loop-runtime note); loop bench 26.8 min at ss and about 35 min at tt, whole CI 36 min (CI run of 2026-12-20; README, run time); the CI run of 6952cbe took 5773 s (96 min: spec check 2146 s with the loop bench stopping early, faults 3524 s on a machine that also carried other runs); pending `ci-time`; since M10 the whole loop on transistors runs in CI at every corner (5 to 7 minutes a corner alone in the CI run of 29d4a37; the split is gone) |
 | S1 | the ladder's resistance leaves the Kvco count unsettled | force path settle and the sequencer's wait | shown: a 5 kOhm ladder (taps about 1.2 kOhm); the sequencer waits SETTLE = 120 cycles after each force step (seq.sv); the force path settles in 81 (tt), 109 (ss), 59 (ff) cycles (model bench measurements), held by the own row force_settle at every corner (L7) |
 | S2 | a reference dead at reset is never flagged | logic bench: reference dead from reset | shown (model): div_rst from rst_n alone; the watchdog runs from reset; dead_ref 13 fb cycles after release with the reference dead from reset (logic bench) |
 | S3 | lock stays set while the loop slips cycles | logic bench: accumulated count error | shown (model): lock_detect accumulates (count - 32P); a loop slipping one cycle in 250 sets lol after 88 cycles; a copy without the accumulation misses it (logic bench) |

@@ -3,9 +3,9 @@
 ## Seen
 In the last clean CI run bench/pfdcp cost 896, 873 and 997 CPU s at tt, ss and ff, about 45 s a
 seed, the largest single bench against the 9,000 s of the whole sign-off. With the stock ngspice
-(the CI's build, FARM_NGSPICE=0 on the session machine) one seed's transient deck takes about
-30 CPU s on a quiet machine, and its leakage deck about 2 s. Newton iterations, counted with
-`rusage` on copies of the long form's decks (seed 1):
+(the CI's build, FARM_NGSPICE=0 on the session machine) one seed's transient deck takes 20 to
+35 CPU s on a quiet machine and its leakage deck about 2 s, yet the bench spent about 60 s a
+seed. Newton iterations, counted with `rusage` on copies of the long form's decks (seed 1):
 
 | corner | operating points | transients | leakage (two sweeps) |
 |---|---|---|---|
@@ -13,10 +13,12 @@ seed, the largest single bench against the 9,000 s of the whole sign-off. With t
 | ss | 16,312 | 17,939 | 3,639 |
 
 ## Cause
+- The bench ran every seed's transient deck twice: once in the test for a stop, and once more in
+  `sim` when that run had gone through. That was half of its CPU time, for the same figures.
 - Direct Newton failed in every operating point of the long form's transients (180 of 180 at
   the three corners): the 5000 iterations that itl1 allows were spent, and then dynamic gmin
   stepping (true gmin and source stepping at four points at tt), which starts again from zero,
-  found the point. Those iterations are about 40% of the bench's CPU time.
+  found the point. Those iterations are about 40% of a deck's CPU time.
 - Each breakpoint of the 4 ps windows restarts the step at a tenth of the spacing with backward
   Euler, about 14 Newton iterations a breakpoint. The windows ran from 20 ps before to 240 ps
   after every rising edge, yet the supply current has settled to 1% of its peak 136 ps after the
@@ -26,7 +28,9 @@ seed, the largest single bench against the 9,000 s of the whole sign-off. With t
 ## Fix
 The short form is the bench's default. It keeps the circuit, the draws, the cycles and offsets,
 the charge integrals and every figure. BALRO_PFDCP_LONG=1 runs the long form, whose decks are
-byte for byte the former bench's (checked at seed 1, tt).
+byte for byte the former bench's (checked at seed 1, tt), now run once each (the same zeros and
+leakage at seeds 1 and 2, tt).
+- Every deck runs once.
 - The transients' operating points start with gmin stepping (`.options noopiter`). itl1 stays
   5000, because it bounds the last Newton solve of gmin stepping (with itl1 = 100 that solve
   failed at ff seed 2).

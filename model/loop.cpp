@@ -28,6 +28,7 @@ namespace {
 constexpr double kInf = std::numeric_limits<double>::infinity();
 constexpr double kNaN = std::numeric_limits<double>::quiet_NaN();
 constexpr double kQuadStep = 0.25e-9;  // s, quadrature piece (vctrl's fastest mode is ~ns)
+constexpr double kQuadFlat = 1e-4;    // V, vctrl's move over a segment taken as flat
 constexpr double kPumpStep = 50e-12;   // s, the pump's current re-read while it conducts
 constexpr double kTimeTol = 1e-17;     // s, crossing time tolerance
 // Gauss-Legendre, 4 nodes on [-1, 1]
@@ -60,6 +61,7 @@ struct Loop::Impl {
     std::vector<Cycle> cyc;
     std::vector<double> refr, fbr;
     std::size_t pe_next = 0;
+    long fb_dropped = 0;  // fb edges dropped by forget_history
 
     Impl(const Params& pp, const Straps& s, double v0)
         : p(pp), ring(p), pump(p), pfd(p.pfd_delay_s, p.pfd_reset_s, skew(p)),
@@ -98,7 +100,12 @@ struct Loop::Impl {
     double phase_gain(const FilterSegment& seg, double tau) const {
         if (tau <= 0) return 0;
         if (ring.override_hz() > 0) return ring.override_hz() * tau;
-        const int n = std::max(1, static_cast<int>(std::ceil(tau / kQuadStep)));
+        // One piece where vctrl barely moves over the segment (locked, between pulses): the
+        // 4-node rule is exact to degree 7, and f(vctrl) is all but linear over 0.1 mV.
+        int n = 1;
+        const double v0 = seg.vc(0);
+        if (std::fabs(seg.vc(tau) - v0) > kQuadFlat || std::fabs(seg.vc(0.5 * tau) - v0) > kQuadFlat)
+            n = std::max(1, static_cast<int>(std::ceil(tau / kQuadStep)));
         const double h = tau / n;
         double sum = 0;
         for (int k = 0; k < n; ++k) {
@@ -202,7 +209,7 @@ struct Loop::Impl {
                 c.vcp = vp;
                 c.f_ring = freq(vc);
                 c.ring_cycles = phi;
-                c.fb_edges = static_cast<long>(fbr.size());
+                c.fb_edges = static_cast<long>(fbr.size()) + fb_dropped;
                 c.gray = in.gray;
                 c.out = out;
                 cyc.push_back(c);
@@ -304,6 +311,7 @@ bool Loop::ref_alive() const { return d_->ref.alive(); }
 void Loop::set_ref_offsets(double x, std::uint64_t seed) { d_->ref.set_offsets(x, seed); }
 void Loop::shift_ref(double dt) { d_->ref.shift(dt); }
 void Loop::set_ring_scale(double k) { d_->ring.set_scale(k); }
+void Loop::set_ring_blend(double w) { d_->ring.set_blend(w); }
 void Loop::set_ring_override(double f_hz) { d_->ring.set_override(f_hz); }
 void Loop::set_pump_sign(int sign) { d_->pump_sign = (sign < 0) ? -1 : 1; }
 
@@ -345,6 +353,22 @@ void Loop::run_cycles(long n) {
 
 void Loop::run_until(double t) { d_->run_until(t); }
 
+void Loop::forget_history() {
+    Impl& d = *d_;
+    if (d.pe_next == 0) return;
+    const double keep_from = d.cyc[d.pe_next - 1].t_ref + 0.5 * d.ref.period();
+    d.cyc.erase(d.cyc.begin(), d.cyc.begin() + static_cast<long>(d.pe_next));
+    d.pe_next = 0;
+    auto cut = [&](std::vector<double>& v) {
+        const auto end = std::lower_bound(v.begin(), v.end(), keep_from - d.ref.period());
+        const long n = static_cast<long>(end - v.begin());
+        v.erase(v.begin(), end);
+        return n;
+    };
+    cut(d.refr);
+    d.fb_dropped += cut(d.fbr);
+}
+
 bool Loop::run_until_lock(long max_cycles) {
     for (long k = 0; k < max_cycles; ++k) {
         run_cycles(1);
@@ -364,7 +388,7 @@ double Loop::kvco(double v) const {
 }
 double Loop::ring_cycles() const { return d_->phi; }
 unsigned Loop::gray() const { return d_->gray_now(); }
-long Loop::fb_count() const { return static_cast<long>(d_->fbr.size()); }
+long Loop::fb_count() const { return static_cast<long>(d_->fbr.size()) + d_->fb_dropped; }
 long Loop::slot() const { return d_->slots_passed; }
 double Loop::t_release() const { return d_->t_rel; }
 const LogicOut& Loop::out() const { return d_->out; }

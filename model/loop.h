@@ -79,6 +79,8 @@ public:
     void shift_ref(double dt);
     // The ring runs k times the table's frequency (a part slower or faster than measured).
     void set_ring_scale(double k);
+    // The ring at the blend w of its two temperature ends (ring.h; 0: the corner's own table).
+    void set_ring_blend(double w);
     // f > 0: the ring runs at f whatever vctrl (open loop); f <= 0: back to the table.
     void set_ring_override(double f_hz);
     // Test knob: -1 swaps the pump's source and sink (a pump wired with its sign flipped).
@@ -98,6 +100,9 @@ public:
     // ---- run -------------------------------------------------------------------------------
     void run_cycles(long n);   // until n more reference slots have passed (alive or not)
     void run_until(double t);  // until time t (s)
+    // Drops the records of cycles whose phase error is final, and edges older than them
+    // (long runs: a temperature ramp holds millions of cycles).
+    void forget_history();
     // Runs slot by slot until lock_o rises or max_cycles slots have passed; true on lock.
     bool run_until_lock(long max_cycles);
 

@@ -4,6 +4,8 @@
 //   balro_model calibrate --params F --n N [--trace FILE]   (FILE: one row a reference cycle)
 //   balro_model step      --params F --n N --band B --trim T --vpre V --pe0-ps X --cycles C
 //                         --out FILE
+//   balro_model ramp      --params F [--rate-c-per-ms R]   (calibrated at either temperature
+//                         end, N = 16, 22, 28, ramped to the other end and back while locked)
 // Figures go to stdout as `name = value` lines. Exit 0: done; 1: a fault (parameter file,
 // simulation, no lock where one is needed), with the reason on stderr; 2: usage; 3 (calibrate):
 // the ring table lacks a band that the search visits (need_band = B printed).
@@ -21,6 +23,7 @@
 #include "loop.h"
 #include "opts.h"
 #include "params.h"
+#include "ramp.h"
 #include "ring.h"
 
 namespace {
@@ -32,7 +35,8 @@ const char* kUsage =
     "       balro_model params    --params F\n"
     "       balro_model calibrate --params F --n N [--trace FILE]\n"
     "       balro_model step      --params F --n N --band B --trim T (--vpre V | --fpre-hz F)\n"
-    "                             --pe0-ps X --cycles C --out FILE\n";
+    "                             --pe0-ps X --cycles C --out FILE\n"
+    "       balro_model ramp      --params F [--rate-c-per-ms R]\n";
 
 // A phase step from the preset: --vpre starts the ring at that control voltage; --fpre-hz starts
 // it where its table gives that frequency (the frequency that the transistor ring ran at from its
@@ -266,6 +270,49 @@ int cmd_params(int argc, char** argv) {
     return 0;
 }
 
+// ramp: calibrated at each temperature end, the ring's table ramped to the other end and back
+int cmd_ramp(int argc, char** argv) {
+    const Opts o(argc, argv, {"params"}, {"rate-c-per-ms"});
+    const Params p = load_params(o.v.at("params"));
+    const double rate = o.v.count("rate-c-per-ms") ? o.num("rate-c-per-ms") * 1e3 : 10e3;
+    long lol_legs = 0, no_lock = 0;
+    std::vector<double> vmin, vmax, pe;
+    for (bool from_alt : {false, true}) {
+        const std::string end = from_alt ? "_alt" : "_own";
+        for (unsigned n : {16u, 22u, 28u}) {
+            const RampRun r = temperature_ramp(p, n, from_alt, rate);
+            const std::string k = nn(n) + end;
+            print("ramp" + k + "_band", r.band);
+            print("ramp" + k + "_trim", r.trim);
+            if (!r.locked) {
+                std::cerr << "balro_model: ramp: no lock at N = " << n << " from the "
+                          << (from_alt ? "other" : "corner's") << " temperature end\n";
+                ++no_lock;
+                continue;
+            }
+            print("ramp" + k + "_lol_cycles", r.lol_cycles);
+            print("ramp" + k + "_unlocked_cycles", r.unlocked_cycles);
+            print("ramp" + k + "_vctrl_min_v", r.vctrl_min);
+            print("ramp" + k + "_vctrl_max_v", r.vctrl_max);
+            print("ramp" + k + "_pe_max_ps", r.pe_max * 1e12);
+            lol_legs += r.lol_cycles > 0;
+            vmin.push_back(r.vctrl_min);
+            vmax.push_back(r.vctrl_max);
+            pe.push_back(r.pe_max);
+        }
+    }
+    print("ramp_rate_c_per_ms", rate * 1e-3);
+    print("ramp_temps_c", p.temp);
+    print("ramp_alt_temp_c", p.ring_alt_temp);
+    print("ramp_no_lock_runs", no_lock);  // cold starts that did not lock: no ramp
+    if (vmin.empty()) return 1;
+    print("ramp_lol_runs", lol_legs);
+    print("ramp_vctrl_min_v", worst_min(vmin));
+    print("ramp_vctrl_max_v", worst_max(vmax));
+    print("ramp_pe_max_ps", worst_max(pe) * 1e12);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -276,6 +323,7 @@ int main(int argc, char** argv) {
         if (cmd == "figures") return cmd_figures(argc, argv);
         if (cmd == "params") return cmd_params(argc, argv);
         if (cmd == "calibrate") return cmd_calibrate(argc, argv);
+        if (cmd == "ramp") return cmd_ramp(argc, argv);
         throw Usage("unknown command '" + cmd + "'");
     } catch (const Usage& e) {
         std::cerr << "balro_model: " << e.what() << "\n" << kUsage;

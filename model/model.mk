@@ -18,7 +18,7 @@ MODEL_CXX   ?= g++
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Wpedantic
 MODEL_VLFLAGS  := -I$(MODEL_VOBJ) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
 
-MODEL_LIB_SRC := params interp filter force pump pfd ring divider reference loop linear bench plot
+MODEL_LIB_SRC := params interp filter force pump pfd ring divider reference loop linear bench plot ramp
 MODEL_LIB_OBJ := $(MODEL_LIB_SRC:%=$(MODEL_DIR)/%.o) $(MODEL_DIR)/logic.o
 # the loop bench's measurement (phase error, settling, peak) is balro_meas's own code, so the
 # model's step figures are computed exactly as the transistor run's

@@ -81,7 +81,7 @@ Params parse_params(const std::string& text, const std::string& name) {
         {"c2_f", &p.c2_f}, {"ring_cin_f", &p.ring_cin_f}, {"pfd_reset_s", &p.pfd_reset_s},
         {"pfd_delay_s", &p.pfd_delay_s}, {"div_delay_s", &p.div_delay_s},
         {"leak_a", &p.leak_a}, {"area_est_um2", &p.area_est_um2}};
-    std::map<int, int> ring_line, up_line, dn_line;  // row -> line number, for length checks
+    std::map<int, int> ring_line, alt_line, up_line, dn_line;  // row -> line number, for length checks
     std::map<int, std::vector<double>> up, dn;
 
     for (const Line& l : lines) {
@@ -101,6 +101,11 @@ Params parse_params(const std::string& text, const std::string& name) {
             p.det_zero_s = number(name, l, l.vals[0]);
             p.det_zero_trim = static_cast<unsigned>(integer(name, l, l.vals[1], 0, 15));
             p.det_zero_v = number(name, l, l.vals[2]);
+        } else if (l.key == "ring_alt_temp") {
+            if (p.has_ring_alt) fail(name, l.no, l.key, "given twice");
+            if (l.vals.size() != 1) fail(name, l.no, l.key, "needs exactly one value");
+            p.has_ring_alt = true;
+            p.ring_alt_temp = number(name, l, l.vals[0]);
         } else if (l.key == "ring_vpts" || l.key == "pump_vpts") {
             if (l.vals.empty()) fail(name, l.no, l.key, "needs a count and the values");
             const int k = integer(name, l, l.vals[0], 2, 10000);
@@ -111,7 +116,8 @@ Params parse_params(const std::string& text, const std::string& name) {
             for (int i = 1; i <= k; ++i) g.push_back(number(name, l, l.vals[i]));
             for (std::size_t i = 1; i < g.size(); ++i)
                 if (!(g[i] > g[i - 1])) fail(name, l.no, l.key, "grid not increasing");
-        } else if (l.key == "ring_f" || l.key == "icp_up" || l.key == "icp_dn") {
+        } else if (l.key == "ring_f" || l.key == "ring_alt_f" || l.key == "icp_up" ||
+                   l.key == "icp_dn") {
             if (l.vals.size() < 2) fail(name, l.no, l.key, "needs an index and the values");
             const int idx = integer(name, l, l.vals[0], 0, 15);
             std::vector<double> row;
@@ -121,8 +127,14 @@ Params parse_params(const std::string& text, const std::string& name) {
                     fail(name, l.no, l.key, "value '" + l.vals[i] + "' is negative");
                 row.push_back(x);
             }
-            auto& table = (l.key == "ring_f") ? p.ring_f : (l.key == "icp_up" ? up : dn);
-            auto& at = (l.key == "ring_f") ? ring_line : (l.key == "icp_up" ? up_line : dn_line);
+            auto& table = (l.key == "ring_f")       ? p.ring_f
+                          : (l.key == "ring_alt_f") ? p.ring_alt_f
+                          : (l.key == "icp_up")     ? up
+                                                    : dn;
+            auto& at = (l.key == "ring_f")       ? ring_line
+                       : (l.key == "ring_alt_f") ? alt_line
+                       : (l.key == "icp_up")     ? up_line
+                                                 : dn_line;
             if (table.count(idx))
                 fail(name, l.no, l.key, "row " + std::to_string(idx) + " given twice");
             table[idx] = row;
@@ -140,6 +152,14 @@ Params parse_params(const std::string& text, const std::string& name) {
             fail(name, ring_line[b], "ring_f",
                  "band " + std::to_string(b) + " has " + std::to_string(row.size()) +
                      " values for " + std::to_string(p.ring_vpts.size()) + " grid points");
+    for (const auto& [b, row] : p.ring_alt_f)
+        if (row.size() != p.ring_vpts.size())
+            fail(name, alt_line[b], "ring_alt_f",
+                 "band " + std::to_string(b) + " has " + std::to_string(row.size()) +
+                     " values for " + std::to_string(p.ring_vpts.size()) + " grid points");
+    if (p.has_ring_alt != !p.ring_alt_f.empty())
+        fail(name, 0, p.has_ring_alt ? "ring_alt_f" : "ring_alt_temp",
+             "ring_alt_temp and ring_alt_f come together");
     for (int t = 0; t < 16; ++t) {
         for (int which = 0; which < 2; ++which) {
             auto& table = which ? dn : up;

@@ -49,6 +49,11 @@ struct Params {
     double det_zero_s = 0, det_zero_v = 0;
     unsigned det_zero_trim = 0;
     double area_est_um2 = 0;
+    // Optional: the ring at the corner's other temperature end, `ring_alt_temp T` and
+    // `ring_alt_f B f...` rows on the ring_vpts grid (only the bands measured there).
+    bool has_ring_alt = false;
+    double ring_alt_temp = 0;
+    std::map<int, std::vector<double>> ring_alt_f;
 };
 
 // Reads and checks a parameter file. Throws ParamError naming the file, line and key.

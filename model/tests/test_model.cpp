@@ -21,6 +21,7 @@
 #include "params.h"
 #include "pfd.h"
 #include "plot.h"
+#include "ramp.h"
 #include "pump.h"
 #include "ring.h"
 
@@ -477,6 +478,49 @@ void test_vctrl_for() {
     check(threw, "a frequency above the band's top refused");
 }
 
+// The other temperature end: the blend is linear between the two tables, the ramp's lock point
+// at each end is where the blended line gives N*fref, and history dropped keeps the counts.
+void test_ring_alt() {
+    const double f0 = 7e9, kv = 10e9, v0 = 0.34, k_alt = 1.2;
+    std::string text = linear_params(f0, kv, v0, 45e-6);
+    std::ostringstream alt;
+    alt.precision(12);
+    alt << "ring_alt_temp -40\n";
+    for (int b = 0; b < 16; ++b) {
+        alt << "ring_alt_f " << b;
+        for (int k = 0; k < 9; ++k) alt << " " << k_alt * (f0 + kv * (0.15 + 0.05 * k - v0));
+        alt << "\n";
+    }
+    const Params p = parse_params(text + alt.str(), "alt");
+    check(p.has_ring_alt && p.ring_alt_temp == -40 && p.ring_alt_f.size() == 16, "other end read");
+    Ring r(p);
+    r.set_blend(0.5);
+    near(r.f(3, 0.3), (1 + k_alt) / 2 * (f0 + kv * (0.3 - v0)), 1e3, "blend 0.5: mean of the ends (Hz)");
+    near(r.kvco(3, 0.3), (1 + k_alt) / 2 * kv, 1e3, "blend 0.5: mean slope (Hz/V)");
+    param_error(text + "ring_alt_temp -40\n", "come together", "other end's temperature alone");
+    param_error(text + "ring_alt_temp 125\nring_alt_f 3 1 2 3\n", "values for 9", "short row at the other end");
+    bool threw = false;
+    try { Ring(parse_params(text, "own")).set_blend(1); } catch (const std::logic_error&) { threw = true; }
+    check(threw, "a blend without the other end refused");
+
+    const RampRun own = temperature_ramp(p, 28, false, 2000e3);
+    check(own.locked && own.lol_cycles == 0, "ramp from the own end: locked, no lol");
+    near(own.vctrl_max, v0, 3e-3, "ramp from the own end: vctrl there (V)");
+    near(own.vctrl_min, v0 + (28 * 250e6 / k_alt - f0) / kv, 3e-3, "ramp: vctrl at the other end (V)");
+    const RampRun from_alt = temperature_ramp(p, 28, true, 2000e3);
+    check(from_alt.locked && from_alt.lol_cycles == 0, "ramp from the other end: locked, no lol");
+    near(from_alt.vctrl_max, v0, 3e-3, "ramp from the other end: vctrl at the own end (V)");
+
+    Loop L(p, Straps{28, 3, 8, true}, v0);
+    L.set_rst_n(true);
+    L.run_cycles(300);
+    const long fb0 = L.fb_count();
+    L.forget_history();
+    check(L.cycles().size() < 3, "history dropped");
+    L.run_cycles(100);
+    near(static_cast<double>(L.fb_count() - fb0), 100, 1, "fb edges counted on after the drop");
+}
+
 // A whole table passes; one without band 8 and band 15 is refused, naming both.
 void test_all_bands(const std::string& text) {
     bool threw = false;
@@ -541,6 +585,7 @@ int main(int argc, char** argv) {
         test_all_bands(text);
         test_det_zero();
         test_vctrl_for();
+        test_ring_alt();
     } catch (const std::exception& e) {
         std::cout << "FAIL exception: " << e.what() << "\n";
         ++g_fail;

@@ -64,3 +64,33 @@ Figures here come from schematic runs unless marked; each names the command that
 | N3 | lock detection and monitor count against 32*P, 256*P | logic bench cases in SSC mode | planned (spread-spectrum mode; not built) |
 | N4 | a bleed current big enough costs -33..-29 dBc of spur | the mode's spur and jitter rows | planned (spread-spectrum mode; not built) |
 | N5 | MASH-2 noise 5.1 ps at 1.2x loop gain | the model's jitter estimate in SSC mode | planned (spread-spectrum mode; not built) |
+
+## Review of the tracking path proposal (M2, 2026-12-22)
+
+We proposed three ways to keep vctrl in the window through temperature drift: T1, a slow
+integrator that compares vctrl with vmid and moves the ring's stage current through one more
+starving device (vtrk); T2, a clocked window comparator on vctrl stepping a fine digital trim of
+the ring's current; T3, a temperature-compensated ring bias. One fresh reviewer read the proposal
+against the specification, the plan and findings M2, R3, R8 and L15, with small calculations of
+its own (the linear loop with the added path at gain 0.76..1.32, a state model of the release and
+of the ramp, the band search on the ss table, the integrator's noise) and one model run of 100,000
+cycles (14.6 us a cycle). No transistor deck was run for it. We build T1 as corrected below, with
+T2's comparators for a status bit and for escalation.
+
+| id | case the reviewer found | what we do |
+|---|---|---|
+| T-1 | the proposal's tracking offset was 1000x too large (0.071 mV at 1%/ms, not 75 mV): the path was 100x faster than a 10 C/ms ramp needs | tau_trk about 0.3..1 ms (an effective gm of 30..100 nS into 20 pF), preferably set by a capacitor ratio clocked by ref; the hold leakage of Ctrk's node at most about 2 nA at ff 125 C |
+| T-2 | a fast path pulls vctrl from the lock point to vmid after each release: 29.5 ps of phase error 0.4 us after a release 74 mV off vmid | the slow path (1.9 ps at tau 150 us); the loop bench holds the path in reset or the model carries it |
+| T-3 | the lever needs +26.5% / -20% at ss, and an nmos gated by vtrk is off below about 0.4 vdd at ss -40 C | a lever in strong inversion at every corner (a level-shifted vtrk or a mirror of the whole stage current), at least +30% / -25% at the six pairs |
+| T-4 | a dead reference winds vtrk to its rail within 100 us, since trk_en comes from the ref domain | the integrator's enable gated by the watchdog's fb-domain hold, as the pump's is |
+| T-5 | no way out and no status when the lever runs out: relock with vtrk held lands on the same wrong frequency | comparators on vtrk (or vctrl) give a STATUS bit; a relock that fails escalates to a cold start with vtrk reset; a relock count register |
+| T-6 | vtrk at its top adds its lever to band 0's top: the divider must count it | vtrk clamped to what the div bench counts, or the div bench extended; the path held in reset under cal_fail |
+| T-7 | vtrk's reset is unspecified: it must be within 1 mV of vmid by the first band count | a transmission gate of at most 2.5 kOhm to vmid, on while rst_n is low and through calibration |
+| T-8 | with the fast path peaking rises 0.03..0.25 dB at ff (0.13 dB left at N = 16); the loop becomes conditionally stable | the slow path; the model's bandwidth and peaking include the path |
+| T-9 | the trim set at one temperature end is stale at the other (Kvco at vmid about +5% cold at ss) | own rows: bandwidth and peaking at the far end with the calibration's trim, at ss and ff |
+| T-10 | the model needs f(band, vctrl, vtrk) at both temperature ends; a ramp of 8.3 M cycles costs about 120 CPU s | reduced tables in CI, the long form as a recorded make target; ramps faster than 10 C/ms where the path's lag allows |
+| T-11 | the integrator's noise is not suppressed 1000x: 77 fs thermal, about 200 fs flicker at 7 GHz; the lever device's own flicker is the larger unknown | the jitter estimate carries the lever device and the vtrk node |
+| T-12 | the integrator's input sits at vmid, about 0.32 V at 0.665 V: a pmos pair leaves about 50 mV for its tail at ss -40 C | trk_amp's gain and sign checked over the whole window at the six pairs |
+
+The reviewer's state model also gave T2's phase hit for a raw step (240..366 ps for 1.5%, 8..12 ps
+for 0.05% over the gain window), which is why T2 alone was not chosen.

@@ -9,7 +9,7 @@
 
 namespace balro_test {
 
-inline int g_pass = 0, g_fail = 0;
+inline int g_pass = 0, g_fail = 0, g_miss = 0;
 
 inline void check(bool ok, const std::string& what) {
     if (ok) {
@@ -17,6 +17,18 @@ inline void check(bool ok, const std::string& what) {
     } else {
         ++g_fail;
         std::cout << "FAIL " << what << "\n";
+    }
+}
+
+// A case that fails today and stays in, listed: its miss is printed and counted apart from the
+// failures; once it passes it fails, so that the list is mended.
+inline void listed_miss(bool ok, const std::string& what) {
+    if (ok) {
+        ++g_fail;
+        std::cout << "FAIL listed miss now passes (take it off the list): " << what << "\n";
+    } else {
+        ++g_miss;
+        std::cout << "MISS (listed) " << what << "\n";
     }
 }
 

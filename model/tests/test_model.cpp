@@ -33,7 +33,9 @@ using namespace balro;
 constexpr double kPi = 3.14159265358979323846;
 using balro_test::check;
 using balro_test::g_fail;
+using balro_test::g_miss;
 using balro_test::g_pass;
+using balro_test::listed_miss;
 using balro_test::near;
 
 // Expects a ParamError whose message holds `needle`.
@@ -225,6 +227,45 @@ void test_pieces() {
 }
 
 // ---- linearised loop ------------------------------------------------------------------------
+// Design review R3: the loop gain may lie in 0.76..1.32 of nominal, and at every rfac/cfac pair
+// f-3dB must stay in 8..16 MHz with peaking <= 2 dB. Nominal: f-3dB 11.5 MHz with the tt filter
+// (blocks/loop_filter.sp: Rp 3 kOhm, Cp 34.8 pF, C2 1.74 pF, and the running ring's 45 fF) at
+// Kvco 10.8 GHz/V, N = 28. Icp*Rp holds over rfac (Rb and Rp are one kind), so Icp goes as
+// 1/rfac. At rfac 0.85, cfac 0.90 (ff) a gain of 0.76 peaks 2.11 dB: the window there is
+// 0.835..1.335 (listed miss; docs/notes/model-gain-window-ff.md).
+void test_gain_window() {
+    LoopGain g;
+    g.rp = 3000;
+    g.cp = 34.8e-12;
+    g.c2 = 1.74e-12 + 45e-15;
+    g.kvco = 10.8e9;
+    g.n = 28;
+    g.tref = 4e-9;
+    double lo = 5e-6, hi = 200e-6;
+    for (int it = 0; it < 60; ++it) {
+        g.icp = 0.5 * (lo + hi);
+        if (analyse(g).f3db > 11.5e6) hi = g.icp; else lo = g.icp;
+    }
+    const double icp0 = g.icp;
+    const double pairs[][2] = {{1, 1}, {0.85, 0.90}, {1.15, 1.10}, {0.85, 1.10}, {1.15, 0.90}};
+    for (const auto& pr : pairs) {
+        for (double k : {0.76, 1.32}) {
+            LoopGain h = g;
+            h.rp = 3000 * pr[0];
+            h.icp = icp0 / pr[0] * k;
+            h.cp = 34.8e-12 * pr[1];
+            h.c2 = 1.74e-12 * pr[1] + 45e-15;
+            const ClosedLoop c = analyse(h);
+            std::ostringstream w;
+            w << "gain " << k << " at rfac " << pr[0] << ", cfac " << pr[1] << ": f-3dB "
+              << c.f3db * 1e-6 << " MHz, peaking " << c.peaking_db << " dB";
+            const bool ok = c.f3db >= 8e6 && c.f3db <= 16e6 && c.peaking_db <= 2;
+            if (pr[0] == 0.85 && pr[1] == 0.90 && k == 0.76) listed_miss(ok, w.str());
+            else check(ok, w.str());
+        }
+    }
+}
+
 void test_linear() {
     // C2 -> 0 and no sampling delay: the classic second-order loop,
     //   wn^2 = Icp Kvco / (N Cp), zeta = Rp Cp wn / 2,
@@ -573,6 +614,7 @@ int main(int argc, char** argv) {
         test_filter();
         test_pieces();
         test_linear();
+        test_gain_window();
         test_png();
         test_params(text);
         const Params p = parse_params(text, path);
@@ -590,6 +632,6 @@ int main(int argc, char** argv) {
         std::cout << "FAIL exception: " << e.what() << "\n";
         ++g_fail;
     }
-    std::cout << g_pass << " passed, " << g_fail << " failed\n";
+    std::cout << g_pass << " passed, " << g_fail << " failed, " << g_miss << " listed misses\n";
     return g_fail ? 1 : 0;
 }

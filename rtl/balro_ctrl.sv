@@ -3,7 +3,8 @@
 //
 //   cnt_front   gray_i (two flops, to binary, differenced: prescaler pulses a ref cycle) and
 //               el_i (two flops)
-//   seq         start-up sequencer: force, fsel, pump enable, which band and trim drive the pins
+//   seq         sequencer: force, fsel, pump enable, which band and trim drive the pins, and
+//               re-acquisition after a loss of lock
 //   band_search binary band search with the fifth count at B and the nearer of B and B + 1
 //   trim_cal    Kvco counts at vlo and vhi, the pump trim and cal_fail (from counts only)
 //   lock_detect lock and sticky loss of lock, on 32-cycle counts from the loop's release
@@ -77,7 +78,8 @@ module balro_ctrl (
   logic [7:0]  settle;
   logic [3:0]  bs_log, kv_log;
   logic [2:0]  state;
-  logic        lock, lol, dead_fb, dead_s, cal_fail, ferr, busy;
+  logic        lock, lol, dead_fb, dead_s, cal_fail, ferr, busy, relock;
+  logic        cal_load;   // SInit: the calibration registers in force follow the written ones
 
   regs u_regs (
     .clk_i        (ref_clk_i),
@@ -101,6 +103,8 @@ module balro_ctrl (
     .mon_phase_i  (mon_phase),
     .band_i       (band_o),
     .trim_i       (trim_o),
+    .relock_i     (relock),
+    .load_i       (cal_load),
     .n_o          (n),
     .en_o         (en),
     .ovr_o        (ovr),
@@ -118,7 +122,8 @@ module balro_ctrl (
   );
 
   // Calibrating or acquiring (STATUS.busy).
-  assign busy = (state != SRun);
+  assign busy     = (state != SRun);
+  assign cal_load = (state == SInit);
 
   // Divider ratio: N = 4P + S.
   assign p_o = n[4:2];
@@ -175,7 +180,8 @@ module balro_ctrl (
     .mon_arm_o   (mon_arm),
     .mon_clr_o   (mon_clr),
     .cal_fail_o  (cal_fail),
-    .ack_o       (ack)
+    .ack_o       (ack),
+    .relock_o    (relock)
   );
 
   band_search u_band_search (

@@ -8,7 +8,8 @@
 //                Defaults: N from strap_n_i, EN = 1, OVR from strap_ovr_i.
 //   1 STATUS     [0] lock, [1] lol (sticky; write 1 clears), [2] dead_ref, [3] cal_fail,
 //                [4] ferr (monitor frequency flag, as last evaluated), [5] ferr_seen (sticky;
-//                write 1 clears), [6] busy (calibrating or acquiring), [7] reserved (0),
+//                write 1 clears), [6] busy (calibrating or acquiring), [7] relock (sticky;
+//                write 1 clears: the sequencer re-acquired by itself after a loss of lock),
 //                [10:8] sequencer state (seq_state_e)
 //   2 MON_COUNT  prescaler count over the last 256 ref cycles (sliding, every 32 cycles);
 //                frequency = MON_COUNT * N * fref / (256 * P)
@@ -24,9 +25,14 @@
 //   9 CAL_LEN    [3:0] log2 of the band-search count length (default 5: 32 cycles; 4..6),
 //                [7:4] log2 of the Kvco count length (default 7: 128 cycles; 6..8),
 //                [11:8] band-search settle after each band change, ref cycles (default 4)
+//  10 RELOCK     [7:0] re-acquisitions the sequencer started by itself since reset (saturates
+//                at 255); a write of any value clears it
 // Until a register is first written it reads its default. Every flop resets to 0, which is
 // also the state a Verilated model powers up in (it sees no reset edge if rst_n starts low):
 // a default that is not 0 is a multiplexer on a 'written' flag that resets to 0.
+// TRIM_K, SETTLE and CAL_LEN are latched when a cold start leaves SInit, so a write during
+// calibration, acquisition or lock takes effect at the next cold start (RECAL, a new N, OVR
+// cleared, or the sequencer's own fallback). They read back the value written.
 package balro_pkg;
 
   localparam int unsigned AddrW = 4;
@@ -42,6 +48,7 @@ package balro_pkg;
   localparam logic [AddrW-1:0] AddrId       = 4'd7;
   localparam logic [AddrW-1:0] AddrSettle   = 4'd8;
   localparam logic [AddrW-1:0] AddrCalLen   = 4'd9;
+  localparam logic [AddrW-1:0] AddrRelock   = 4'd10;
 
   // Division ratio N = 4P + S, limited to the specified 16..28.
   localparam logic [4:0] NMin = 5'd16;
@@ -78,8 +85,18 @@ package balro_pkg;
   // generator's start-up (architecture, section 3: 'reset, bias' 16 cycles).
   localparam logic [7:0] InitMinCycles = 8'd16;
 
-  // Identification: 'BA' for Balro, version 02 (calibration logic).
-  localparam logic [DataW-1:0] IdValue = 16'hBA02;
+  // Re-acquisition after a loss of lock (seq.sv). The frequency flag rises within 193 cycles
+  // of a 1% error's start, and a loss of lock never comes before that start, so waiting
+  // RelockWait cycles lets the monitor report before re-acquisition disarms it; a loop that
+  // relocks by itself within the wait is left alone. An attempt that has not locked
+  // AcqTimeout cycles after its release failed (a release locks in 96 + 32 k cycles), and
+  // lock held for HoldCycles ends a series of attempts.
+  localparam logic [11:0] RelockWait = 12'd256;
+  localparam logic [11:0] AcqTimeout = 12'd512;
+  localparam logic [11:0] HoldCycles = 12'd4095;
+
+  // Identification: 'BA' for Balro, version 03 (re-acquisition, latched calibration registers).
+  localparam logic [DataW-1:0] IdValue = 16'hBA03;
 
   // Force level select (blocks/vctrl_force.sp): 00 vmid, 01 vlo, 10 vhi.
   localparam logic [1:0] FselVmid = 2'b00;
@@ -93,7 +110,7 @@ package balro_pkg;
     SKvco = 3'd2,   // Kvco counts at vlo and vhi and the trim (trim_cal drives fsel)
     SAcq  = 3'd3,   // force vmid with the new band and trim, waiting the settle
     SRun  = 3'd4    // force off, pump on, lock detection and monitor running
-  } seq_state_e;
+  } seq_state_e;   // 5..7 unused
 
   // Clamp a division ratio into NMin..NMax.
   function automatic logic [4:0] clamp_n(logic [4:0] n);

@@ -10,7 +10,11 @@
 // recal_o is high during a CTRL write (we_i, combinational, so the sequencer and lock_detect
 // act on the same edge that loads the new N) with RECAL = 1, with an N different from the one
 // in force, or with OVR going from 1 to 0: the sequencer then runs the cold start again. lol_clr_o and
-// the sticky ferr_seen clear on a STATUS write with bit 1 or bit 5 set.
+// the sticky ferr_seen and relock clear on a STATUS write with bit 1, 5 or 7 set.
+//
+// TRIM_K, SETTLE and CAL_LEN reach the calibration through copies that follow the registers
+// while load_i is high (the sequencer in SInit) and hold from the band search on. The read
+// port shows the registers, the outputs the copies.
 module regs (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -36,15 +40,17 @@ module regs (
   input  logic [15:0] mon_phase_i,
   input  logic [3:0]  band_i,
   input  logic [3:0]  trim_i,
+  input  logic        relock_i,      // the sequencer started a re-acquisition
+  input  logic        load_i,        // the sequencer is in SInit: the copies follow
   // register contents
   output logic [4:0]  n_o,
   output logic        en_o,
   output logic        ovr_o,
   output logic        ovr_next_o,    // OVR after this edge (the sequencer's next state)
-  output logic [15:0] trim_k_o,
+  output logic [15:0] trim_k_o,      // the copy in force
   output logic [3:0]  band_o,        // BAND_TRIM (used when OVR = 1)
   output logic [3:0]  trim_o,
-  output logic [7:0]  settle_o,
+  output logic [7:0]  settle_o,      // the copy in force, as the three below
   output logic [3:0]  bs_log_o,      // 4..6
   output logic [3:0]  kv_log_o,      // 6..8
   output logic [3:0]  bs_settle_o,
@@ -64,7 +70,8 @@ module regs (
   logic [7:0]  settle_q;
   logic [3:0]  bs_log_q, kv_log_q;
   logic [3:0]  bs_settle_q;
-  logic        lol_clr_q, ferr_seen_q;
+  logic        lol_clr_q, ferr_seen_q, relock_seen_q;
+  logic [7:0]  relock_cnt_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -85,12 +92,20 @@ module regs (
       bs_log_q    <= '0;
       kv_log_q    <= '0;
       bs_settle_q <= '0;
-      lol_clr_q   <= 1'b0;
-      ferr_seen_q <= 1'b0;
+      lol_clr_q     <= 1'b0;
+      ferr_seen_q   <= 1'b0;
+      relock_seen_q <= 1'b0;
+      relock_cnt_q  <= '0;
     end else begin
       lol_clr_q <= 1'b0;
       if (ferr_i) begin
         ferr_seen_q <= 1'b1;
+      end
+      if (relock_i) begin
+        relock_seen_q <= 1'b1;
+        if (relock_cnt_q != '1) begin
+          relock_cnt_q <= relock_cnt_q + 8'd1;
+        end
       end
       if (we_i) begin
         unique case (addr_i)
@@ -104,6 +119,9 @@ module regs (
             lol_clr_q <= wdata_i[1];
             if (wdata_i[5]) begin
               ferr_seen_q <= 1'b0;
+            end
+            if (wdata_i[7] && !relock_i) begin
+              relock_seen_q <= 1'b0;
             end
           end
           AddrFerrThr: begin
@@ -129,6 +147,9 @@ module regs (
             kv_log_q    <= clamp_log(wdata_i[7:4], 4'd6, 4'd8);
             bs_settle_q <= wdata_i[11:8];
           end
+          AddrRelock: begin
+            relock_cnt_q <= '0;
+          end
           default: ; // read-only or unused: writes are ignored
         endcase
       end
@@ -136,17 +157,48 @@ module regs (
   end
 
   // Register contents: the stored value once written, else the default.
-  assign n_o         = ctrl_wr_q   ? n_q         : clamp_n(strap_n_i);
-  assign en_o        = ctrl_wr_q   ? en_q        : 1'b1;
-  assign ovr_o       = ctrl_wr_q   ? ovr_q       : strap_ovr_i;
-  assign trim_k_o    = trim_k_wr_q ? trim_k_q    : TrimKDefault;
-  assign band_o      = bt_wr_q     ? band_q      : strap_band_i;
-  assign trim_o      = bt_wr_q     ? trim_q      : strap_trim_i;
-  assign settle_o    = settle_wr_q ? settle_q    : SettleDefault;
-  assign bs_log_o    = len_wr_q    ? bs_log_q    : BsLogDefault;
-  assign kv_log_o    = len_wr_q    ? kv_log_q    : KvLogDefault;
-  assign bs_settle_o = len_wr_q    ? bs_settle_q : BsSettleDefault;
-  assign ferr_thr_o  = thr_wr_q    ? thr_q       : FerrThrDefault;
+  logic [15:0] trim_k;
+  logic [7:0]  settle;
+  logic [3:0]  bs_log, kv_log, bs_settle;
+  assign n_o        = ctrl_wr_q   ? n_q         : clamp_n(strap_n_i);
+  assign en_o       = ctrl_wr_q   ? en_q        : 1'b1;
+  assign ovr_o      = ctrl_wr_q   ? ovr_q       : strap_ovr_i;
+  assign trim_k     = trim_k_wr_q ? trim_k_q    : TrimKDefault;
+  assign band_o     = bt_wr_q     ? band_q      : strap_band_i;
+  assign trim_o     = bt_wr_q     ? trim_q      : strap_trim_i;
+  assign settle     = settle_wr_q ? settle_q    : SettleDefault;
+  assign bs_log     = len_wr_q    ? bs_log_q    : BsLogDefault;
+  assign kv_log     = len_wr_q    ? kv_log_q    : KvLogDefault;
+  assign bs_settle  = len_wr_q    ? bs_settle_q : BsSettleDefault;
+  assign ferr_thr_o = thr_wr_q    ? thr_q       : FerrThrDefault;
+
+  // Copies in force. After reset the sequencer is in SInit, so they are loaded before any
+  // state that reads them.
+  logic [15:0] trim_k_run_q;
+  logic [7:0]  settle_run_q;
+  logic [3:0]  bs_log_run_q, kv_log_run_q, bs_settle_run_q;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      trim_k_run_q    <= '0;
+      settle_run_q    <= '0;
+      bs_log_run_q    <= '0;
+      kv_log_run_q    <= '0;
+      bs_settle_run_q <= '0;
+    end else if (load_i) begin
+      trim_k_run_q    <= trim_k;
+      settle_run_q    <= settle;
+      bs_log_run_q    <= bs_log;
+      kv_log_run_q    <= kv_log;
+      bs_settle_run_q <= bs_settle;
+    end
+  end
+
+  assign trim_k_o    = load_i ? trim_k    : trim_k_run_q;
+  assign settle_o    = load_i ? settle    : settle_run_q;
+  assign bs_log_o    = load_i ? bs_log    : bs_log_run_q;
+  assign kv_log_o    = load_i ? kv_log    : kv_log_run_q;
+  assign bs_settle_o = load_i ? bs_settle : bs_settle_run_q;
   assign ovr_next_o  = (we_i && (addr_i == AddrCtrl)) ? wdata_i[7] : ovr_o;
   assign recal_o     = we_i && (addr_i == AddrCtrl) &&
                        (wdata_i[6] || (clamp_n(wdata_i[4:0]) != n_o) || (ovr_o && !wdata_i[7]));
@@ -156,17 +208,18 @@ module regs (
   always_comb begin
     unique case (addr_i)
       AddrCtrl:     rdata_o = {8'd0, ovr_o, 1'b0, en_o, n_o};
-      AddrStatus:   rdata_o = {5'd0, state_i, 1'b0, busy_i, ferr_seen_q, ferr_i,
+      AddrStatus:   rdata_o = {5'd0, state_i, relock_seen_q, busy_i, ferr_seen_q, ferr_i,
                                cal_fail_i, dead_ref_i, lol_i, lock_i};
       AddrMonCount: rdata_o = mon_count_i;
       AddrMonPhase: rdata_o = mon_phase_i;
       AddrFerrThr:  rdata_o = ferr_thr_o;
-      AddrTrimK:    rdata_o = trim_k_o;
+      AddrTrimK:    rdata_o = trim_k;
       AddrBandTrim: rdata_o = {8'd0, trim_i, band_i};
       AddrId:       rdata_o = IdValue;
-      AddrSettle:   rdata_o = {8'd0, settle_o};
-      AddrCalLen:   rdata_o = {4'd0, bs_settle_o, kv_log_o, bs_log_o};
-      default:      rdata_o = '0; // 10..15: unused
+      AddrSettle:   rdata_o = {8'd0, settle};
+      AddrCalLen:   rdata_o = {4'd0, bs_settle, kv_log, bs_log};
+      AddrRelock:   rdata_o = {8'd0, relock_cnt_q};
+      default:      rdata_o = '0; // 11..15: unused
     endcase
   end
 

@@ -30,6 +30,20 @@
 // A failed calibration (cal_fail) still goes on to SAcq and SRun with the band and trim found:
 // the loop tries, and lock stays clear if the frequency is out of its reach.
 //
+// Loss of lock in SRun (OVR = 0) starts a re-acquisition when lock has not come back within
+// RelockWait cycles. The first two attempts take SAcq with the band and trim standing: a
+// reference phase or frequency step, a supply kick or a slip leaves the band right, and SAcq
+// relocks in SETTLE + 97 + 32 k cycles where a cold start needs 4 SETTLE + 570 + 32 k.
+// An attempt fails when it has not locked AcqTimeout cycles after its release, or loses lock
+// again before holding it for HoldCycles. The third attempt is a cold start, since two failed
+// ones mean the band or trim no longer fits (vctrl drifted out of the pump's window with
+// temperature, M2). After that the sequencer stays in SRun without acting, lol and relock
+// standing, until lock holds HoldCycles on its own or the host writes CTRL: at most three
+// attempts follow a lock. Every attempt pulses relock_o (STATUS.relock, the RELOCK count).
+// A dead reference keeps its own path above and is not counted. While locked the sequencer
+// only watches for the loss; a tracking path that steps a fine trim while locked would act
+// in SRun beside it.
+//
 // Every output is a flop, and every flop resets to 0, which is SInit: force on (force_off_q
 // = 0), fsel vmid, pump off, band and trim from the register defaults.
 module seq (
@@ -57,7 +71,8 @@ module seq (
   output logic        mon_arm_o,
   output logic        mon_clr_o,
   output logic        cal_fail_o,
-  output logic        ack_o
+  output logic        ack_o,
+  output logic        relock_o
 );
 
   import balro_pkg::*;
@@ -68,6 +83,16 @@ module seq (
   logic [1:0] fsel_q;
   logic       bs_start_q, tc_start_q, ld_clr_q, mon_clr_q;
   logic       arm_q, fail_q, ack_q;
+
+  // Re-acquisition
+  logic        lock_q;      // lock_i a cycle ago
+  logic        watch_q;     // lock low in SRun: act when wait_q reaches the limit
+  logic        attempt_q;   // SRun entered by a re-acquisition, no lock since
+  logic [11:0] wait_q;      // cycles since the release or the last lock edge (saturates)
+  logic [1:0]  tries_q;     // attempts since lock last held HoldCycles (3: given up)
+  logic        relock_q;
+  logic [11:0] limit;
+  assign limit = attempt_q ? AcqTimeout : RelockWait;
 
   logic [7:0] init_wait;
   assign init_wait = (settle_i < InitMinCycles) ? InitMinCycles : settle_i;
@@ -91,13 +116,24 @@ module seq (
       arm_q       <= 1'b0;
       fail_q      <= 1'b0;
       ack_q       <= 1'b0;
+      lock_q      <= 1'b0;
+      watch_q     <= 1'b0;
+      attempt_q   <= 1'b0;
+      wait_q      <= '0;
+      tries_q     <= '0;
+      relock_q    <= 1'b0;
     end else begin
       bs_start_q <= 1'b0;
       tc_start_q <= 1'b0;
       ld_clr_q   <= 1'b0;
       mon_clr_q  <= 1'b0;
+      relock_q   <= 1'b0;
       ack_q      <= dead_i;
+      lock_q     <= lock_i;
       timer_q    <= timer_q + 8'd1;
+      if (wait_q != '1) begin
+        wait_q <= wait_q + 12'd1;
+      end
 
       // Monitor arming: from the first lock in SRun, until SRun is left or restarted.
       if (state_q == SRun && lock_i && !arm_q) begin
@@ -116,6 +152,9 @@ module seq (
         fail_q      <= 1'b0;
         ld_clr_q    <= 1'b1;
         arm_q       <= 1'b0;
+        watch_q     <= 1'b0;
+        attempt_q   <= 1'b0;
+        tries_q     <= '0;
       end else if (recal_i || (dead_event && state_q != SRun && state_q != SAcq)) begin
         // Cold start again (new N, RECAL, OVR cleared, or a dead reference mid-calibration).
         state_q     <= SInit;
@@ -126,6 +165,11 @@ module seq (
         trim_sel_q  <= 1'b0;
         fail_q      <= 1'b0;
         arm_q       <= 1'b0;
+        watch_q     <= 1'b0;
+        if (recal_i) begin
+          attempt_q <= 1'b0;
+          tries_q   <= '0;
+        end
       end else if (dead_event) begin
         // Re-acquire with the band and trim found (R10).
         state_q     <= SAcq;
@@ -134,6 +178,26 @@ module seq (
         fsel_q      <= FselVmid;
         pump_q      <= 1'b0;
         arm_q       <= 1'b0;
+        watch_q     <= 1'b0;
+      end else if (state_q == SRun && !ovr_i && watch_q && !lock_i && wait_q >= limit &&
+                   tries_q != 2'd3) begin
+        // Re-acquire: SAcq twice, then a cold start.
+        relock_q    <= 1'b1;
+        tries_q     <= tries_q + 2'd1;
+        attempt_q   <= 1'b1;
+        watch_q     <= 1'b0;
+        timer_q     <= '0;
+        force_off_q <= 1'b0;
+        fsel_q      <= FselVmid;
+        pump_q      <= 1'b0;
+        arm_q       <= 1'b0;
+        if (tries_q == 2'd2) begin
+          state_q    <= SInit;
+          trim_sel_q <= 1'b0;
+          fail_q     <= 1'b0;
+        end else begin
+          state_q <= SAcq;
+        end
       end else begin
         unique case (state_q)
           SInit: begin
@@ -163,10 +227,21 @@ module seq (
             if (timer_q >= settle_i) begin
               force_off_q <= 1'b1;
               pump_q      <= 1'b1;
+              wait_q      <= '0;
+              watch_q     <= attempt_q;
               state_q     <= SRun;
             end
           end
-          SRun: ;
+          SRun: begin
+            if (lock_i != lock_q) begin
+              // Lock edge: a rise ends the attempt, a fall starts the wait.
+              wait_q    <= '0;
+              watch_q   <= !lock_i;
+              attempt_q <= 1'b0;
+            end else if (lock_i && wait_q == HoldCycles) begin
+              tries_q <= '0;
+            end
+          end
           default: state_q <= SInit;
         endcase
       end
@@ -187,5 +262,6 @@ module seq (
   assign mon_clr_o   = mon_clr_q;
   assign cal_fail_o  = fail_q;
   assign ack_o       = ack_q;
+  assign relock_o    = relock_q;
 
 endmodule

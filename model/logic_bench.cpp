@@ -36,10 +36,11 @@ using balro::Straps;
 
 // Register addresses and fields (rtl/balro_pkg.sv).
 constexpr unsigned kCtrl = 0, kStatus = 1, kMonCount = 2, kMonPhase = 3, kFerrThr = 4,
-                   kTrimK = 5, kBandTrim = 6, kId = 7, kSettle = 8, kCalLen = 9;
+                   kTrimK = 5, kBandTrim = 6, kId = 7, kSettle = 8, kCalLen = 9, kRelock = 10;
 constexpr unsigned kCtrlEn = 1u << 5, kCtrlRecal = 1u << 6, kCtrlOvr = 1u << 7;
-constexpr unsigned kStLol = 1u << 1, kStFerr = 1u << 4, kStFerrSeen = 1u << 5;
-constexpr unsigned kIdValue = 0xBA02, kTrimKDefault = 512, kSettleDefault = 120,
+constexpr unsigned kStLol = 1u << 1, kStFerr = 1u << 4, kStFerrSeen = 1u << 5,
+                   kStRelock = 1u << 7;
+constexpr unsigned kIdValue = 0xBA03, kTrimKDefault = 512, kSettleDefault = 120,
                    kFerrThrDefault = 328, kCalLenDefault = 0x0475;
 enum SeqState : unsigned { kSInit = 0, kSBand = 1, kSKvco = 2, kSAcq = 3, kSRun = 4 };
 
@@ -121,9 +122,25 @@ struct ColdStart {
     double v_lock = NAN;
 };
 
+// The sequencer's states as they were entered while a case ran a loop.
+struct Trace {
+    std::string states;          // e.g. "4 3 4"
+    long lost = -1, left = -1;   // cycle lock fell, cycle SRun was first left
+    long lock = -1;              // cycle lock rose after SRun was left
+    bool init_seen = false;
+};
+
+// A register write made `after` cycles into a sequencer state.
+struct MidWrite {
+    unsigned addr = 0, data = 0, state = kSKvco;
+    long after = 0;
+};
+
 // Releases reset (after kResetCycles slots in reset when at time 0) and runs until lock or
-// max_cycles; records the cycle each sequencer state was entered.
-ColdStart run_cold_start(Loop& L, long max_cycles, bool release = true) {
+// max_cycles; records the cycle each sequencer state was entered. With w, makes that write
+// (it takes the slot of one cycle) the first time its state has lasted w->after cycles.
+ColdStart run_cold_start(Loop& L, long max_cycles, bool release = true,
+                         const MidWrite* w = nullptr) {
     ColdStart c;
     if (release) {
         L.run_cycles(kResetCycles);
@@ -132,8 +149,14 @@ ColdStart run_cold_start(Loop& L, long max_cycles, bool release = true) {
     c.release_slot = L.slot();
     const double t0 = release ? L.t_release() : L.time();
     unsigned last = 99;
+    bool written = false;
     for (long k = 1; k <= max_cycles; ++k) {
-        L.run_cycles(1);
+        if (w && !written && last == w->state && k - 1 - c.step_cycle[last] == w->after) {
+            L.write_reg(w->addr, w->data);
+            written = true;
+        } else {
+            L.run_cycles(1);
+        }
         const unsigned st = state_of(L);
         if (st != last && st < 5) c.step_cycle[st] = k;  // the latest entry
         last = st;
@@ -193,6 +216,13 @@ public:
         guard("every_n_no_false_flag", m, [&] { case_every_n(m); });
         guard("strap_ovr_start", m, [&] { case_ovr_start(m); });
         guard("registers", m, [&] { case_registers(m); });
+        guard("cal_len_mid_kvco", m, [&] { case_cal_len_write(m); });
+        guard("settle_mid_kvco", m, [&] { case_settle_write(m); });
+        guard("trim_k_mid_kvco", m, [&] { case_trim_k_write(m); });
+        guard("dead_ref_in_lock_calibrated", m, [&] { case_dead_in_lock_calibrated(m); });
+        guard("relock_after_ring_upset", m, [&] { case_relock(m); });
+        guard("ref_steps_no_relock", m, [&] { case_ref_steps(m); });
+        guard("relock_storm_bound", m, [&] { case_relock_bound(m); });
         int fails = 0;
         for (const Result& r : results_) fails += r.pass ? 0 : 1;
         std::printf("bench_cases = %zu\n", results_.size());
@@ -477,6 +507,36 @@ private:
             report(name, c, false, "the preset loop did not lock");
             return;
         }
+        std::string d;
+        const bool pass = dead_in_lock(L, d);
+        report(name, c, pass, d);
+    }
+
+    // The same after a cold start (OVR = 0): holdover and dead_ref as above, and the return
+    // takes the dead reference's own path (SAcq), which is no relock: RELOCK stays 0.
+    void case_dead_in_lock_calibrated(const Corner& c) {
+        const std::string name = "dead_ref_in_lock_calibrated";
+        if (!wanted(name)) return;
+        Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
+        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
+        if (!cs.locked) {
+            report(name, c, false, "the cold start did not lock");
+            return;
+        }
+        L.run_cycles(400);
+        std::string d;
+        bool pass = dead_in_lock(L, d);
+        const unsigned count = L.read_reg(kRelock);
+        const bool bit = (L.read_reg(kStatus) & kStRelock) != 0;
+        pass = pass && count == 0 && !bit && state_of(L) == kSRun;
+        report(name, c, pass,
+               d + ", RELOCK " + std::to_string(count) + ", STATUS.relock " + std::to_string(bit) +
+                   ", state " + std::to_string(state_of(L)));
+    }
+
+    // Stops the reference of a locked loop for 100 slots and brings it back: flag latency and
+    // pump hold in fb cycles after the last reference edge, the droop of vctrl, and re-lock.
+    bool dead_in_lock(Loop& L, std::string& detail) {
         const double v_kill = L.vctrl();
         L.set_ref_alive(false);
         const double t_last_ref = L.ref_rises().back();
@@ -507,17 +567,15 @@ private:
                 break;
             }
         }
-        const bool pass = fb_flag >= 0 && fb_flag <= kDeadFbCycles && fb_hold >= 0 &&
-                          fb_hold <= kHoldFbCycles && std::fabs(droop) <= kDroopMaxV && lock_void &&
-                          cleared && relock > 0;
-        report(name, c, pass,
-               "dead_ref after " + std::to_string(fb_flag) + " fb cycles (limit " +
-                   std::to_string(kDeadFbCycles) + "), pump held after " + std::to_string(fb_hold) +
-                   " fb cycles (limit " + std::to_string(kHoldFbCycles) + ")" +
-                   fmt(", vctrl droop %.1f mV over the dead time", droop * 1e3) +
-                   fmt(" (limit %.0f)", kDroopMaxV * 1e3) + ", lock void while dead " +
-                   std::to_string(lock_void) + ", re-lock " + std::to_string(relock) +
-                   " cycles after the reference returned");
+        detail = "dead_ref after " + std::to_string(fb_flag) + " fb cycles (limit " +
+                 std::to_string(kDeadFbCycles) + "), pump held after " + std::to_string(fb_hold) +
+                 " fb cycles (limit " + std::to_string(kHoldFbCycles) + ")" +
+                 fmt(", vctrl droop %.1f mV over the dead time", droop * 1e3) +
+                 fmt(" (limit %.0f)", kDroopMaxV * 1e3) + ", lock void while dead " +
+                 std::to_string(lock_void) + ", re-lock " + std::to_string(relock) +
+                 " cycles after the reference returned";
+        return fb_flag >= 0 && fb_flag <= kDeadFbCycles && fb_hold >= 0 && fb_hold <= kHoldFbCycles &&
+               std::fabs(droop) <= kDroopMaxV && lock_void && cleared && relock > 0;
     }
 
     // R10 during calibration: the reference stops for 60 slots in the middle of the band
@@ -834,6 +892,228 @@ private:
                    ", state " + std::to_string(st));
     }
 
+    // M3: a register written during the cold start at N = 28, between the Kvco counts or in
+    // the low count's settle. The calibration must end as the undisturbed one does (band,
+    // trim, the cycle each step began, lock), the register read back the new value at once,
+    // and the value take effect at the next cold start (RECAL): `check` judges that run
+    // against the undisturbed one and describes what it saw.
+    template <class Check>
+    void case_mid_cal_write(const Corner& c, const std::string& name, const MidWrite& w,
+                            unsigned readback, Check check) {
+        if (!wanted(name)) return;
+        Loop ref(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
+        const ColdStart a = run_cold_start(ref, 2 * kColdStartCycles);
+        Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
+        const ColdStart b = run_cold_start(L, 2 * kColdStartCycles, true, &w);
+        bool same = a.locked && b.locked && a.band == b.band && a.trim == b.trim &&
+                    a.lock_cycle == b.lock_cycle && !b.cal_fail;
+        for (int i = 0; i < 5; ++i) same = same && a.step_cycle[i] == b.step_cycle[i];
+        const unsigned got = L.read_reg(w.addr);
+        L.run_cycles(50);
+        L.write_reg(kCtrl, 28u | kCtrlEn | kCtrlRecal);
+        const ColdStart r = run_cold_start(L, 2 * kColdStartCycles, false);
+        std::string effect;
+        const bool took = r.locked && check(a, r, effect);
+        const bool pass = same && got == readback && took;
+        char head[160];
+        std::snprintf(head, sizeof head, "0x%04X written to register %u, %ld cycles into state %u: ",
+                      w.data, w.addr, w.after, w.state);
+        report(name, c, pass,
+               head + std::string(same ? "calibration as undisturbed" : "calibration DISTURBED") +
+                   " (band " + std::to_string(b.band) + "/" + std::to_string(a.band) + ", trim " +
+                   std::to_string(b.trim) + "/" + std::to_string(a.trim) + ", lock cycle " +
+                   std::to_string(b.lock_cycle) + "/" + std::to_string(a.lock_cycle) +
+                   ", written/undisturbed), read back " + std::to_string(got) + "; after RECAL: lock " +
+                   (r.locked ? "yes" : "no") + ", " + effect + "; " + steps_text(b));
+    }
+
+    // CAL_LEN: Kvco counts of 256, written after the low count (M3's case).
+    void case_cal_len_write(const Corner& c) {
+        case_mid_cal_write(c, "cal_len_mid_kvco", MidWrite{kCalLen, 0x0485, kSKvco, 260}, 0x0485,
+                           [](const ColdStart& a, const ColdStart& r, std::string& e) {
+                               const long da = a.step_cycle[kSAcq] - a.step_cycle[kSKvco];
+                               const long dr = r.step_cycle[kSAcq] - r.step_cycle[kSKvco];
+                               e = "Kvco step " + std::to_string(dr) + " cycles (undisturbed " +
+                                   std::to_string(da) + ", +256 expected), trim " +
+                                   std::to_string(r.trim);
+                               return dr - da == 256 && std::labs(long(r.trim) - long(a.trim)) <= 1;
+                           });
+    }
+
+    // SETTLE: 160, written in the low count's settle.
+    void case_settle_write(const Corner& c) {
+        case_mid_cal_write(c, "settle_mid_kvco", MidWrite{kSettle, 160, kSKvco, 60}, 160,
+                           [](const ColdStart& a, const ColdStart& r, std::string& e) {
+                               const long da = a.step_cycle[kSRun] - a.step_cycle[kSKvco];
+                               const long dr = r.step_cycle[kSRun] - r.step_cycle[kSKvco];
+                               e = "Kvco step to release " + std::to_string(dr) + " cycles (undisturbed " +
+                                   std::to_string(da) + ", +120 expected: three settles 40 longer)";
+                               return dr - da == 3 * (160 - long(kSettleDefault));
+                           });
+    }
+
+    // TRIM_K: 448, written between the Kvco counts.
+    void case_trim_k_write(const Corner& c) {
+        Ring ring(c.p);
+        case_mid_cal_write(c, "trim_k_mid_kvco", MidWrite{kTrimK, 448, kSKvco, 260}, 448,
+                           [&](const ColdStart&, const ColdStart& r, std::string& e) {
+                               const double tx = expected_trim_x(c.p, ring, r.band, 28, 448);
+                               const double dx = (tx + 8.0) * 2.0 / expected_dk(c.p, ring, r.band, 28);
+                               const double lo = std::clamp(std::floor(tx - dx + 0.5), 0.0, 15.0);
+                               const double hi = std::clamp(std::floor(tx + dx + 0.5), 0.0, 15.0);
+                               e = "trim " + std::to_string(r.trim) + fmt(" (K 448: expected %.2f", tx) +
+                                   fmt(" +- %.2f rounded)", dx);
+                               return r.trim >= lo - 1e-9 && r.trim <= hi + 1e-9;
+                           });
+    }
+
+    // Runs a loop cycle by cycle and notes the sequencer's states as they are entered.
+    Trace trace(Loop& L, long cycles, Trace t = {}, long from = 0, bool stop_at_lock = false) {
+        unsigned last = state_of(L);
+        bool lock = L.out().lock;
+        if (t.states.empty()) t.states = std::to_string(last);
+        for (long k = from + 1; k <= from + cycles; ++k) {
+            L.run_cycles(1);
+            const unsigned st = state_of(L);
+            if (st != last) {
+                t.states += " " + std::to_string(st);
+                if (t.left < 0 && last == kSRun) t.left = k;
+                t.init_seen = t.init_seen || st == kSInit;
+            }
+            if (lock && !L.out().lock && t.lost < 0) t.lost = k;
+            if (!lock && L.out().lock && t.left >= 0 && t.lock < 0) {
+                t.lock = k;
+                if (stop_at_lock) return t;
+            }
+            last = st;
+            lock = L.out().lock;
+        }
+        return t;
+    }
+
+    // M2: in lock after a cold start (N = 28), the ring held 2% fast for 400 cycles breaks
+    // lock. The frequency flag must be seen, the sequencer re-acquire through SAcq alone
+    // RelockWait (256) cycles after the loss with the band and trim standing, lock return
+    // within AcqTimeout (512) of the release, RELOCK read 1 and STATUS.relock 1; writing
+    // STATUS bit 7 and RELOCK clears them.
+    void case_relock(const Corner& c) {
+        const std::string name = "relock_after_ring_upset";
+        if (!wanted(name)) return;
+        Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
+        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
+        if (!cs.locked) {
+            report(name, c, false, "the cold start did not lock");
+            return;
+        }
+        L.run_cycles(400);
+        const unsigned band = L.out().band, trim = L.out().trim;
+        const bool clean = L.read_reg(kRelock) == 0 && !(L.read_reg(kStatus) & kStRelock);
+        L.set_ring_override(28 * c.p.fref * 1.02);
+        Trace t = trace(L, 400);
+        L.set_ring_override(0);
+        t = trace(L, 2000, t, 400, true);
+        L.run_cycles(50);
+        const unsigned count = L.read_reg(kRelock);
+        const unsigned st = L.read_reg(kStatus);
+        const bool bit = (st & kStRelock) != 0, ferr_seen = (st & kStFerrSeen) != 0,
+                   lol = (st & kStLol) != 0;
+        const long release = t.left + static_cast<long>(kSettleDefault) + 1;
+        const bool same = L.out().band == band && L.out().trim == trim;
+        L.write_reg(kStatus, kStRelock);
+        const bool bit_cleared = !(L.read_reg(kStatus) & kStRelock);
+        L.write_reg(kRelock, 0);
+        const bool count_cleared = L.read_reg(kRelock) == 0;
+        const bool pass = clean && t.lost > 0 && t.left - t.lost >= 256 && t.left - t.lost <= 258 &&
+                          t.states == "4 3 4" && t.lock > 0 && t.lock - release <= 512 &&
+                          L.out().lock && count == 1 && bit && ferr_seen && lol && same &&
+                          bit_cleared && count_cleared;
+        report(name, c, pass,
+               "lock lost at cycle " + std::to_string(t.lost) + " of the upset, re-acquisition at " +
+                   std::to_string(t.left) + " (" + std::to_string(t.left - t.lost) +
+                   " after the loss), states " + t.states + ", lock again at " + std::to_string(t.lock) +
+                   " (" + std::to_string(t.lock - release) + " after the release); RELOCK " +
+                   std::to_string(count) + ", STATUS.relock " + std::to_string(bit) + ", ferr_seen " +
+                   std::to_string(ferr_seen) + ", lol " + std::to_string(lol) + ", band and trim kept " +
+                   std::to_string(same) + "; cleared by writes: relock " + std::to_string(bit_cleared) +
+                   ", count " + std::to_string(count_cleared));
+    }
+
+    // Steps of the reference in lock (N = 28, after a cold start) that the loop follows by
+    // itself: a phase step of half a period and the reference 2% fast for 600 cycles and back.
+    // The loop pulls each in within a few cycles, so the 32-cycle counts stay within +-1: lock
+    // must hold, and no re-acquisition start.
+    void case_ref_steps(const Corner& c) {
+        const std::string name = "ref_steps_no_relock";
+        if (!wanted(name)) return;
+        Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
+        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
+        if (!cs.locked) {
+            report(name, c, false, "the cold start did not lock");
+            return;
+        }
+        L.run_cycles(400);
+        long falls = 0, rises = 0, low = 0;
+        bool left = false, lock = L.out().lock;
+        auto step = [&](double shift) {
+            if (shift != 0) L.shift_ref(shift);
+            L.run_cycles(1);
+            left = left || state_of(L) != kSRun;
+            falls += lock && !L.out().lock;
+            rises += !lock && L.out().lock;
+            low += !L.out().lock;
+            lock = L.out().lock;
+        };
+        L.shift_ref(0.5 * L.tref());
+        for (long k = 0; k < 400; ++k) step(0);
+        const long falls_phase = falls, low_phase = low;
+        for (long k = 0; k < 600; ++k) step(L.tref() * (1.0 / 1.02 - 1.0));
+        for (long k = 0; k < 600; ++k) step(0);
+        const unsigned count = L.read_reg(kRelock);
+        const bool pass = low == 0 && !left && count == 0;
+        report(name, c, pass,
+               "phase step: lock fell " + std::to_string(falls_phase) + " times (" +
+                   std::to_string(low_phase) + " cycles low); frequency steps: lock fell " +
+                   std::to_string(falls - falls_phase) + " times and rose " + std::to_string(rises) +
+                   " (" + std::to_string(low - low_phase) + " cycles low); SRun left " +
+                   std::to_string(left) + ", RELOCK " + std::to_string(count));
+    }
+
+    // No relock storm: in lock (N = 28, after a cold start) the ring is held 5% fast for good.
+    // The sequencer makes exactly three attempts (SAcq, SAcq, cold start), then stays in SRun;
+    // over 8000 cycles RELOCK reads 3. With the ring released, a host RECAL locks again.
+    void case_relock_bound(const Corner& c) {
+        const std::string name = "relock_storm_bound";
+        if (!wanted(name)) return;
+        Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
+        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
+        if (!cs.locked) {
+            report(name, c, false, "the cold start did not lock");
+            return;
+        }
+        L.run_cycles(400);
+        L.set_ring_override(28 * c.p.fref * 1.05);
+        const Trace t = trace(L, 8000);
+        const unsigned count = L.read_reg(kRelock);
+        const unsigned st = state_of(L);
+        // the last state change comes before the final 3000 cycles
+        long quiet = 0;
+        for (long k = 0; k < 3000; ++k) {
+            L.run_cycles(1);
+            quiet += state_of(L) == kSRun && !L.out().lock;
+        }
+        L.set_ring_override(0);
+        L.write_reg(kCtrl, 28u | kCtrlEn | kCtrlRecal);
+        const ColdStart r = run_cold_start(L, 2 * kColdStartCycles, false);
+        const unsigned count_after = L.read_reg(kRelock);
+        const bool pass = count == 3 && st == kSRun && quiet == 3000 && t.states == "4 3 4 3 4 0 1 2 3 4" &&
+                          r.locked && count_after == 3;
+        report(name, c, pass,
+               "states " + t.states + ", RELOCK " + std::to_string(count) + " after 8000 cycles, then " +
+                   std::to_string(quiet) + " of 3000 cycles in SRun unlocked with no attempt; RECAL with the ring released: lock " +
+                   (r.locked ? "yes" : "no") + " " + std::to_string(r.lock_cycle) + " cycles after the write, RELOCK " +
+                   std::to_string(count_after));
+    }
+
     // The register block: defaults, write and read back, read-only, N clamp and P/S, OVR with
     // BAND_TRIM, an unused address.
     void case_registers(const Corner& c) {
@@ -857,6 +1137,8 @@ private:
         expect("FERR_THRESH default", L.read_reg(kFerrThr), kFerrThrDefault);
         expect("SETTLE default", L.read_reg(kSettle), kSettleDefault);
         expect("CAL_LEN default", L.read_reg(kCalLen), kCalLenDefault);
+        expect("RELOCK default", L.read_reg(kRelock), 0);
+        expect("STATUS.relock default", L.read_reg(kStatus) & kStRelock, 0);
         expect("unused 12", L.read_reg(12), 0);
         L.write_reg(kId, 0);
         expect("ID after a write", L.read_reg(kId), kIdValue);

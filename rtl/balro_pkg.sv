@@ -95,8 +95,8 @@ package balro_pkg;
   localparam logic [11:0] AcqTimeout = 12'd512;
   localparam logic [11:0] HoldCycles = 12'd4095;
 
-  // Identification: 'BA' for Balro, version 03 (re-acquisition, latched calibration registers).
-  localparam logic [DataW-1:0] IdValue = 16'hBA03;
+  // Identification: 'BA' for Balro, version 02 (calibration logic).
+  localparam logic [DataW-1:0] IdValue = 16'hBA02;
 
   // Force level select (blocks/vctrl_force.sp): 00 vmid, 01 vlo, 10 vhi.
   localparam logic [1:0] FselVmid = 2'b00;

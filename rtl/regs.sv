@@ -148,7 +148,7 @@ module regs (
             bs_settle_q <= wdata_i[11:8];
           end
           AddrRelock: begin
-            relock_cnt_q <= '0;
+            relock_cnt_q <= relock_i ? 8'd1 : 8'd0;   // an attempt in the same cycle still counts
           end
           default: ; // read-only or unused: writes are ignored
         endcase

@@ -1,6 +1,6 @@
 // logic_bench.cpp: the self-checking bench of the control logic (rtl/balro_ctrl.sv, Verilated)
 // with its loops closed around the event-driven model (loop.h). Bench `logic` of the plan
-// (architecture section 4; review R4, R6, R10, R12, S2, S3, S4), run by bench/logic.
+// (architecture section 4; review R4, R6, R10, R12, S2, S3, S4, M2, M3), run by bench/logic.
 //
 //   logic_bench --params CORNER=FILE [--params CORNER=FILE ...] [--note CORNER=TEXT ...]
 //               [--only NAME]
@@ -223,6 +223,7 @@ public:
         guard("relock_after_ring_upset", m, [&] { case_relock(m); });
         guard("ref_steps_no_relock", m, [&] { case_ref_steps(m); });
         guard("relock_storm_bound", m, [&] { case_relock_bound(m); });
+        guard("no_relock_with_en_off", m, [&] { case_en_off(m); });
         int fails = 0;
         for (const Result& r : results_) fails += r.pass ? 0 : 1;
         std::printf("bench_cases = %zu\n", results_.size());
@@ -1076,6 +1077,43 @@ private:
                    std::to_string(falls - falls_phase) + " times and rose " + std::to_string(rises) +
                    " (" + std::to_string(low - low_phase) + " cycles low); SRun left " +
                    std::to_string(left) + ", RELOCK " + std::to_string(count));
+    }
+
+    // EN = 0 opens the loop: in lock (N = 28, after a cold start) the host clears EN and the
+    // ring is held 2% fast for 400 cycles. Lock falls, and over 2000 cycles the sequencer
+    // must make no attempt. With the ring released and EN set again the loop locks (by itself
+    // or through one attempt after the wait).
+    void case_en_off(const Corner& c) {
+        const std::string name = "no_relock_with_en_off";
+        if (!wanted(name)) return;
+        Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
+        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
+        if (!cs.locked) {
+            report(name, c, false, "the cold start did not lock");
+            return;
+        }
+        L.run_cycles(400);
+        L.write_reg(kCtrl, 28u);
+        L.set_ring_override(28 * c.p.fref * 1.02);
+        Trace t = trace(L, 400);
+        L.set_ring_override(0);
+        t = trace(L, 1600, t, 400);
+        const unsigned count_off = L.read_reg(kRelock);
+        const bool pump_off = !L.out().pump_en;
+        L.write_reg(kCtrl, 28u | kCtrlEn);
+        long back = -1;
+        for (long k = 1; k <= 1500 && back < 0; ++k) {
+            L.run_cycles(1);
+            if (L.out().lock) back = k;
+        }
+        const unsigned count_on = L.read_reg(kRelock);
+        const bool pass = t.lost > 0 && t.states == "4" && count_off == 0 && pump_off && back > 0 &&
+                          count_on <= 1;
+        report(name, c, pass,
+               "EN = 0: lock fell at cycle " + std::to_string(t.lost) + ", states " + t.states +
+                   " over 2000 cycles, RELOCK " + std::to_string(count_off) + ", pump_en low " +
+                   std::to_string(pump_off) + "; EN = 1: lock " + std::to_string(back) +
+                   " cycles after the write, RELOCK " + std::to_string(count_on));
     }
 
     // No relock storm: in lock (N = 28, after a cold start) the ring is held 5% fast for good.

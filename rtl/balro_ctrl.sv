@@ -159,6 +159,7 @@ module balro_ctrl (
     .clk_i       (ref_clk_i),
     .rst_ni      (rst_ref_n),
     .ovr_i       (ovr_next),
+    .en_i        (en),
     .recal_i     (recal),
     .dead_i      (dead_s),
     .lock_i      (lock),

@@ -38,8 +38,9 @@
 // again before holding it for HoldCycles. The third attempt is a cold start, since two failed
 // ones mean the band or trim no longer fits (vctrl drifted out of the pump's window with
 // temperature, M2). After that the sequencer stays in SRun without acting, lol and relock
-// standing, until lock holds HoldCycles on its own or the host writes CTRL: at most three
-// attempts follow a lock. Every attempt pulses relock_o (STATUS.relock, the RELOCK count).
+// standing, until lock holds HoldCycles on its own or the host starts a cold start: at most
+// three attempts follow a lock. Every attempt pulses relock_o (STATUS.relock, the RELOCK
+// count). While EN = 0 the host has opened the loop, so the wait is held at its start.
 // A dead reference keeps its own path above and is not counted. While locked the sequencer
 // only watches for the loss; a tracking path that steps a fine trim while locked would act
 // in SRun beside it.
@@ -50,6 +51,7 @@ module seq (
   input  logic        clk_i,
   input  logic        rst_ni,
   input  logic        ovr_i,        // OVR as it will be after this edge
+  input  logic        en_i,         // CTRL.EN: the host has not opened the loop
   input  logic        recal_i,
   input  logic        dead_i,
   input  logic        lock_i,
@@ -179,7 +181,7 @@ module seq (
         pump_q      <= 1'b0;
         arm_q       <= 1'b0;
         watch_q     <= 1'b0;
-      end else if (state_q == SRun && !ovr_i && watch_q && !lock_i && wait_q >= limit &&
+      end else if (state_q == SRun && !ovr_i && en_i && watch_q && !lock_i && wait_q >= limit &&
                    tries_q != 2'd3) begin
         // Re-acquire: SAcq twice, then a cold start.
         relock_q    <= 1'b1;
@@ -240,6 +242,9 @@ module seq (
               attempt_q <= 1'b0;
             end else if (lock_i && wait_q == HoldCycles) begin
               tries_q <= '0;
+            end
+            if (!en_i) begin
+              wait_q <= '0;
             end
           end
           default: state_q <= SInit;

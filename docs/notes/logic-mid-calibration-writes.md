@@ -26,6 +26,8 @@ sequencer is in SInit and hold from the band search on; the calibration reads th
 read port the registers. A write takes effect at the next cold start (RECAL, a new N, OVR
 cleared, or the sequencer's own fallback after failed relocks). We chose this over restarting
 calibration on a write, because a host that sets several registers in turn would otherwise
-restart it once for each. With the fix the three cases give the undisturbed band, trim, step
-cycles and lock cycle, read back the written value, and after RECAL show the new value in force
-(Kvco step 773 cycles against 517, release 120 cycles later, trim 10 for K = 448).
+restart it once for each. With the fix (`signoff sim build/logic/balro_logic.toml logic`,
+2026-12-22 00:58 UTC, build/signoff/balro_logic.sim.logic/spec/logic/tt, model) the three cases
+give the undisturbed band, trim, step cycles and lock cycle, read back the written value, and
+after RECAL show the new value in force (Kvco step 773 cycles against 517, release 120 cycles
+later, trim 10 for K = 448).

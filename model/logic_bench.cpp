@@ -115,6 +115,7 @@ struct ColdStart {
     bool locked = false;
     long release_slot = 0;
     long step_cycle[5] = {-1, -1, -1, -1, -1};  // cycle each state was last entered
+    int restarts = 0;                           // SInit entered again during the run
     long lock_cycle = -1;
     double lock_us = NAN;
     unsigned band = 0, trim = 0;
@@ -158,6 +159,7 @@ ColdStart run_cold_start(Loop& L, long max_cycles, bool release = true,
             L.run_cycles(1);
         }
         const unsigned st = state_of(L);
+        if (st != last && st == kSInit && last != 99) ++c.restarts;
         if (st != last && st < 5) c.step_cycle[st] = k;  // the latest entry
         last = st;
         const LogicOut& o = L.out();
@@ -894,44 +896,53 @@ private:
     }
 
     // M3: a register written during the cold start at N = 28, between the Kvco counts or in
-    // the low count's settle. The calibration must end as the undisturbed one does (band,
-    // trim, the cycle each step began, lock), the register read back the new value at once,
-    // and the value take effect at the next cold start (RECAL): `check` judges that run
-    // against the undisturbed one and describes what it saw.
+    // the low count's settle. The write must restart the cold start once, which then locks
+    // with the value in force (`check` judges it against the undisturbed cold start and
+    // describes what it saw), and the register read back the value. Written back to its
+    // default in lock, it must leave the loop alone (SRun and lock held over 300 cycles), and
+    // a RECAL then give the undisturbed band, trim and step lengths again.
     template <class Check>
     void case_mid_cal_write(const Corner& c, const std::string& name, const MidWrite& w,
-                            unsigned readback, Check check) {
+                            unsigned readback, unsigned default_value, Check check) {
         if (!wanted(name)) return;
         Loop ref(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
         const ColdStart a = run_cold_start(ref, 2 * kColdStartCycles);
         Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
-        const ColdStart b = run_cold_start(L, 2 * kColdStartCycles, true, &w);
-        bool same = a.locked && b.locked && a.band == b.band && a.trim == b.trim &&
-                    a.lock_cycle == b.lock_cycle && !b.cal_fail;
-        for (int i = 0; i < 5; ++i) same = same && a.step_cycle[i] == b.step_cycle[i];
+        const ColdStart b = run_cold_start(L, 3 * kColdStartCycles, true, &w);
+        std::string effect;
+        const bool took = a.locked && b.locked && b.restarts == 1 && !b.cal_fail && check(a, b, effect);
         const unsigned got = L.read_reg(w.addr);
         L.run_cycles(50);
+        L.write_reg(w.addr, default_value);
+        long left = 0, unlocked = 0;
+        for (int k = 0; k < 300; ++k) {
+            L.run_cycles(1);
+            left += state_of(L) != kSRun;
+            unlocked += !L.out().lock;
+        }
         L.write_reg(kCtrl, 28u | kCtrlEn | kCtrlRecal);
         const ColdStart r = run_cold_start(L, 2 * kColdStartCycles, false);
-        std::string effect;
-        const bool took = r.locked && check(a, r, effect);
-        const bool pass = same && got == readback && took;
+        bool back = r.locked && r.band == a.band && r.trim == a.trim;
+        for (unsigned i = kSBand; i < kSRun; ++i)
+            back = back && r.step_cycle[i + 1] - r.step_cycle[i] == a.step_cycle[i + 1] - a.step_cycle[i];
+        const bool pass = took && got == readback && left == 0 && unlocked == 0 && back;
         char head[160];
-        std::snprintf(head, sizeof head, "0x%04X written to register %u, %ld cycles into state %u: ",
+        std::snprintf(head, sizeof head, "%u written to register %u, %ld cycles into state %u: ",
                       w.data, w.addr, w.after, w.state);
         report(name, c, pass,
-               head + std::string(same ? "calibration as undisturbed" : "calibration DISTURBED") +
-                   " (band " + std::to_string(b.band) + "/" + std::to_string(a.band) + ", trim " +
-                   std::to_string(b.trim) + "/" + std::to_string(a.trim) + ", lock cycle " +
-                   std::to_string(b.lock_cycle) + "/" + std::to_string(a.lock_cycle) +
-                   ", written/undisturbed), read back " + std::to_string(got) + "; after RECAL: lock " +
-                   (r.locked ? "yes" : "no") + ", " + effect + "; " + steps_text(b));
+               head + std::to_string(b.restarts) + " restart, lock " + (b.locked ? "yes" : "no") +
+                   ", " + effect + ", read back " + std::to_string(got) + "; default written in lock: " +
+                   std::to_string(left) + " cycles out of SRun, " + std::to_string(unlocked) +
+                   " unlocked of 300; after RECAL band " + std::to_string(r.band) + " trim " +
+                   std::to_string(r.trim) + " (undisturbed " + std::to_string(a.band) + ", " +
+                   std::to_string(a.trim) + "), step lengths as undisturbed " +
+                   std::to_string(back) + "; " + steps_text(b));
     }
 
     // CAL_LEN: Kvco counts of 256, written after the low count (M3's case).
     void case_cal_len_write(const Corner& c) {
         case_mid_cal_write(c, "cal_len_mid_kvco", MidWrite{kCalLen, 0x0485, kSKvco, 260}, 0x0485,
-                           [](const ColdStart& a, const ColdStart& r, std::string& e) {
+                           kCalLenDefault, [](const ColdStart& a, const ColdStart& r, std::string& e) {
                                const long da = a.step_cycle[kSAcq] - a.step_cycle[kSKvco];
                                const long dr = r.step_cycle[kSAcq] - r.step_cycle[kSKvco];
                                e = "Kvco step " + std::to_string(dr) + " cycles (undisturbed " +
@@ -944,7 +955,7 @@ private:
     // SETTLE: 160, written in the low count's settle.
     void case_settle_write(const Corner& c) {
         case_mid_cal_write(c, "settle_mid_kvco", MidWrite{kSettle, 160, kSKvco, 60}, 160,
-                           [](const ColdStart& a, const ColdStart& r, std::string& e) {
+                           kSettleDefault, [](const ColdStart& a, const ColdStart& r, std::string& e) {
                                const long da = a.step_cycle[kSRun] - a.step_cycle[kSKvco];
                                const long dr = r.step_cycle[kSRun] - r.step_cycle[kSKvco];
                                e = "Kvco step to release " + std::to_string(dr) + " cycles (undisturbed " +
@@ -957,7 +968,7 @@ private:
     void case_trim_k_write(const Corner& c) {
         Ring ring(c.p);
         case_mid_cal_write(c, "trim_k_mid_kvco", MidWrite{kTrimK, 448, kSKvco, 260}, 448,
-                           [&](const ColdStart&, const ColdStart& r, std::string& e) {
+                           kTrimKDefault, [&](const ColdStart&, const ColdStart& r, std::string& e) {
                                const double tx = expected_trim_x(c.p, ring, r.band, 28, 448);
                                const double dx = (tx + 8.0) * 2.0 / expected_dk(c.p, ring, r.band, 28);
                                const double lo = std::clamp(std::floor(tx - dx + 0.5), 0.0, 15.0);

@@ -72,14 +72,13 @@ module balro_ctrl (
 
   // ---- registers ----
   logic [4:0]  n;
-  logic        en, ovr, ovr_next, recal, lol_clr;
+  logic        en, ovr, ovr_next, recal, cal_wr, lol_clr;
   logic [15:0] trim_k, ferr_thr, mon_count, mon_phase;
   logic [3:0]  reg_band, reg_trim, bs_settle;
   logic [7:0]  settle;
   logic [3:0]  bs_log, kv_log;
   logic [2:0]  state;
   logic        lock, lol, dead_fb, dead_s, cal_fail, ferr, busy, relock;
-  logic        cal_load;   // SInit: the calibration registers in force follow the written ones
 
   regs u_regs (
     .clk_i        (ref_clk_i),
@@ -104,7 +103,6 @@ module balro_ctrl (
     .band_i       (band_o),
     .trim_i       (trim_o),
     .relock_i     (relock),
-    .load_i       (cal_load),
     .n_o          (n),
     .en_o         (en),
     .ovr_o        (ovr),
@@ -118,12 +116,12 @@ module balro_ctrl (
     .bs_settle_o  (bs_settle),
     .ferr_thr_o   (ferr_thr),
     .recal_o      (recal),
+    .cal_wr_o     (cal_wr),
     .lol_clr_o    (lol_clr)
   );
 
   // Calibrating or acquiring (STATUS.busy).
-  assign busy     = (state != SRun);
-  assign cal_load = (state == SInit);
+  assign busy = (state != SRun);
 
   // Divider ratio: N = 4P + S.
   assign p_o = n[4:2];
@@ -161,6 +159,7 @@ module balro_ctrl (
     .ovr_i       (ovr_next),
     .en_i        (en),
     .recal_i     (recal),
+    .cal_wr_i    (cal_wr),
     .dead_i      (dead_s),
     .lock_i      (lock),
     .settle_i    (settle),

@@ -30,9 +30,10 @@
 // Until a register is first written it reads its default. Every flop resets to 0, which is
 // also the state a Verilated model powers up in (it sees no reset edge if rst_n starts low):
 // a default that is not 0 is a multiplexer on a 'written' flag that resets to 0.
-// TRIM_K, SETTLE and CAL_LEN are latched when a cold start leaves SInit, so a write during
-// calibration, acquisition or lock takes effect at the next cold start (RECAL, a new N, OVR
-// cleared, or the sequencer's own fallback). They read back the value written.
+// A write to TRIM_K, SETTLE or CAL_LEN during the band search or the Kvco step restarts the
+// cold start, which then runs with the value written. In any other state the value is read
+// when next needed: TRIM_K and CAL_LEN at the next cold start, SETTLE also at the next wait of
+// SAcq.
 package balro_pkg;
 
   localparam int unsigned AddrW = 4;

@@ -11,10 +11,8 @@
 // act on the same edge that loads the new N) with RECAL = 1, with an N different from the one
 // in force, or with OVR going from 1 to 0: the sequencer then runs the cold start again. lol_clr_o and
 // the sticky ferr_seen and relock clear on a STATUS write with bit 1, 5 or 7 set.
-//
-// TRIM_K, SETTLE and CAL_LEN reach the calibration through copies that follow the registers
-// while load_i is high (the sequencer in SInit) and hold from the band search on. The read
-// port shows the registers, the outputs the copies.
+// cal_wr_o is high during a write to TRIM_K, SETTLE or CAL_LEN (combinational, as recal_o):
+// the sequencer restarts a calibration whose counts it would corrupt.
 module regs (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -41,21 +39,21 @@ module regs (
   input  logic [3:0]  band_i,
   input  logic [3:0]  trim_i,
   input  logic        relock_i,      // the sequencer started a re-acquisition
-  input  logic        load_i,        // the sequencer is in SInit: the copies follow
   // register contents
   output logic [4:0]  n_o,
   output logic        en_o,
   output logic        ovr_o,
   output logic        ovr_next_o,    // OVR after this edge (the sequencer's next state)
-  output logic [15:0] trim_k_o,      // the copy in force
+  output logic [15:0] trim_k_o,
   output logic [3:0]  band_o,        // BAND_TRIM (used when OVR = 1)
   output logic [3:0]  trim_o,
-  output logic [7:0]  settle_o,      // the copy in force, as the three below
+  output logic [7:0]  settle_o,
   output logic [3:0]  bs_log_o,      // 4..6
   output logic [3:0]  kv_log_o,      // 6..8
   output logic [3:0]  bs_settle_o,
   output logic [15:0] ferr_thr_o,
   output logic        recal_o,
+  output logic        cal_wr_o,
   output logic        lol_clr_o
 );
 
@@ -157,51 +155,22 @@ module regs (
   end
 
   // Register contents: the stored value once written, else the default.
-  logic [15:0] trim_k;
-  logic [7:0]  settle;
-  logic [3:0]  bs_log, kv_log, bs_settle;
-  assign n_o        = ctrl_wr_q   ? n_q         : clamp_n(strap_n_i);
-  assign en_o       = ctrl_wr_q   ? en_q        : 1'b1;
-  assign ovr_o      = ctrl_wr_q   ? ovr_q       : strap_ovr_i;
-  assign trim_k     = trim_k_wr_q ? trim_k_q    : TrimKDefault;
-  assign band_o     = bt_wr_q     ? band_q      : strap_band_i;
-  assign trim_o     = bt_wr_q     ? trim_q      : strap_trim_i;
-  assign settle     = settle_wr_q ? settle_q    : SettleDefault;
-  assign bs_log     = len_wr_q    ? bs_log_q    : BsLogDefault;
-  assign kv_log     = len_wr_q    ? kv_log_q    : KvLogDefault;
-  assign bs_settle  = len_wr_q    ? bs_settle_q : BsSettleDefault;
-  assign ferr_thr_o = thr_wr_q    ? thr_q       : FerrThrDefault;
-
-  // Copies in force. After reset the sequencer is in SInit, so they are loaded before any
-  // state that reads them.
-  logic [15:0] trim_k_run_q;
-  logic [7:0]  settle_run_q;
-  logic [3:0]  bs_log_run_q, kv_log_run_q, bs_settle_run_q;
-
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) begin
-      trim_k_run_q    <= '0;
-      settle_run_q    <= '0;
-      bs_log_run_q    <= '0;
-      kv_log_run_q    <= '0;
-      bs_settle_run_q <= '0;
-    end else if (load_i) begin
-      trim_k_run_q    <= trim_k;
-      settle_run_q    <= settle;
-      bs_log_run_q    <= bs_log;
-      kv_log_run_q    <= kv_log;
-      bs_settle_run_q <= bs_settle;
-    end
-  end
-
-  assign trim_k_o    = load_i ? trim_k    : trim_k_run_q;
-  assign settle_o    = load_i ? settle    : settle_run_q;
-  assign bs_log_o    = load_i ? bs_log    : bs_log_run_q;
-  assign kv_log_o    = load_i ? kv_log    : kv_log_run_q;
-  assign bs_settle_o = load_i ? bs_settle : bs_settle_run_q;
+  assign n_o         = ctrl_wr_q   ? n_q         : clamp_n(strap_n_i);
+  assign en_o        = ctrl_wr_q   ? en_q        : 1'b1;
+  assign ovr_o       = ctrl_wr_q   ? ovr_q       : strap_ovr_i;
+  assign trim_k_o    = trim_k_wr_q ? trim_k_q    : TrimKDefault;
+  assign band_o      = bt_wr_q     ? band_q      : strap_band_i;
+  assign trim_o      = bt_wr_q     ? trim_q      : strap_trim_i;
+  assign settle_o    = settle_wr_q ? settle_q    : SettleDefault;
+  assign bs_log_o    = len_wr_q    ? bs_log_q    : BsLogDefault;
+  assign kv_log_o    = len_wr_q    ? kv_log_q    : KvLogDefault;
+  assign bs_settle_o = len_wr_q    ? bs_settle_q : BsSettleDefault;
+  assign ferr_thr_o  = thr_wr_q    ? thr_q       : FerrThrDefault;
   assign ovr_next_o  = (we_i && (addr_i == AddrCtrl)) ? wdata_i[7] : ovr_o;
   assign recal_o     = we_i && (addr_i == AddrCtrl) &&
                        (wdata_i[6] || (clamp_n(wdata_i[4:0]) != n_o) || (ovr_o && !wdata_i[7]));
+  assign cal_wr_o    = we_i && ((addr_i == AddrTrimK) || (addr_i == AddrSettle) ||
+                                  (addr_i == AddrCalLen));
   assign lol_clr_o   = lol_clr_q;
 
   // Read port.
@@ -213,11 +182,11 @@ module regs (
       AddrMonCount: rdata_o = mon_count_i;
       AddrMonPhase: rdata_o = mon_phase_i;
       AddrFerrThr:  rdata_o = ferr_thr_o;
-      AddrTrimK:    rdata_o = trim_k;
+      AddrTrimK:    rdata_o = trim_k_o;
       AddrBandTrim: rdata_o = {8'd0, trim_i, band_i};
       AddrId:       rdata_o = IdValue;
-      AddrSettle:   rdata_o = {8'd0, settle};
-      AddrCalLen:   rdata_o = {4'd0, bs_settle, kv_log, bs_log};
+      AddrSettle:   rdata_o = {8'd0, settle_o};
+      AddrCalLen:   rdata_o = {4'd0, bs_settle_o, kv_log_o, bs_log_o};
       AddrRelock:   rdata_o = {8'd0, relock_cnt_q};
       default:      rdata_o = '0; // 11..15: unused
     endcase

@@ -23,7 +23,10 @@
 // from the first comparison.
 //
 // Events: recal_i (CTRL write: RECAL, a new N, OVR cleared) restarts the cold start at SInit
-// (or, under OVR, restarts lock detection). A dead reference (dead_i, the watchdog's flag
+// (or, under OVR, restarts lock detection). A write to TRIM_K, SETTLE or CAL_LEN during the
+// band search or the Kvco step (cal_wr_i) restarts it too, so that every count and the trim
+// use the values written (design review M3); in any other state the value is simply read
+// when next needed. A dead reference (dead_i, the watchdog's flag
 // through the ref domain's synchroniser, seen when the reference runs again) is acknowledged
 // (ack_o, held while dead_i stands) and the loop re-acquires: SAcq from SRun or SAcq (the band
 // and trim stand), SInit from a calibration step (its counts spanned the dead time).
@@ -53,6 +56,7 @@ module seq (
   input  logic        ovr_i,        // OVR as it will be after this edge
   input  logic        en_i,         // CTRL.EN: the host has not opened the loop
   input  logic        recal_i,
+  input  logic        cal_wr_i,     // TRIM_K, SETTLE or CAL_LEN written at this edge
   input  logic        dead_i,
   input  logic        lock_i,
   input  logic [7:0]  settle_i,
@@ -157,8 +161,10 @@ module seq (
         watch_q     <= 1'b0;
         attempt_q   <= 1'b0;
         tries_q     <= '0;
-      end else if (recal_i || (dead_event && state_q != SRun && state_q != SAcq)) begin
-        // Cold start again (new N, RECAL, OVR cleared, or a dead reference mid-calibration).
+      end else if (recal_i || (dead_event && state_q != SRun && state_q != SAcq) ||
+                   (cal_wr_i && (state_q == SBand || state_q == SKvco))) begin
+        // Cold start again (new N, RECAL, OVR cleared, or a dead reference or a calibration
+        // register written mid-calibration).
         state_q     <= SInit;
         timer_q     <= '0;
         force_off_q <= 1'b0;

@@ -21,13 +21,19 @@ c_hi over 256. SETTLE set the second settle, SAcq's wait and the release time, a
 entered the trim rule, each as it stood when that step ran.
 
 ## Fix
-rtl/regs.sv keeps copies of TRIM_K, SETTLE and CAL_LEN that follow the registers while the
-sequencer is in SInit and hold from the band search on; the calibration reads the copies, the
-read port the registers. A write takes effect at the next cold start (RECAL, a new N, OVR
-cleared, or the sequencer's own fallback after failed relocks). We chose this over restarting
-calibration on a write, because a host that sets several registers in turn would otherwise
-restart it once for each. With the fix (`signoff sim build/logic/balro_logic.toml logic`,
-2026-12-22 00:58 UTC, build/signoff/balro_logic.sim.logic/spec/logic/tt, model) the three cases
-give the undisturbed band, trim, step cycles and lock cycle, read back the written value, and
-after RECAL show the new value in force (Kvco step 773 cycles against 517, release 120 cycles
-later, trim 10 for K = 448).
+A write to TRIM_K, SETTLE or CAL_LEN while the band search or the Kvco step runs restarts the
+cold start (regs.sv raises cal_wr_o during the write, and seq.sv goes back to SInit), and the
+new calibration runs with the value written. In SInit, SAcq and SRun nothing restarts: the
+counts have not begun or are over, and the value is read when next needed.
+
+We first latched the three registers into copies when a cold start left SInit. That met the
+cases, but it cost area and the flow's power estimate (see logic-latch-power.md), and a host
+that sets CAL_LEN or TRIM_K at boot, which lands in the first calibration, would have needed a
+RECAL as well. A restart gives it the value in the same boot, at the cost of one more cold start.
+
+With the restart (`signoff sim build/logic/balro_logic.toml logic`, 2026-12-22 01:12 UTC,
+build/signoff/balro_logic.sim.logic/spec/logic/tt, model) each case shows one restart and a lock
+with the written value in force: Kvco step 773 cycles against 517 for CAL_LEN, 120 cycles more
+from the Kvco step to the release for SETTLE, trim 10 for TRIM_K = 448 (13 undisturbed). The
+default written back in lock leaves SRun and lock alone over 300 cycles, and a RECAL then gives
+the undisturbed band, trim and step lengths.

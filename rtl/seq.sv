@@ -25,11 +25,11 @@
 // Events: recal_i (CTRL write: RECAL, a new N, OVR cleared) restarts the cold start at SInit
 // (or, under OVR, restarts lock detection). A write to TRIM_K, SETTLE or CAL_LEN during the
 // band search or the Kvco step (cal_wr_i) restarts it too, so that every count and the trim
-// use the values written (design review M3); in any other state the value is simply read
-// when next needed. A dead reference (dead_i, the watchdog's flag
-// through the ref domain's synchroniser, seen when the reference runs again) is acknowledged
-// (ack_o, held while dead_i stands) and the loop re-acquires: SAcq from SRun or SAcq (the band
-// and trim stand), SInit from a calibration step (its counts spanned the dead time).
+// use the values written (design review M3); in any other state the value is read when next
+// needed. A dead reference (dead_i, the watchdog's flag through the ref domain's
+// synchroniser, seen when the reference runs again) is acknowledged (ack_o, held while dead_i
+// stands) and the loop re-acquires: SAcq from SRun or SAcq (the band and trim stand), SInit
+// from a calibration step (its counts spanned the dead time).
 // A failed calibration (cal_fail) still goes on to SAcq and SRun with the band and trim found:
 // the loop tries, and lock stays clear if the frequency is out of its reach.
 //

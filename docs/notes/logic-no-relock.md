@@ -25,7 +25,7 @@ re-acquisition disarms the monitor. The flag rises within 193 cycles of the erro
 tests/cases/params_{tt,ss,ff}.txt (2026-12-22 00:54 UTC, model) printed the same figures before
 and after the change, mon_ferr_cycles = 185 at each corner.
 
-With the fix (`signoff sim build/logic/balro_logic.toml logic`, 2026-12-22 00:58 UTC,
+With the fix (`signoff sim build/logic/balro_logic.toml logic`, 2026-12-22 01:12 UTC,
 build/signoff/balro_logic.sim.logic/spec/logic/tt, model), relock_after_ring_upset re-acquires
 258 cycles after the loss through SAcq alone and locks 128 cycles after the release, with
 RELOCK 1, STATUS.relock 1 and ferr_seen 1. relock_storm_bound (ring 5% fast for good) gives the

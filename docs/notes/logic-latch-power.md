@@ -26,4 +26,6 @@ band_search, trim_cal and win_count. The estimate is an artefact of the default 
 the state changes a few times per calibration, but it is the figure the flow reports.
 
 ## Fix
-M3 is met by a restart instead (logic-mid-calibration-writes.md), with no copies.
+M3 is met by a restart instead (logic-mid-calibration-writes.md), with no copies. The flow on
+that RTL (`signoff sim build/logic/balro_logic.toml flow`, 2026-12-22 01:12 UTC, same folder)
+gives setup 0.0942 ns, hold 0.0213 ns, 0 violations, 4715 cells, 573.9 um2 and 0.576 mW.

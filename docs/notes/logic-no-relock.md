@@ -22,8 +22,8 @@ The wait is there for the frequency flag. The model bench measures the flag's la
 cold-started loop by holding the ring 1% off, which also breaks lock within 64 cycles, and
 re-acquisition disarms the monitor. The flag rises within 193 cycles of the error's start, so
 256 cycles after the loss it has always been seen. `build/model/balro_model figures` on
-tests/cases/params_{tt,ss,ff}.txt (2026-12-22 00:54 UTC, model) printed the same figures before
-and after the change, mon_ferr_cycles = 185 at each corner.
+tests/cases/params_{tt,ss,ff}.txt (model) printed the same figures for 9745655 (2026-12-22
+about 00:55 UTC) and for this change (01:19 UTC), mon_ferr_cycles = 185 at each corner.
 
 With the fix (`signoff sim build/logic/balro_logic.toml logic`, 2026-12-22 01:12 UTC,
 build/signoff/balro_logic.sim.logic/spec/logic/tt, model), relock_after_ring_upset re-acquires
@@ -34,7 +34,8 @@ locks once the ring is released.
 
 ## Open
 The sequencer acts only on a loss of lock, and it cannot see vctrl. A scratch run of the model
-(tt, N = 28, ring scale stepped to 0.85 in lock, 2026-12-22 00:55 UTC) lost lock and relocked by
-itself within 128 cycles in the old band, with vctrl at 0.515 V against the window's top of
-0.476 V, because the model's pump keeps its current beyond the window. Keeping vctrl inside the
-window is the tracking path's task (M2), which this change leaves room for in SRun.
+(tt, N = 28, ring scale stepped to 0.85 in lock, 2026-12-22 00:55 UTC, with the relock as now)
+lost lock and relocked by itself within 128 cycles in the old band, with vctrl at 0.515 V
+against the window's top of 0.476 V, because the model's pump keeps its current beyond the
+window. Keeping vctrl inside the window is the tracking path's task (M2), which this change
+leaves room for in SRun.

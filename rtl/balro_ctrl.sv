@@ -3,7 +3,8 @@
 //
 //   cnt_front   gray_i (two flops, to binary, differenced: prescaler pulses a ref cycle) and
 //               el_i (two flops)
-//   seq         start-up sequencer: force, fsel, pump enable, which band and trim drive the pins
+//   seq         sequencer: force, fsel, pump enable, which band and trim drive the pins, and
+//               re-acquisition after a loss of lock
 //   band_search binary band search with the fifth count at B and the nearer of B and B + 1
 //   trim_cal    Kvco counts at vlo and vhi, the pump trim and cal_fail (from counts only)
 //   lock_detect lock and sticky loss of lock, on 32-cycle counts from the loop's release
@@ -71,13 +72,13 @@ module balro_ctrl (
 
   // ---- registers ----
   logic [4:0]  n;
-  logic        en, ovr, ovr_next, recal, lol_clr;
+  logic        en, ovr, ovr_next, recal, cal_wr, lol_clr;
   logic [15:0] trim_k, ferr_thr, mon_count, mon_phase;
   logic [3:0]  reg_band, reg_trim, bs_settle;
   logic [7:0]  settle;
   logic [3:0]  bs_log, kv_log;
   logic [2:0]  state;
-  logic        lock, lol, dead_fb, dead_s, cal_fail, ferr, busy;
+  logic        lock, lol, dead_fb, dead_s, cal_fail, ferr, busy, relock;
 
   regs u_regs (
     .clk_i        (ref_clk_i),
@@ -101,6 +102,7 @@ module balro_ctrl (
     .mon_phase_i  (mon_phase),
     .band_i       (band_o),
     .trim_i       (trim_o),
+    .relock_i     (relock),
     .n_o          (n),
     .en_o         (en),
     .ovr_o        (ovr),
@@ -114,6 +116,7 @@ module balro_ctrl (
     .bs_settle_o  (bs_settle),
     .ferr_thr_o   (ferr_thr),
     .recal_o      (recal),
+    .cal_wr_o     (cal_wr),
     .lol_clr_o    (lol_clr)
   );
 
@@ -154,7 +157,9 @@ module balro_ctrl (
     .clk_i       (ref_clk_i),
     .rst_ni      (rst_ref_n),
     .ovr_i       (ovr_next),
+    .en_i        (en),
     .recal_i     (recal),
+    .cal_wr_i    (cal_wr),
     .dead_i      (dead_s),
     .lock_i      (lock),
     .settle_i    (settle),
@@ -175,7 +180,8 @@ module balro_ctrl (
     .mon_arm_o   (mon_arm),
     .mon_clr_o   (mon_clr),
     .cal_fail_o  (cal_fail),
-    .ack_o       (ack)
+    .ack_o       (ack),
+    .relock_o    (relock)
   );
 
   band_search u_band_search (

@@ -10,7 +10,9 @@
 // recal_o is high during a CTRL write (we_i, combinational, so the sequencer and lock_detect
 // act on the same edge that loads the new N) with RECAL = 1, with an N different from the one
 // in force, or with OVR going from 1 to 0: the sequencer then runs the cold start again. lol_clr_o and
-// the sticky ferr_seen clear on a STATUS write with bit 1 or bit 5 set.
+// the sticky ferr_seen and relock clear on a STATUS write with bit 1, 5 or 7 set.
+// cal_wr_o is high during a write to TRIM_K, SETTLE or CAL_LEN (combinational, as recal_o):
+// the sequencer restarts a calibration whose counts it would corrupt.
 module regs (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -36,6 +38,7 @@ module regs (
   input  logic [15:0] mon_phase_i,
   input  logic [3:0]  band_i,
   input  logic [3:0]  trim_i,
+  input  logic        relock_i,      // the sequencer started a re-acquisition
   // register contents
   output logic [4:0]  n_o,
   output logic        en_o,
@@ -50,6 +53,7 @@ module regs (
   output logic [3:0]  bs_settle_o,
   output logic [15:0] ferr_thr_o,
   output logic        recal_o,
+  output logic        cal_wr_o,
   output logic        lol_clr_o
 );
 
@@ -64,7 +68,8 @@ module regs (
   logic [7:0]  settle_q;
   logic [3:0]  bs_log_q, kv_log_q;
   logic [3:0]  bs_settle_q;
-  logic        lol_clr_q, ferr_seen_q;
+  logic        lol_clr_q, ferr_seen_q, relock_seen_q;
+  logic [7:0]  relock_cnt_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -85,12 +90,20 @@ module regs (
       bs_log_q    <= '0;
       kv_log_q    <= '0;
       bs_settle_q <= '0;
-      lol_clr_q   <= 1'b0;
-      ferr_seen_q <= 1'b0;
+      lol_clr_q     <= 1'b0;
+      ferr_seen_q   <= 1'b0;
+      relock_seen_q <= 1'b0;
+      relock_cnt_q  <= '0;
     end else begin
       lol_clr_q <= 1'b0;
       if (ferr_i) begin
         ferr_seen_q <= 1'b1;
+      end
+      if (relock_i) begin
+        relock_seen_q <= 1'b1;
+        if (relock_cnt_q != '1) begin
+          relock_cnt_q <= relock_cnt_q + 8'd1;
+        end
       end
       if (we_i) begin
         unique case (addr_i)
@@ -104,6 +117,9 @@ module regs (
             lol_clr_q <= wdata_i[1];
             if (wdata_i[5]) begin
               ferr_seen_q <= 1'b0;
+            end
+            if (wdata_i[7] && !relock_i) begin
+              relock_seen_q <= 1'b0;
             end
           end
           AddrFerrThr: begin
@@ -129,6 +145,9 @@ module regs (
             kv_log_q    <= clamp_log(wdata_i[7:4], 4'd6, 4'd8);
             bs_settle_q <= wdata_i[11:8];
           end
+          AddrRelock: begin
+            relock_cnt_q <= relock_i ? 8'd1 : 8'd0;   // an attempt in the same cycle still counts
+          end
           default: ; // read-only or unused: writes are ignored
         endcase
       end
@@ -150,13 +169,15 @@ module regs (
   assign ovr_next_o  = (we_i && (addr_i == AddrCtrl)) ? wdata_i[7] : ovr_o;
   assign recal_o     = we_i && (addr_i == AddrCtrl) &&
                        (wdata_i[6] || (clamp_n(wdata_i[4:0]) != n_o) || (ovr_o && !wdata_i[7]));
+  assign cal_wr_o    = we_i && ((addr_i == AddrTrimK) || (addr_i == AddrSettle) ||
+                                  (addr_i == AddrCalLen));
   assign lol_clr_o   = lol_clr_q;
 
   // Read port.
   always_comb begin
     unique case (addr_i)
       AddrCtrl:     rdata_o = {8'd0, ovr_o, 1'b0, en_o, n_o};
-      AddrStatus:   rdata_o = {5'd0, state_i, 1'b0, busy_i, ferr_seen_q, ferr_i,
+      AddrStatus:   rdata_o = {5'd0, state_i, relock_seen_q, busy_i, ferr_seen_q, ferr_i,
                                cal_fail_i, dead_ref_i, lol_i, lock_i};
       AddrMonCount: rdata_o = mon_count_i;
       AddrMonPhase: rdata_o = mon_phase_i;
@@ -166,7 +187,8 @@ module regs (
       AddrId:       rdata_o = IdValue;
       AddrSettle:   rdata_o = {8'd0, settle_o};
       AddrCalLen:   rdata_o = {4'd0, bs_settle_o, kv_log_o, bs_log_o};
-      default:      rdata_o = '0; // 10..15: unused
+      AddrRelock:   rdata_o = {8'd0, relock_cnt_q};
+      default:      rdata_o = '0; // 11..15: unused
     endcase
   end
 

@@ -36,7 +36,7 @@ predictive FinFET models (low-threshold devices) for 0.7 V +-5% and -40 to 125 C
   stopped-reference flag within 13 divider cycles (model, run CI-6952cbe); prescaler-rate Gray counter and
   early/late sampler on transistors.
 - Override strap and register: band and trim from pins or a register, no calibration.
-- 16-bit register port of ten registers; straps set N, band, trim and override at reset.
+- 16-bit register port of eleven registers; straps set N, band, trim and override at reset.
 - Estimated random jitter 1.5 ps rms (1 to 125 MHz, 7 GHz, slow corner; an estimate from .noise
   and the ring's impulse sensitivity, model, run CI-6952cbe).
 
@@ -129,12 +129,16 @@ capacitors are ideal elements scaled by rfac and cfac (the kit has none).
 
 16-bit registers, 4-bit address. A write takes effect at the rising edge of ref with we_i high;
 a read is combinational. A register that has not been written since reset reads its default;
-writes to read-only or unused addresses are ignored; addresses 10 to 15 read 0.
+writes to read-only or unused addresses are ignored; addresses 11 to 15 read 0. A write to
+TRIM_K, SETTLE or CAL_LEN while the band search or the Kvco count runs restarts the cold start,
+which then uses the value written, so a host that configures the part at boot gets its values in
+the first calibration. Written at any other time, the value is used when next needed (TRIM_K and
+CAL_LEN at the next cold start, SETTLE also at the next acquisition).
 
 | addr | name | fields | reset value | access |
 |---|---|---|---|---|
 | 0 | CTRL | [4:0] N (16..28, clamped); [5] EN, loop enable (gates pump_en); [6] RECAL, write 1 to run the cold start again (reads 0); [7] OVR, no calibration: band and trim from BAND_TRIM, loop closed at once. A write that changes N, or clears OVR, also runs the cold start again | N = strap_n_i (clamped), EN = 1, OVR = strap_ovr_i | R/W ([6] W) |
-| 1 | STATUS | [0] lock; [1] lol (sticky, write 1 clears); [2] dead_ref; [3] cal_fail; [4] ferr (frequency flag as last evaluated); [5] ferr_seen (sticky, write 1 clears); [6] busy (calibrating or acquiring); [7] 0; [10:8] sequencer state (0 init, 1 band search, 2 Kvco count and trim, 3 acquire, 4 run) | 0x0040 (busy, state 0) while calibrating; under OVR the state is 4 from the first ref edge after the release | R ([1], [5] W1C) |
+| 1 | STATUS | [0] lock; [1] lol (sticky, write 1 clears); [2] dead_ref; [3] cal_fail; [4] ferr (frequency flag as last evaluated); [5] ferr_seen (sticky, write 1 clears); [6] busy (calibrating or acquiring); [7] relock (sticky, write 1 clears: the sequencer re-acquired by itself after a loss of lock); [10:8] sequencer state (0 init, 1 band search, 2 Kvco count and trim, 3 acquire, 4 run) | 0x0040 (busy, state 0) while calibrating; under OVR the state is 4 from the first ref edge after the release | R ([1], [5], [7] W1C) |
 | 2 | MON_COUNT | [15:0] prescaler count over the last 256 reference cycles, a sliding sum updated every 32 cycles; f_out = MON_COUNT * N * fref / (256 * P) | 0 | R |
 | 3 | MON_PHASE | [15:0] early minus late over the last complete 256-cycle window, signed | 0 | R |
 | 4 | FERR_THRESH | [15:0] frequency flag threshold as a fraction of 256 P in units of 2^-16: flag when \|sum - 256 P\| * 2^16 > 256 P * FERR_THRESH | 328 (0x0148, 0.50%) | R/W |
@@ -143,6 +147,7 @@ writes to read-only or unused addresses are ignored; addresses 10 to 15 read 0.
 | 7 | ID | [15:0] identification: 'BA' for Balro, version 02 | 0xBA02 | R |
 | 8 | SETTLE | [7:0] wait after each force step, reference cycles | 120 (0x0078) | R/W |
 | 9 | CAL_LEN | [3:0] log2 of the band-search count length (4..6, clamped); [7:4] log2 of the Kvco count length (6..8, clamped); [11:8] band-search settle after each band change, cycles | 0x0475 (32-cycle counts, 128-cycle counts, 4 cycles) | R/W |
+| 10 | RELOCK | [7:0] re-acquisitions the sequencer started by itself since reset, saturating at 255; a write of any value clears it | 0 | R/W (write clears) |
 
 ## 7. Calibration and lock sequence
 
@@ -170,7 +175,15 @@ the band and trim found. The sequencer's header gives the budget: lock within 12
 leaves 6 spoiled counts at SETTLE = 120.
 Other events:
 - Loss of lock: in lock, a 32-cycle count off by more than 1, or the running sum past +-2, clears
-  lock and sets lol (sticky).
+  lock and sets lol (sticky). If lock has not come back 256 cycles later (the frequency flag has
+  reported by then), the sequencer re-acquires by itself: twice from 'acquire' with the band and
+  trim it has, then once with a whole cold start. An attempt fails when it has not locked 512
+  cycles after its release, or loses lock again before holding it 4096 cycles. After three
+  attempts the sequencer waits, lol and relock standing, until lock holds 4096 cycles or the host
+  starts a cold start. Each attempt sets STATUS.relock and counts in RELOCK. Nothing is attempted
+  under OVR or with EN = 0.
+- A write of TRIM_K, SETTLE or CAL_LEN during the band search or the Kvco count: the cold start
+  runs again from init with the value written (design review M3).
 - A write of a new N, RECAL, or OVR cleared: the cold start runs again from init.
 - Stopped reference: the watchdog (fb domain) gates the pump after 2 fb cycles with no reference
   edge (holdover) and raises dead_ref at most 13 fb cycles after the last reference edge; when the

@@ -276,7 +276,7 @@ int cmd_ramp(int argc, char** argv) {
     const Params p = load_params(o.v.at("params"));
     const double rate = o.v.count("rate-c-per-ms") ? o.num("rate-c-per-ms") * 1e3 : 10e3;
     long lol_legs = 0, no_lock = 0;
-    std::vector<double> vmin, vmax, pe;
+    std::vector<double> vmin, vmax, pe, bw_far, pk_far;
     for (bool from_alt : {false, true}) {
         const std::string end = from_alt ? "_alt" : "_own";
         for (unsigned n : {16u, 22u, 28u}) {
@@ -295,6 +295,11 @@ int cmd_ramp(int argc, char** argv) {
             print("ramp" + k + "_vctrl_min_v", r.vctrl_min);
             print("ramp" + k + "_vctrl_max_v", r.vctrl_max);
             print("ramp" + k + "_pe_max_ps", r.pe_max * 1e12);
+            print("ramp" + k + "_far_vctrl_v", r.vctrl_far);
+            print("ramp" + k + "_far_bw_mhz", r.bw_far * 1e-6);
+            print("ramp" + k + "_far_peaking_db", r.peaking_far);
+            bw_far.push_back(r.bw_far);
+            pk_far.push_back(r.peaking_far);
             lol_legs += r.lol_cycles > 0;
             vmin.push_back(r.vctrl_min);
             vmax.push_back(r.vctrl_max);
@@ -310,6 +315,9 @@ int cmd_ramp(int argc, char** argv) {
     print("ramp_vctrl_min_v", worst_min(vmin));
     print("ramp_vctrl_max_v", worst_max(vmax));
     print("ramp_pe_max_ps", worst_max(pe) * 1e12);
+    print("ramp_far_bw_min_mhz", worst_min(bw_far) * 1e-6);
+    print("ramp_far_bw_max_mhz", worst_max(bw_far) * 1e-6);
+    print("ramp_far_peaking_db", worst_max(pk_far));
     return 0;
 }
 

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <stdexcept>
 
+#include "bench.h"
 #include "loop.h"
 
 namespace balro {
@@ -77,6 +78,11 @@ RampRun temperature_ramp(const Params& p, unsigned n, bool from_alt, double rate
     };
     ramp(w0, w1);
     hold(kHold);
+    const LockPoint far = lock_point(L, n);
+    observe(kSettleCycles);
+    r.bw_far = far.lin.f3db;
+    r.peaking_far = far.lin.peaking_db;
+    r.vctrl_far = far.vctrl;
     ramp(w1, w0);
     hold(kHold);
     return r;

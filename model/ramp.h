@@ -17,6 +17,10 @@ struct RampRun {
     double vctrl_min = 0, vctrl_max = 0;  // V, over the ramp
     double pe_max = 0;      // s, largest |t_fb - t_ref| over the ramp
     long cycles = 0;        // reference cycles of the ramp, both ways and the holds
+    // The linearised loop at the far end with the trim calibrated at the start (design review
+    // T-9), the ring's gain from the far end's table, the pump's from the corner's own table.
+    double bw_far = 0, peaking_far = 0;  // Hz, dB
+    double vctrl_far = 0;                // V, the far end's lock point
 };
 
 // n: the division ratio; from_alt: calibrate at the other end; rate: C per second (> 0).

@@ -3,7 +3,7 @@ osc: ring VCO tuning table f(out) over bands 0..15 at vctrl = 0.28*vdd and 0.68*
 * with out loaded by cload and ck by the prescaler (mc held low through 1 kOhm).
 * vctrl comes from a source through 1 kOhm onto the loop filter's C2 (1.74 pF); the band bits
 * come from sources through 1 kOhm (logic outputs). Each point: a transient from its operating
-* point with the ring nodes held (below), with a maximum step of
+* point with the ring nodes and the off bank plates held (below), with a maximum step of
 * a 150th of the period (0.56 ps at 12 GHz), at most 1 ps; f = 3 periods / (rise 5 - rise 2)
 * at vdd/2 on out, after start-up.
 * Prints, in GHz: fmin_ghz = f(band 15, window bottom), fmax_ghz = f(band 0, window top),
@@ -67,6 +67,17 @@ Vod  xod 0 {vdd/2}
 * measured 12% low over the first periods (10.27 GHz against 11.62 GHz after 50 periods, band 0,
 * tt 25 C), so the bench keeps the operating point.
 .ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0
+* bank plates: an off bit's bottom plate x floats on its switch and starts at 0 V in the
+* operating point, which leaves stage 2's capacitors charged to vdd. The ring then ran 2.6% fast
+* over rises 2 to 5 at ss band 0 while the plates discharged. Each off plate is therefore held
+* at its running level, out - x = plate_low*vdd in stages 1 and 3 and plate_high*vdd in stage 2,
+* as bench/measure.sh starts the model's ring table; an on bit's plate is held at 0 V
+* (docs/notes/osc-bench-early-window.md).
+.param plate_low = 0.12 plate_high = 0.15
+.ic v(xvco.xs1.x0)={-(1-bs0)*plate_low*vdd} v(xvco.xs2.x0)={(1-bs0)*(1-plate_high)*vdd} v(xvco.xs3.x0)={-(1-bs0)*plate_low*vdd}
+.ic v(xvco.xs1.x1)={-(1-bs1)*plate_low*vdd} v(xvco.xs2.x1)={(1-bs1)*(1-plate_high)*vdd} v(xvco.xs3.x1)={-(1-bs1)*plate_low*vdd}
+.ic v(xvco.xs1.x2)={-(1-bs2)*plate_low*vdd} v(xvco.xs2.x2)={(1-bs2)*(1-plate_high)*vdd} v(xvco.xs3.x2)={-(1-bs2)*plate_low*vdd}
+.ic v(xvco.xs1.x3)={-(1-bs3)*plate_low*vdd} v(xvco.xs2.x3)={(1-bs3)*(1-plate_high)*vdd} v(xvco.xs3.x3)={-(1-bs3)*plate_low*vdd}
 * 1 GOhm from every node to ground and more operating-point iterations: with 1 TOhm the operating
 * point at ss -40 C had no solution (docs/notes/ring-osc-bench-start.md); 1 GOhm leaks at most
 * 0.7 nA a node, nothing against the microamperes on every node of the ring and buffers.

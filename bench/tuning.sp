@@ -2,7 +2,8 @@ tuning: ring VCO tuning curves, f(out) at 9 control voltages 0.28..0.68 vdd in e
 * The set-up of bench/osc.sp: the vco (three ring_stage, ring_bias, out_buffer on out, clock tap
 * ck and a dummy buffer), out loaded by cload and ck by the prescaler (mc low through 1 kOhm),
 * vctrl from a source through 1 kOhm onto the loop filter's C2 (1.74 pF), band bits through 1 kOhm,
-* the three ring nodes held in the transient's operating point and released at t = 0.
+* the three ring nodes and the off bank plates held in the transient's operating point and
+* released at t = 0.
 * Point K = 0..8 of band B: vctrl = (0.28 + 0.05*K)*vdd, f = 3 periods / (rise 5 - rise 2) at
 * vdd/2 on out, maximum step a 250th of the estimated period (at most 1 ps). Bands run from 15 to
 * 0 and points from the bottom up, so every stop time comes from a slower point (5 periods of
@@ -41,6 +42,12 @@ Xsd  vdd xod vctrl vbnc vbpc 0 0 0 0 vdd 0 ring_stage
 Vou  xou 0 {vdd/2}
 Vod  xod 0 {vdd/2}
 .ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0
+* the off bank plates started at their running level, as in bench/osc.sp
+.param plate_low = 0.12 plate_high = 0.15
+.ic v(xvco.xs1.x0)={-(1-bs0)*plate_low*vdd} v(xvco.xs2.x0)={(1-bs0)*(1-plate_high)*vdd} v(xvco.xs3.x0)={-(1-bs0)*plate_low*vdd}
+.ic v(xvco.xs1.x1)={-(1-bs1)*plate_low*vdd} v(xvco.xs2.x1)={(1-bs1)*(1-plate_high)*vdd} v(xvco.xs3.x1)={-(1-bs1)*plate_low*vdd}
+.ic v(xvco.xs1.x2)={-(1-bs2)*plate_low*vdd} v(xvco.xs2.x2)={(1-bs2)*(1-plate_high)*vdd} v(xvco.xs3.x2)={-(1-bs2)*plate_low*vdd}
+.ic v(xvco.xs1.x3)={-(1-bs3)*plate_low*vdd} v(xvco.xs2.x3)={(1-bs3)*(1-plate_high)*vdd} v(xvco.xs3.x3)={-(1-bs3)*plate_low*vdd}
 .options rshunt=1e9 itl1=2000 itl6=400
 * vbn and vbp given as a first guess to the operating point (not held): at ff -40 C, band 3 at
 * the window top, the transient's operating point with the ring nodes held failed ('timestep too

@@ -172,6 +172,14 @@ RING_LEAD=1.0e-9      # step to its window, the early window from 0.5 ns
 RING_TW_MIN=1.0e-9
 RING_PLATE_13=0.12    # out - x of an off plate at t = 0 over vdd, stages 1 and 3
 RING_PLATE_2=0.15     # stage 2 (bench/loop's fits: 0.11..0.14 and 0.145..0.165 at tt, ss, ff)
+RING_CYCLE_STEPS=36   # least steps a cycle at a band's top in the short form
+
+# The step's error grows as (step*f)^2, to 0.44% at band 0's top at tt and 0.49% at ff. In the
+# short form a band whose top would get fewer than RING_CYCLE_STEPS steps a cycle runs with
+# 1/(RING_CYCLE_STEPS*f) instead, so no point reads more than 0.3% slow. The top is taken from
+# the band measured before it, which is faster, and for the first band from a 1.2 ns probe at
+# the grid's top. A band keeps RING_STEP when the band before it tops out under 9.9 GHz
+# (13.9 GHz at ff), as every lock band for N = 16..28 does (docs/notes/osc-bench-early-window.md).
 
 # the band bits b3..b0 of band $1 with the global wire load on each: from the logic's level
 # through 1 kOhm; or, once a run at this corner has stopped at a band bit (MEAS_BIT_DRIVE=direct:
@@ -268,11 +276,50 @@ ring_table_deck() {  # $1 band, $2 vctrl pwl, $3 points
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran $RING_STEP $(ring_t_end $(($3 - 1)))
+tran ${RSTEP:-$RING_STEP} $(ring_t_end $(($3 - 1)))
 wrdata ring_b$1.txt v(out)
 .endc
 .end
 EOD
+}
+
+# the first band's top: the ring at the grid's top for 1.2 ns, plates started, f over 0.4..1.2 ns
+ring_probe_deck() {  # $1 band
+  ring_deck_head "$1" "probe at the grid's top" "${MEAS_VPTS##* }" prescaler
+  ring_plate_ic "$1"
+  cat <<EOD
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out)
+tran $RING_STEP 1.2n
+wrdata ring_probe.txt v(out)
+.endc
+.end
+EOD
+}
+
+# the maximum step of band $1 (RSTEP): RING_STEP, or less for a fast band in the short form
+ring_step() {  # $1 band, $2 the band measured before it in this call (or empty)
+  local ftop=
+  RSTEP=$RING_STEP
+  [ "$MEAS_RING_FORM" = short ] || return 0
+  RSTEP=$(calc "${RING_STEP%p}e-12")
+  if [ -n "$2" ]; then
+    ftop=$(awk '{ f = $3; for (k = 4; k <= NF; k++) if ($k > f) f = $k; print f }' "ring_f_b$2.txt")
+  else
+    ring_probe_deck "$1" > ring_probe.sp
+    meas_sim_bits ring_probe.sp ring_probe_deck "$1"
+    # fewer than 3 rising edges in 0.8 ns: a slow band, which keeps RING_STEP
+    if "$MEAS_BIN" freq --file ring_probe.txt --col out --vth "$VTH" --from 0.4e-9 --to 1.2e-9 \
+        > ring_probe.freq 2> ring_probe.err; then
+      ftop=$(calc "$(fig freq_ghz ring_probe.freq)*1e9")
+    fi
+    rm -f ring_probe.txt
+  fi
+  [ -n "$ftop" ] || return 0
+  RSTEP=$(awk -v h="${RING_STEP%p}e-12" -v f="$ftop" -v n="$RING_CYCLE_STEPS" \
+    'BEGIN { g = int(1e14/(n*f))/1e14; printf "%.4g", (g < h) ? g : h }')
 }
 
 # holds of the band about to run: RT1 (first point), RTS (every later one), RTW (window)
@@ -340,8 +387,11 @@ meas_ring() {  # [bands...] (default 0..15)
   : > ring_half_diff.txt
   : > ring_windows.txt
   : > ring_window_retry.txt
+  : > ring_steps.txt
   for b in $bands; do
     ring_holds "$b" "$prev"
+    ring_step "$b" "$prev"
+    echo "$b $RSTEP" >> ring_steps.txt
     ring_run "$b" "$npts"
     if ! ring_read "$b"; then
       # too few edges in a short window: the band again with the long one
@@ -371,6 +421,7 @@ meas_ring() {  # [bands...] (default 0..15)
       echo "# first point $(calc "$RING_T1*1e9") ns, then $(calc "$RING_TS*1e9") ns a point; f of out over the last $(calc "$RING_TW*1e9") ns of each hold;"
     fi
     echo "# trap, max step $RING_STEP: reads slow by 3.8*(step*f)^2, $(calc "380*(${RING_STEP%p}e-12*7e9)^2")% at 7 GHz (docs/notes/measure-ring-step.md);"
+    [ "$MEAS_RING_FORM" != short ] || echo "# at least $RING_CYCLE_STEPS steps a cycle at a band's top, max step (ps) by band: $(awk '{ printf "%s%s:%.3g", s, $1, $2*1e12; s = " " }' ring_steps.txt);"
     echo "# each window and the same window 0.5 ns earlier differ by $RING_HALF_PCT% at most"
     cat ring_vpts.txt
     for b in $bands; do cat "ring_f_b$b.txt"; done

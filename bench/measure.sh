@@ -156,7 +156,7 @@ RING_STEP=2.8p   # at ff 2.0 ps (meas_init): the ring runs up to 15 GHz there, a
                  # band 0 run stopped at its start whatever drove the bits (measure-band-bit-step.md)
 
 # The short form (MEAS_RING_FORM=short, the model bench's; the note "model bench: the ring table
-# in its short form") keeps the grid, the step and the staircase and changes three things:
+# in its short form") keeps the grid and the staircase and changes four things:
 # - the clock tap drives prescaler45 alone, its mc held low. At S = 0 pulse_swallow never raises
 #   mc, so the tap sees the same load, and the deck loses half its devices. The settle
 #   and cin decks of this form do the same; the divider delay needs fb and keeps the divider.
@@ -166,6 +166,7 @@ RING_STEP=2.8p   # at ff 2.0 ps (meas_init): the ring runs up to 15 GHz there, a
 #   band measured before it (bands slow by 16% a code at most, so balro_meas freq finds its 3
 #   rising edges), and 2.5 ns for the first band. A window that still holds too few edges has
 #   its band run again with 2.5 ns.
+# - the fastest bands run with a finer step (below).
 MEAS_RING_FORM=${MEAS_RING_FORM:-long}
 RING_LEAD1=1.5e-9     # start to the first window
 RING_LEAD=1.0e-9      # step to its window, the early window from 0.5 ns

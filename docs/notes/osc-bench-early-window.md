@@ -99,14 +99,18 @@ tree (build/ring/fault) and still fails band_overlap. At tt 125 C the osc bench 
 overlap_min_pct = -100 (a pair out of order), with fmin 3.316 and fmax 11.71 GHz.
 
 ## Cost
-The osc bench runs the same transients as before, and only its operating points hold twelve
-more nodes. The model bench adds one 1.2 ns probe and runs bands 0..2 with a finer step at tt
-and ff. CPU seconds are user + sys of the whole signoff sim command on the shared machine (load
-about 7 on 8 cores), so they scatter by more than these changes.
+The osc bench runs the same transients as before, and its operating points hold up to twelve
+more nodes. CPU seconds are user + sys of the whole signoff sim command on the shared machine
+(load 5 to 7 on 8 cores) and scatter by 10% and more between runs. Two pairs of runs at tt, each
+back to back, put the osc bench 6..9% higher, about 30 CPU s over CI's seven osc runs. The model
+bench adds one 1.2 ns probe and runs bands 0..2 at tt and ff with a finer step, which adds 3.9%
+(tt) and 5.6% (ff) to the ring table's time points (332 and 310 ns of transient). Its ring table
+took 220 s at tt before and after.
 
 | bench, corner | before | after |
 |---|---|---|
 | osc, tt 25 C | 136.8 | 149.0 |
+| osc, tt 25 C, again back to back | 125.3 | 133.1 |
 | osc, ss 125 C | 230.6 | 189.3 |
 | model, tt | 393.6 (cpu_s 392; ring table 220 s wall) | 374.2 (ring table 220 s wall) |
 
@@ -134,3 +138,5 @@ build/ring/balro_fault.toml, whose cells come from the patched copy.
 | after | osc, ff 125 C | 01:49 | 122.9 |
 | fault bank_bit3_1x, build/ring/balro_fault.toml | osc, tt 125 C | 01:53 | 135.0 |
 | after | tuning, ss 125 C | 01:56 | 887.2 |
+| after, timing | osc, tt 25 C | 02:12 | 133.1 |
+| before, timing | osc, tt 25 C | 02:14 | 125.3 |

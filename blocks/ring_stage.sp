@@ -29,7 +29,8 @@
 * corner spread is -33%/+55%, not +-25%; docs/notes/ring-corner-spread.md). Cfix 80 -> 72 and
 * Cu 26 -> 28 with the two-nmos tuning: its first trial, on the old bank, had 10% (fmax 7.73 GHz
 * at ss 125 C) and 9% (fmin 3.63 GHz at ff -40 C); now fmax 8.20 GHz at ss 125 C, fmin 3.68 GHz at
-* ff -40 C, overlap >= 38.6% (ss -40 C) at the six corner/temperature pairs (osc bench with the plates started, docs/notes/osc-bench-early-window.md).
+* ff -40 C, overlap >= 38.6% (ss -40 C) at the six corner/temperature pairs (osc bench with
+* the bank's plates started at their running level).
 * Switches: rs_sw fins per Cu, so Ron*C of each bit is ~3 ps (5.3 kOhm a fin at 0.7 V), while the
 * off switches add only ~0.011 fF a fin to C0.
 .subckt ring_stage in out vctrl vbn vbp b0 b1 b2 b3 vdd vss

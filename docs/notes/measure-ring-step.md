@@ -33,5 +33,6 @@ ff (measure-band-bit-step.md); the table's comment says so. By the law above the
 at 4 GHz, 0.15% at 7 GHz and 0.4% at band 0's top at tt (11.7 GHz); at ff with 2.0 ps, 0.35% at
 15 GHz. That is below what the model uses the table for near 7 GHz (band search: one count in
 32 P, 0.4% at P = 7; Kvco: the slope, which the error changes by about the same share), but
-the fast bands' tops read slow by up to 0.4%. A larger step is not open: at 4 ps and 5 ps the
+the fast bands' tops read slow by up to 0.4% (in the long form; the short form now gives a band
+at least 36 steps a cycle at its top, 0.3% at most, docs/notes/osc-bench-early-window.md). A larger step is not open: at 4 ps and 5 ps the
 same deck stops ('timestep too small, trouble with node "b0"', measure-band-bit-step.md).

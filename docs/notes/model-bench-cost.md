@@ -57,7 +57,9 @@ deck at ss 19.49 s against 17.97 s, with the same results.
 ## Tolerance
 
 - Every table point within 0.05% of the long form. Both forms carry the plates' drift (up to
-  0.04%), and the step's own error is 0.15% at 7 GHz for both.
+  0.04%), and the step's own error is 0.15% at 7 GHz for both. Since the short form runs its
+  fastest bands with a finer step (docs/notes/osc-bench-early-window.md), bands 0..2 at tt and
+  ff read up to 0.17% above the long form, which keeps the coarser step.
 - Lock vctrl within 0.5 mV and Kvco at every lock point within 0.5%. Icp, bandwidth and peaking
   at every N whose band and trim agree within 0.5%, and so the rows bandwidth_low,
   bandwidth_high and peaking within 1%.

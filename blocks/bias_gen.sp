@@ -1,16 +1,20 @@
 * bias_gen: the pump's reference current and the calibration levels.
-* iref_cp = k*vdd/Rb with k = 4*0.36: an OTA holds the ladder's vlo tap (0.36*vdd) across Rb,
-* and a 1:4 pmos mirror sources the copy into the pump's nmos diode (0.25..0.4 V). Rb is the same
-* ideal resistor kind as the filter's Rp, so Icp*Rp does not move with the resistor corner.
+* iref_cp = k*vdd/Rb with k = 0.36: an OTA holds the ladder's vlo tap (0.36*vdd) across Rb, and a
+* 1:1 pmos mirror sources the copy into the pump's nmos diode (0.35..0.45 V). Rb is the same ideal
+* resistor kind as the filter's Rp, so Icp*Rp does not move with the resistor corner.
 * A stiff ladder (about 5 kOhm, 140 uA) gives vlo 0.36*vdd, vmid 0.48*vdd, vhi 0.60*vdd with taps
 * near 1.2 kOhm Thevenin: they drive the force switch into Cp + C2 = 36.5 pF (34.8 + 1.74 pF,
 * blocks/loop_filter.sp).
-* Sized for: iref_cp 10.8 uA at tt, power about 0.11 mW (ladder 0.098 mW of it), en = 1 enables.
+* Sized for: iref_cp 13.6 uA at tt (Icp 53 uA at trim 8), power about 0.12 mW (ladder 0.098 mW of
+* it), en = 1 enables. Nothing calibrates Icp, so the devices that set it are sized by area
+* (sigma(Vt) = sigvt2*sqrt(2*20n/(nfin*l))): sigma(Icp) from this block is about 0.6% at tt and
+* ff, against about 1.2% from the pump's own mirrors (DC, 20 seeds: docs/notes/bias-icp-area.md).
 * Start-up: with no current x sits at vss, the sense node sb is pulled high by Rsu and Nsu pulls
-* the OTA's output g low; once x reaches about 0.25 V, Nk pulls sb low and Nsu is off.
+* the OTA's output g low; once x reaches about 0.2 V, Nk pulls sb low and Nsu is off.
 .subckt bias_gen iref_cp vlo vmid vhi en vdd vss
-* bg_rb = 0.36*0.7 V / 2.7 uA; the output mirror is 4x: iref_cp = 1.44*vdd/Rb
-.param bg_rlad=5k bg_rfoot=55 bg_rb=93.3k bg_rsu=470k bg_cc=0.1p
+* bg_rb = 0.36*0.7 V / 14 uA; the mirror is 1:1, so iref_cp = 0.36*vdd/Rb less 2.5% (M2's lower Vsd)
+.param bg_rlad=5k bg_rfoot=55 bg_rb=18k bg_rsu=470k
+.param bg_lm=1.5u bg_lp=0.8u bg_ln=1u
 
 * ---- ladder: vdd - vhi - vmid - vlo - foot switch - vss (shares 0.40, 0.12, 0.12, 0.36) ----
 * R1 is short by the foot switch's on resistance (about 55 Ohm at tt) so vlo stays 0.36*vdd
@@ -22,34 +26,36 @@ Rl1 vlo nfoot {(0.36*bg_rlad - bg_rfoot)*rfac}
 * out of R1, so the taps move by under 0.3% with the corner
 Nfoot nfoot en vss vss nmos_lvt nfin=96 l=20n
 
-* ---- reference branch: M1 holds vlo across Rb, so I(M1) = 0.36*vdd/Rb = 2.7 uA ----
-* 2 fins at 10x minimum length (200n): Vsg about 0.42 V at 2.7 uA (tt 25 C; 0.41 V at ss 125 C;
-* op of bias_gen feeding the pump), drain at vlo, about 0.25 V (the pump's diode sits near 0.36 V)
-Nm1 x g vdd vdd pmos_lvt nfin=2 l=200n
+* ---- reference branch and output mirror: M1 holds vlo across Rb, M2 copies it 1:1 ----
+* 72 fins at 1.5 um (48 fins/um): Vsg 0.42 V at tt and 0.43 V at ss -40 C, which keeps g at
+* 0.23 V or more for the OTA's load; gm/I 10 /V at tt, 14 /V at ff. sigma(Vt) 0.29 mV each, so
+* sigma(dI/I) about 0.4% at tt and 0.6% at ff. A 1:1 mirror needs less area than 1:4 for the
+* same spread, at 10 uA more supply current.
+Nm1 x g vdd vdd pmos_lvt nfin=72 l={bg_lm}
 Rb x vss {bg_rb*rfac}
-* output mirror 1:4 of M1, same length: 10.8 uA into iref_cp; Vsd 0.3..0.45 V over the diode's range
-Nm2 iref_cp g vdd vdd pmos_lvt nfin=8 l=200n
+* Vsd 0.27..0.36 V over the corners (the pump's diode near 0.4 V)
+Nm2 iref_cp g vdd vdd pmos_lvt nfin=72 l={bg_lm}
 
-* ---- OTA: pmos pair (inputs at 0.25 V), nmos mirror load, tail a copy of M1 (1.35 uA) ----
-* tail 1 fin at M1's length: half of M1's 2 fins, so half its current; Vsd about 0.2 V (0.20 V
-* at tt 25 C, 0.24 V at ss 125 C, the same op)
-Nmt t g vdd vdd pmos_lvt nfin=1 l=200n
-* pair 2 fins each, 2x minimum length (40n): weak inversion for gm, length for offset and output
-* resistance
-Nmpa g vlo t vdd pmos_lvt nfin=2 l=40n
-Nmpb d x t vdd pmos_lvt nfin=2 l=40n
-* load mirror: diode on the x side, so g rises when x rises (negative feedback through M1)
-Nmna d d vss vss nmos_lvt nfin=2 l=40n
-Nmnb g d vss vss nmos_lvt nfin=2 l=40n
-* compensation: dominant pole at g with the mirrors' gates; 0.1 pF settles start-up and a vdd step
-* without ringing at every corner (1% in about 30 ns at ss; 0.5 pF took 150 ns)
-Cc g vdd {bg_cc*cfac}
+* ---- OTA: pmos pair (inputs at 0.25 V), nmos mirror load, tail a quarter of M1 (3.5 uA) ----
+* tail 18 fins at M1's length; Vsd 0.13 V or more (0.13 V at ss -40 C, 0.18 V at tt)
+Nmt t g vdd vdd pmos_lvt nfin=18 l={bg_lm}
+* pair 48 fins at 0.8 um: weak inversion, so t stays low enough for the tail; sigma(Vt) 0.48 mV
+Nmpa g vlo t vdd pmos_lvt nfin=48 l={bg_lp}
+Nmpb d x t vdd pmos_lvt nfin=48 l={bg_lp}
+* load mirror 16 fins at 1 um: sigma(Vt) 0.75 mV at gm/I 20 /V against the pair's 23 /V, so the
+* input offset is about 1.15 mV (0.46% of Icp); d at 0.27..0.33 V, g at 0.23..0.33 V. Diode on the
+* x side, so g rises when x rises (negative feedback through M1).
+Nmna d d vss vss nmos_lvt nfin=16 l={bg_ln}
+Nmnb g d vss vss nmos_lvt nfin=16 l={bg_ln}
+* No compensation capacitor: the gates of M1, M2 and the tail on g hold the dominant pole. Power-up
+* reaches 1% of iref_cp in 31 ns at ss 125 C and 15 ns at tt, with under 3% overshoot.
 
 * ---- start-up ----
 * sense: Nk (gate on x) sinks several uA at x = 0.25 V against Rsu (at most 1.5 uA), so sb sits
-* near vss in operation; with x at vss, Rsu holds sb high. Sensing x (not the OTA's branch) leaves
-* no state with x high in which the start-up fights the OTA.
-Nk sb x vss vss nmos_lvt nfin=4 l=20n
+* near vss in operation; with x at vss, Rsu holds sb high. 16 fins: with 4, sb stayed at 0.27 V
+* at ss -40 C and Nsu pulled x 7 mV off vlo. Sensing x (not the OTA's branch) leaves no state with
+* x high in which the start-up fights the OTA.
+Nk sb x vss vss nmos_lvt nfin=16 l=20n
 Rsu vdd sb {bg_rsu*rfac}
 * start-up device: pulls g down while sb is high; en in series so a disabled block stays off
 Nsu g sb nsu vss nmos_lvt nfin=1 l=40n

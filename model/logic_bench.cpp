@@ -39,7 +39,7 @@ constexpr unsigned kCtrl = 0, kStatus = 1, kMonCount = 2, kMonPhase = 3, kFerrTh
                    kTrimK = 5, kBandTrim = 6, kId = 7, kSettle = 8, kCalLen = 9;
 constexpr unsigned kCtrlEn = 1u << 5, kCtrlRecal = 1u << 6, kCtrlOvr = 1u << 7;
 constexpr unsigned kStLol = 1u << 1, kStFerr = 1u << 4, kStFerrSeen = 1u << 5;
-constexpr unsigned kIdValue = 0xBA02, kTrimKDefault = 400, kSettleDefault = 120,
+constexpr unsigned kIdValue = 0xBA02, kTrimKDefault = 416, kSettleDefault = 120,
                    kFerrThrDefault = 328, kCalLenDefault = 0x0475;
 enum SeqState : unsigned { kSInit = 0, kSBand = 1, kSKvco = 2, kSAcq = 3, kSRun = 4 };
 

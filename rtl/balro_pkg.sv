@@ -55,9 +55,10 @@ package balro_pkg;
   // at tt, 8.7..15.3 at ss and 12.2..16.45 at ff (over 16: the lock point's local Kvco lies
   // above the vlo..vhi secant at ff). K = 512 gives 8.42..14.47 (tt), 8.69..14.59 (ss) and
   // 11.27..15.22 MHz (ff), peaking <= 1.82 dB (docs/notes/model-trim-k.md). The unit current
-  // was then raised 1.28x (bias_gen's Rb) so that calibrated parts sit near trim 8, not 12..14,
-  // and K scaled with it: 512 / 1.28 = 400 keeps K * Iu (docs/notes/bias-icp-area.md).
-  localparam logic [DataW-1:0] TrimKDefault = 16'd400;
+  // was then raised 1.28x (bias_gen's Rb) so that calibrated parts sit near trim 8, not 12..14.
+  // 512 / 1.28 = 400 keeps K * Iu, but the coarser step rounded ff's N = 16 down to 1.92 dB of
+  // peaking; K = 416 keeps it at 1.85 dB (docs/notes/bias-icp-area.md).
+  localparam logic [DataW-1:0] TrimKDefault = 16'd416;
 
   // Default force settle (S1). The force bench at tt, with the rescaled filter
   // (Cp + C2 = 36.5 pF), puts vctrl and vcp within 1 mV 320.75 ns after the largest step

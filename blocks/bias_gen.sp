@@ -7,8 +7,9 @@
 * blocks/loop_filter.sp).
 * Sized for: iref_cp 13.6 uA at tt (Icp 53 uA at trim 8), power about 0.12 mW (ladder 0.098 mW of
 * it), en = 1 enables. Nothing calibrates Icp, so the devices that set it are sized by area
-* (sigma(Vt) = sigvt2*sqrt(2*20n/(nfin*l))): sigma(Icp) from this block is about 0.6% at tt and
-* ff, against about 1.2% from the pump's own mirrors (DC, 20 seeds: docs/notes/bias-icp-area.md).
+* (sigma(Vt) = sigvt2*sqrt(2*20n/(nfin*l))): sigma(Icp) from this block is 0.50..0.58% over tt,
+* ss and ff, against 0.94..1.33% from the pump's own mirrors (DC, 20 seeds, schematic; runs in
+* docs/notes/bias-icp-area.md).
 * Start-up: with no current x sits at vss, the sense node sb is pulled high by Rsu and Nsu pulls
 * the OTA's output g low; once x reaches about 0.2 V, Nk pulls sb low and Nsu is off.
 .subckt bias_gen iref_cp vlo vmid vhi en vdd vss

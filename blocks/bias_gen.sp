@@ -1,6 +1,6 @@
 * bias_gen: the pump's reference current and the calibration levels.
 * iref_cp = k*vdd/Rb with k = 0.36: an OTA holds the ladder's vlo tap (0.36*vdd) across Rb, and a
-* 1:1 pmos mirror sources the copy into the pump's nmos diode (0.35..0.45 V). Rb is the same ideal
+* 1:1 pmos mirror sources the copy into the pump's nmos diode (0.37..0.40 V). Rb is the same ideal
 * resistor kind as the filter's Rp, so Icp*Rp does not move with the resistor corner.
 * A stiff ladder (about 5 kOhm, 140 uA) gives vlo 0.36*vdd, vmid 0.48*vdd, vhi 0.60*vdd with taps
 * near 1.2 kOhm Thevenin: they drive the force switch into Cp + C2 = 36.5 pF (34.8 + 1.74 pF,
@@ -34,7 +34,7 @@ Nfoot nfoot en vss vss nmos_lvt nfin=96 l=20n
 * same spread, at 10 uA more supply current.
 Nm1 x g vdd vdd pmos_lvt nfin=72 l={bg_lm}
 Rb x vss {bg_rb*rfac}
-* Vsd 0.27..0.36 V over the corners (the pump's diode near 0.4 V)
+* Vsd 0.27..0.36 V over the corners (the pump's diode at 0.37..0.40 V)
 Nm2 iref_cp g vdd vdd pmos_lvt nfin=72 l={bg_lm}
 
 * ---- OTA: pmos pair (inputs at 0.25 V), nmos mirror load, tail a quarter of M1 (3.5 uA) ----

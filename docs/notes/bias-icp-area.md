@@ -110,6 +110,10 @@ gave the parameter files of the table above):
 | ss | 02:00..02:09 UTC, build/icp/model2_ss_run | 7..9 | 11.19..12.84 | 1.28 | 1.02 | 10.92..12.51, 1.30 | 11.33..13.00, 1.27 | 536 |
 | ff | 02:09..02:18 UTC, build/icp/model2_ff_run | 8..9 | 10.85..13.14 | 1.85 | 1.47 | 10.38..12.58, 1.90 | 11.04..13.38, 1.83 | 474 |
 
+The force bench at tt (`signoff sim build/icp/balro_icp.toml force --corner tt`, 02:19..02:31
+UTC, build/signoff/balro_icp.sim.force) reads iref_ua 13.82 into its 8-fin diode, bias_power_mw
+0.121, t_start_ns 7.9 and settle_cycles 81, with the taps at 0.3600 / 0.4800 / 0.6000 of vdd.
+
 Before the change the same rows read 11.72..12.57 / 10.89..12.38 / 10.59..13.21 MHz with peaking
 up to 1.87 dB at ff. Jitter at ss reads 1.45 ps (1.50 ps in the CI run of 29d4a37). The area
 estimate stays at 4068 um2: the devices grow from 19.1 to 28.8 um2 and Cc's 0.1 pF goes. The seed

@@ -28,12 +28,14 @@
 *   up against the replica: 14*sqrt(0.42^2+0.59^2) = 1.0 % (trim 0: 1.2 %);
 *   the servo matches the two replicas, so sigma(up-dn)/I = 1.9 % at trim 8 (2.2 % at trim 0),
 *   all <= 2.5 %; times a 70 ps reset overlap that is 1.3 ps of static phase error (sigma).
-*   The amplifiers' input offsets (4-fin pairs, about 5 mV sigma) move vrep against vctrl, which
-*   costs only the output-conductance term, < 0.3 % per 5 mV in the window's middle.
+*   The servo's input offset (8-fin pairs at 160 nm, about 2.7 mV sigma each) moves vrep against
+*   vctrl, which costs only the output-conductance term. The dump buffer's offset moves vdump
+*   against vctrl, and each switching shares the switch nodes' charge (about 8 fF) with vctrl:
+*   0.1 fC, some 2.5 ps, for the 12 mV at the window bottom at ss.
 * The source switches in every leg (2 nmos / 3 pmos fins per unit at 20 nm, full gate drive) run
 * at one current density, so their few-mV drops match between legs, replica and reference.
-* Power at tt: Icp 43 + iref 10.8 + replica 21.6 + amplifier tails 21.6 + bias 2.7 uA,
-* about 0.07 mW.
+* Power at tt: Icp 43 + iref 10.8 + replica 21.6 + amplifier tails 32.4 + bias 2.7 uA,
+* about 0.08 mW.
 .subckt pump up upb dn dnb t0 t1 t2 t3 iref vctrl en vdd vss
 .param pump_lm = 320n
 * ---------------- reference and bias ----------------
@@ -55,57 +57,65 @@ Nrn    rn   iref srn  vss nmos_lvt nfin=32 l={pump_lm}
 Nrns   srn  vdd  vss  vss nmos_lvt nfin=16 l=20n
 * ---------------- servo amplifier A1: vbp = A*(vrep - vctrl) ----------------
 * complementary inputs (nmos pair for the window top, pmos pair for the bottom), outputs tied;
-* inputs 4 fins at 4x minimum length, mirror loads 4 fins at 8x (gain for a servo error of a few
-* mV); tails 2 units each (5.4 uA): at the window's ends the working pair must outvote the
-* starved one, whose output pulls vbp toward its own diode level
-Na1a   a1d  vrep a1t  vss nmos_lvt nfin=4  l=80n
-Na1b   vbp  vctrl a1t vss nmos_lvt nfin=4  l=80n
-Na1t   a1t  iref vss  vss nmos_lvt nfin=8  l={pump_lm}
-Na1la  a1d  a1d  vdd  vdd pmos_lvt nfin=4  l=160n
-Na1lb  vbp  a1d  vdd  vdd pmos_lvt nfin=4  l=160n
-Nb1a   b1d  vrep b1t  vdd pmos_lvt nfin=4  l=80n
-Nb1b   vbp  vctrl b1t vdd pmos_lvt nfin=4  l=80n
-Nb1t   b1t  vbpd vdd  vdd pmos_lvt nfin=20 l={pump_lm}
-Nb1la  b1d  b1d  vss  vss nmos_lvt nfin=4  l=160n
-Nb1lb  vbp  b1d  vss  vss nmos_lvt nfin=4  l=160n
+* inputs 8 fins at 8x minimum length and mirror loads 8 fins at 16x, for area (offset) and gain.
+* Tails 4 units each (10.8 uA): at the window's ends the working pair must outvote the starved
+* one, whose output pulls vbp toward its own diode level. With 2-unit tails that left 18.7 mV of
+* servo error and 2.27 % up/down mismatch at the bottom at ff 125 C 0.665 V
+* (docs/notes/margins-pump-ff-hot.md).
+Na1a   a1d  vrep a1t  vss nmos_lvt nfin=8  l=160n
+Na1b   vbp  vctrl a1t vss nmos_lvt nfin=8  l=160n
+Na1t   a1t  iref vss  vss nmos_lvt nfin=16 l={pump_lm}
+Na1la  a1d  a1d  vdd  vdd pmos_lvt nfin=8  l=320n
+Na1lb  vbp  a1d  vdd  vdd pmos_lvt nfin=8  l=320n
+Nb1a   b1d  vrep b1t  vdd pmos_lvt nfin=8  l=160n
+Nb1b   vbp  vctrl b1t vdd pmos_lvt nfin=8  l=160n
+Nb1t   b1t  vbpd vdd  vdd pmos_lvt nfin=40 l={pump_lm}
+Nb1la  b1d  b1d  vss  vss nmos_lvt nfin=8  l=320n
+Nb1lb  vbp  b1d  vss  vss nmos_lvt nfin=8  l=320n
 * dominant pole of the servo loop on vbp (the replica node vrep is the second, high-Z, pole)
 Ccomp  vbp  vdd {2p*cfac}
 * ---------------- dump buffer A2: vdump follows vctrl ----------------
-* same complementary structure, tails 2 units (5.4 uA) for the switching transients
-Na2a   a2d  vctrl a2t  vss nmos_lvt nfin=4  l=80n
-Na2b   vdump vdump a2t vss nmos_lvt nfin=4  l=80n
+* same complementary structure and device sizes, tails 2 units (5.4 uA) for the switching
+* transients
+Na2a   a2d  vctrl a2t  vss nmos_lvt nfin=8  l=160n
+Na2b   vdump vdump a2t vss nmos_lvt nfin=8  l=160n
 Na2t   a2t  iref vss  vss nmos_lvt nfin=8  l={pump_lm}
-Na2la  a2d  a2d  vdd  vdd pmos_lvt nfin=4  l=160n
-Na2lb  vdump a2d vdd  vdd pmos_lvt nfin=4  l=160n
-Nb2a   b2d  vctrl b2t  vdd pmos_lvt nfin=4  l=80n
-Nb2b   vdump vdump b2t vdd pmos_lvt nfin=4  l=80n
+Na2la  a2d  a2d  vdd  vdd pmos_lvt nfin=8  l=320n
+Na2lb  vdump a2d vdd  vdd pmos_lvt nfin=8  l=320n
+Nb2a   b2d  vctrl b2t  vdd pmos_lvt nfin=8  l=160n
+Nb2b   vdump vdump b2t vdd pmos_lvt nfin=8  l=160n
 Nb2t   b2t  vbpd vdd  vdd pmos_lvt nfin=20 l={pump_lm}
-Nb2la  b2d  b2d  vss  vss nmos_lvt nfin=4  l=160n
-Nb2lb  vdump b2d vss  vss nmos_lvt nfin=4  l=160n
+Nb2la  b2d  b2d  vss  vss nmos_lvt nfin=8  l=320n
+Nb2lb  vdump b2d vss  vss nmos_lvt nfin=8  l=320n
 * holds vdump while a lone up or dn pulse draws Icp from it (43 uA * 50 ps / 0.2 pF = 11 mV)
 Cdump  vdump vss {0.2p*cfac}
 * ---------------- enable gating of the switch drives ----------------
 * upbi = NAND(up, en), upi = NOR(upb, enb): with en = 1 each is one gate from its own pfd
 * output, so the pfd's crossing is kept; with en = 0 both sides steer into vdump.
-Nenp   enb  en   vdd  vdd pmos_lvt nfin=2  l=20n
-Nenn   enb  en   vss  vss nmos_lvt nfin=2  l=20n
-Ng1pa  upbi up   vdd  vdd pmos_lvt nfin=3  l=20n
-Ng1pb  upbi en   vdd  vdd pmos_lvt nfin=3  l=20n
-Ng1na  upbi up   g1x  vss nmos_lvt nfin=3  l=20n
-Ng1nb  g1x  en   vss  vss nmos_lvt nfin=3  l=20n
-Ng2pa  g2x  enb  vdd  vdd pmos_lvt nfin=3  l=20n
-Ng2pb  upi  upb  g2x  vdd pmos_lvt nfin=3  l=20n
-Ng2na  upi  upb  vss  vss nmos_lvt nfin=3  l=20n
-Ng2nb  upi  enb  vss  vss nmos_lvt nfin=3  l=20n
+* 9 fins a device, so that each gate drives its 28 fins of switch gates with fast edges. At
+* 3 fins a slow edge left both of a side's switches off for some picoseconds at each turn-on.
+* At the window bottom the sink's node then fell to 0.11 V and its current dropped, so dn lost
+* charge that up kept (zero -5.2 ps at ss), and twice the wire loads lengthened the gap
+* (-8.7 ps; docs/notes/pfdcp-steering-gap.md).
+Nenp   enb  en   vdd  vdd pmos_lvt nfin=6  l=20n
+Nenn   enb  en   vss  vss nmos_lvt nfin=6  l=20n
+Ng1pa  upbi up   vdd  vdd pmos_lvt nfin=9  l=20n
+Ng1pb  upbi en   vdd  vdd pmos_lvt nfin=9  l=20n
+Ng1na  upbi up   g1x  vss nmos_lvt nfin=9  l=20n
+Ng1nb  g1x  en   vss  vss nmos_lvt nfin=9  l=20n
+Ng2pa  g2x  enb  vdd  vdd pmos_lvt nfin=9  l=20n
+Ng2pb  upi  upb  g2x  vdd pmos_lvt nfin=9  l=20n
+Ng2na  upi  upb  vss  vss nmos_lvt nfin=9  l=20n
+Ng2nb  upi  enb  vss  vss nmos_lvt nfin=9  l=20n
 * dnbi = NAND(dn, en), dni = NOR(dnb, enb)
-Ng3pa  dnbi dn   vdd  vdd pmos_lvt nfin=3  l=20n
-Ng3pb  dnbi en   vdd  vdd pmos_lvt nfin=3  l=20n
-Ng3na  dnbi dn   g3x  vss nmos_lvt nfin=3  l=20n
-Ng3nb  g3x  en   vss  vss nmos_lvt nfin=3  l=20n
-Ng4pa  g4x  enb  vdd  vdd pmos_lvt nfin=3  l=20n
-Ng4pb  dni  dnb  g4x  vdd pmos_lvt nfin=3  l=20n
-Ng4na  dni  dnb  vss  vss nmos_lvt nfin=3  l=20n
-Ng4nb  dni  enb  vss  vss nmos_lvt nfin=3  l=20n
+Ng3pa  dnbi dn   vdd  vdd pmos_lvt nfin=9  l=20n
+Ng3pb  dnbi en   vdd  vdd pmos_lvt nfin=9  l=20n
+Ng3na  dnbi dn   g3x  vss nmos_lvt nfin=9  l=20n
+Ng3nb  g3x  en   vss  vss nmos_lvt nfin=9  l=20n
+Ng4pa  g4x  enb  vdd  vdd pmos_lvt nfin=9  l=20n
+Ng4pb  dni  dnb  g4x  vdd pmos_lvt nfin=9  l=20n
+Ng4na  dni  dnb  vss  vss nmos_lvt nfin=9  l=20n
+Ng4nb  dni  enb  vss  vss nmos_lvt nfin=9  l=20n
 * ---------------- source array (pmos, gate vbp) ----------------
 * base 8 units and trim legs 1, 2, 4, 8 units; each with a source switch of 3 fins per unit
 Nps8   sp8  vss  vdd  vdd pmos_lvt nfin=24 l=20n

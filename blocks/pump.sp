@@ -34,8 +34,8 @@
 *   0.1 fC, some 2.5 ps, for the 12 mV at the window bottom at ss.
 * The source switches in every leg (2 nmos / 3 pmos fins per unit at 20 nm, full gate drive) run
 * at one current density, so their few-mV drops match between legs, replica and reference.
-* Power at tt: Icp 43 + iref 10.8 + replica 21.6 + amplifier tails 32.4 + bias 2.7 uA,
-* about 0.08 mW.
+* Power at tt: Icp 43 + iref 10.8 + replica 21.6 + amplifier tails 32.4 + bias 2.7 uA, about
+* 0.08 mW; the pump bench reads 0.069 mW (docs/notes/pfdcp-spread-area.md).
 .subckt pump up upb dn dnb t0 t1 t2 t3 iref vctrl en vdd vss
 .param pump_lm = 320n
 * ---------------- reference and bias ----------------

@@ -35,11 +35,15 @@ servo and dump amplifiers' 4-fin pairs at 80 nm (5.3 mV sigma) came next.
   and 8-fin mirror loads at 320 nm (area four times, 2.7 mV sigma); servo tails at 4 units
   (docs/notes/pump-servo-tails.md).
 
-On the hand decks with these sizes (draws scaled by the area law) the pump's current sources
-are the largest share left: seeds 1 to 10 at 0.28 vdd, ss, give sigma 2.85 ps, and 1.75 ps
-with the current sources' draws zeroed (2.75 ps with the pfd's zeroed, 1.52 ps with the
-pump's). Four times the current sources' area (twice the fins and the length) left the sigma
-at 2.79 ps and moved the mean by -1.3 ps, so it was not taken.
+## Still open
+On the hand decks with these sizes (draws scaled by the area law, seeds 1 to 10 at 0.28 vdd,
+ss, 01:38 to 02:09 UTC) the sigma is 2.85 ps. With the pump's draws zeroed it is 1.52 ps, with
+the pfd's 2.75 ps. Within the pump the source array and its replica weigh most (2.01 ps left
+with theirs zeroed), then the sink array and its replica (2.39 ps), while the reference and the
+tails' bias weigh nothing (2.85 ps). That is more than their current mismatch times the overlap
+(about 1% of Icp, 0.6 ps), so the arrays' draws also act through the switching. Four times the
+arrays' area (twice the fins and the length, tails and bias scaled with them) left the sigma
+at 2.79 ps and moved the mean by -1.3 ps, so it was not taken. We have not found this path.
 
 ## Runs
 `signoff sim build/spe/balro_spe.toml pfdcp --corner C` (2026-12-22, build/signoff/
@@ -53,11 +57,23 @@ balro_spe.sim.pfdcp/spec/pfdcp, 20 seeds, short form, schematic):
 | ff | 01:55 | 6.70 | +0.20 / +1.60 / +1.27 | 2.15 / 1.83 / 2.24 | 7.98 | 390 |
 | ss, wlf = 2 | 01:30 | 8.03 | -3.42 / +0.56 / +0.28 | 2.70 / 2.62 / 3.06 | 11.53 | 363 |
 
-No dead zone at any corner; slope 42.6 / 35.5 / 51.9 uA (tt / ss / ff), leakage at 125 C 0.56,
-0.49 and 0.64 nA. At ff, seed 7 at 0.48 vdd had no transient operating point in any of the
-bench's decks (singular matrix in the dn flop); the rerun's first guess now also starts the
+No corner has a dead zone. The slope is 42.6, 35.5 and 51.9 uA at tt, ss and ff, and the leakage
+at 125 C 0.56, 0.49 and 0.64 nA. At ff, seed 7 at 0.48 vdd had no transient operating point in any of the
+bench's decks (singular matrix in the dn flop). The rerun's first guess now also starts the
 detector in its idle state (both flops reset), and seed 7 converges with it. The CPU seconds
 were read beside five other helpers' runs.
 
 With the doubled wire loads the window bottom's mean moves by -1.6 ps (was -3.5 ps), and
 static_pe_3sigma keeps only 0.5 ps of margin there.
+
+The pump bench (`signoff sim build/spe/balro_spe.toml pump --corner C`, 02:02 to 02:05 UTC,
+schematic) and the pfd bench (`... pfd --corner C`, 02:05 to 02:07 UTC):
+
+| corner | mismatch_pct_max | Icp at trim 0 / 8 / 15 | leak_na | power_mw | pfd_reset_ps (before) | pfd_zero_ps |
+|---|---|---|---|---|---|---|
+| tt | 0.22 | 21.4 / 42.7 / 61.2 uA | 0.034 | 0.069 | 45.98 (47.7) | 1.01 |
+| ss | 1.39 | 21.3 / 42.2 / 60.3 uA | 0.224 | 0.064 | 60.71 (66.7) | 0.23 |
+| ff | 0.12 | 21.6 / 43.1 / 61.8 uA | 0.060 | 0.076 | 36.35 (35.6) | 1.13 |
+| ff, 125 C, 0.665 V | 1.70 | 21.7 / 42.9 / 61.4 uA | 0.088 | 0.069 | | |
+
+Icp at trim 8 is the mean of iup_ua_mid and idn_ua_mid.

@@ -77,3 +77,8 @@ schematic) and the pfd bench (`... pfd --corner C`, 02:05 to 02:07 UTC):
 | ff, 125 C, 0.665 V | 1.70 | 21.7 / 42.9 / 61.4 uA | 0.088 | 0.069 | | |
 
 Icp at trim 8 is the mean of iup_ua_mid and idn_ua_mid.
+
+The whole loop at ss (`signoff sim build/spe/balro_spe.toml loop --corner ss`, 02:10 to
+02:39 UTC, schematic, band 0, trim 12) reads lock_pe_ps 7.87, spur_dbc -61.1, agree_settle_pct
+8.68, agree_peak_pct 6.81, power_mw 2.149 and det_zero_ps 0.39. The run of 92315fc read 9.58,
+-61.0, 1.82, 6.35, 2.14 and -1.79. Its cpu_s was 1414 beside the other helpers' runs.

@@ -82,3 +82,7 @@ The whole loop at ss (`signoff sim build/spe/balro_spe.toml loop --corner ss`, 0
 02:39 UTC, schematic, band 0, trim 12) reads lock_pe_ps 7.87, spur_dbc -61.1, agree_settle_pct
 8.68, agree_peak_pct 6.81, power_mw 2.149 and det_zero_ps 0.39. The run of 92315fc read 9.58,
 -61.0, 1.82, 6.35, 2.14 and -1.79. Its cpu_s was 1414 beside the other helpers' runs.
+
+The model bench at ss (`signoff sim build/spe/balro_spe.toml model --corner ss`, 02:39 to
+02:53 UTC, schematic) meets every row: bandwidth 10.89 to 12.38 MHz, peaking 1.30 dB, cold
+start 4.33 us, jitter 1.49 ps, monitor rows, force_settle 109 cycles, area 4070 um2.

@@ -86,3 +86,6 @@ The whole loop at ss (`signoff sim build/spe/balro_spe.toml loop --corner ss`, 0
 The model bench at ss (`signoff sim build/spe/balro_spe.toml model --corner ss`, 02:39 to
 02:53 UTC, schematic) meets every row: bandwidth 10.89 to 12.38 MHz, peaking 1.30 dB, cold
 start 4.33 us, jitter 1.49 ps, monitor rows, force_settle 109 cycles, area 4070 um2.
+The monitor front end at ss (`signoff sim build/spe/balro_spe.toml monfe --corner ss`, 02:53 to
+03:01 UTC, schematic), whose reference and fb nets carry the pfd, reads count_errors 0 and
+sign_errors 0 (skew of the two paths -6.55 ps).

@@ -15,7 +15,7 @@ Figures here come from schematic runs unless marked; each names the command that
 |---|---|---|---|
 | R1 | ring range too narrow for the corners; prescaler to the ring's top | osc bench rows range_low, range_high, band_overlap at tt, ss, ff x -40/125 C; div bench at the corner's top frequency | shown: the osc rows meet at all six pairs on the two-nmos ring (fmin 1.40..3.68 GHz, fmax 8.41..18.28 GHz, overlap 36.5..57.1%; osc runs of 2026-12-21, README); the div bench counts N = 16, 19, 27, 28 to 1.25x the ring's measured top at all six pairs (own rows div_count, div_margin; div runs, README) |
 | R2 | PFD reset polarity; a flat charge curve would still show a zero | pfd bench: slope, sign, dead zone, reset width | shown: RESETN = NAND2(up, dn), up = INV(QN); slope 46.8 uA, +-5 ps move the charge with the right sign, dead zone 0 (`signoff sim signoff/balro.toml pfd --corner tt`); the loop bench's detector slope 46 uA and zero 0.18 ps (loop run tt); the overlap (68 ps at tt) is counted in static_phase_error and ref_spur as the corrected plan says (L12) |
-| R3 | loop-gain window; Kvco count length | model bench: bandwidth and peaking over N and corners, trim quantised | shown by the model: 8.42..14.47 (tt), 8.69..14.59 (ss), 11.27..15.22 MHz (ff), peaking <= 1.82 dB, with TRIM_K 512 (`balro_model figures` on tests/cases/params_{tt,ss,ff}.txt; docs/notes/model-trim-k.md). Kvco counts of 128 cycles in trim_cal. The test at gain 0.76 and 1.32 of nominal at each rfac/cfac pair: not built |
+| R3 | loop-gain window; Kvco count length | model bench: bandwidth and peaking over N and corners, trim quantised | shown by the model: 8.42..14.47 (tt), 8.69..14.59 (ss), 11.27..15.22 MHz (ff), peaking <= 1.82 dB, with TRIM_K 512 (`balro_model figures` on tests/cases/params_{tt,ss,ff}.txt; docs/notes/model-trim-k.md). Kvco counts of 128 cycles in trim_cal. The test at gain 0.76 and 1.32 of nominal at each rfac/cfac pair (make model-test, test_gain_window): nine of ten cases pass; at rfac 0.85, cfac 0.90 a gain of 0.76 peaks 2.11 dB (the window there is 0.835..1.335; listed miss, pending `gain-window-ff`, docs/notes/model-gain-window-ff.md) |
 | R4 | monitor 1% flag latency with fixed windows | model and logic bench, sliding sum | shown: monitor.sv compares the sliding sum of eight 32-cycle counts every 32 cycles; mon_ferr_cycles 185 at tt, ss, ff (model bench); the logic bench's 1% cases flag within 162 (N = 28) and 186 (N = 16) cycles (logic run) |
 | R5 | static phase error from mirror mismatch | pfdcp over 20 seeds at 3 corners; leakage at ss 125 C | partly: the pfdcp bench (20 seeds, Pelgrom draws on every transistor, the flops included) is built; with the kit-flop PFD tt gave 15.85 ps (seed 20, 10.5 ps of it from the kit flops' 1..3-fin devices, docs/notes/pfdcp-pfd-flop-mismatch.md); with the own-flop PFD the CI run of 6952cbe gives 5.89 ps (tt) and 9.55 ps (ss) over 20 seeds, and no figure at ff (seed 2 has no operating point, docs/notes/pfdcp-ff-seed2-op.md; pending); leakage 0.15 nA at 25 C, 0.53..0.61 nA at 125 C (pfdcp runs tt) |
 | R6 | cal_fail at rail codes | logic bench | shown: cal_fail only from counts (trim_cal.sv); N = 28 at ss calibrates to band 0 with no cal_fail; a ring 10% slower than band 0 allows raises cal_fail (logic bench cases) |
@@ -48,15 +48,15 @@ Figures here come from schematic runs unless marked; each names the command that
 | L14 | stops at the reference net | loop bench with loop_retries = 0 | shown: three causes found and removed: the unloaded buffer copies (vco.sp), the unloaded stack nodes of mon_counter and el_sampler, and the kit flops of the PFD (own flops) (docs/notes/loop-stops.md); the CI run of f98a25e (2026-12-21 10:41, clean clone) ran the loop bench's decks at tt, ss and ff with loop_retries 0, and make loop at tt on 82e0e37 ran its 48 cycles with none; the retry loop is removed from bench/loop (6a52dd3): a stop now fails the bench |
 | L15 | 64 cycles do not settle with this filter | settled value from the detector's zero | shown at tt: agree_settle_pct 13.7 / 12.5 / 11.9% and agree_peak_pct 12.6 / 11.8 / 11.1% for the settled value -1 / 0 / +1 ps (loop run tt) |
 | L16 | ring measured before its bias settled | frequency at the preset | shown at tt: the ring measured over 8..12 ns (the slow part is the off bank plates, not vbp); with 1 kOhm on the band pins the transistor run's ring is -0.0008% off N*fref at the preset (loop run tt; docs/notes/loop-ring-settling.md) |
-| M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | planned (issue 15; pending `bias-icp-spread`) |
-| M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | planned (issue 16; pending `temp-tracking`) |
-| M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | planned (issue 16; pending `regs-latched`) |
+| M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | shown: bias_gen's mirror 1:1 at 72 fins x 1.5 um and its OTA by area (docs/notes/bias-icp-area.md); pfdcp slope sigma 1.69 / 1.38 / 2.41% at tt / ss / ff (helper runs of 2026-12-22 01:07..01:52 UTC, 20 seeds); the trim re-centred (Rb 18 kOhm, TRIM_K 416: mean calibrated trim 9.1 / 8.2 / 8.9); own rows bandwidth_low_icp_lo/hi, bandwidth_high_icp_lo/hi, peaking_icp_lo/hi met at tt, ss, ff in the model bench (lowest seed at ff 10.38..12.58 MHz, 1.90 dB); in CI: docs/runs.md |
+| M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | partly: automatic re-acquisition built (STATUS.relock, RELOCK; logic bench cases); the model measures the ring at the corner's other temperature end and runs the ramp (balro_model ramp; at ss N = 28 vctrl reaches 0.173 V cold after calibration hot and 0.461 V hot after calibration cold, outside 0.186..0.452 V); the tracking path's proposal reviewed (below, T-1..T-12); trk_amp (switched-capacitor integrator, 1.46..1.53 /ms per V at seven corner and temperature pairs, docs/notes/trk-amp.md) built with its bench; the lever on the ring not built (lever B reaches +30% / -25% in DC but moves band 15's bottom at ff -40 C over 4.0 GHz); pending `temp-tracking` |
+| M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | shown: a write of any of the three during the band search or the Kvco count restarts the cold start (rtl/seq.sv; latched copies were built first and cost the flow's power estimate 0.55 -> 1.46 mW, docs/notes/logic-latch-power.md); logic bench cases for each, the trim equal to the undisturbed run's after the restart (logic run of 2026-12-22 01:12 UTC: 33 cases, 0 failures; on the old RTL the CAL_LEN case gave trim 0 with lock flagged); the datasheet's register table says so |
 | M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI |
-| M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | planned (issue 15; pending `wireloads`) |
-| M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | open (issue 15; pending `ring-table-top`): cause found, the osc bench reads the ring 0.2..0.6 ns after its start, 2.6% fast at ss band 0 (docs/notes/osc-bench-early-window.md); not mended |
+| M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | partly: the node found by doubling one group's loads at a time: upb and dnb, driven by 1-fin gates, left both steering switches off for a few ps at the window bottom (docs/notes/pfdcp-steering-gap.md); pfd and the pump's gating sized up: pfdcp at ss, wlf = 2: static_pe 8.03 ps, static_pe_3sigma 11.53 ps (helper run of 2026-12-22 01:30 UTC, 20 seeds, before bias_gen's change); the whole make wireloads on the merged tree: docs/runs.md |
+| M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | shown: the cause was the bank's floating plates starting at 0 V in the osc bench's operating point (not the ring's own start); the osc and tuning benches start the plates at their running level and the model table's fastest bands get 36 steps a cycle: osc against model within 0.32% at both ends of bands 0 and 15 at tt, ss, ff (helper runs of 2026-12-22, docs/notes/osc-bench-early-window.md) |
 | M7 | README a run log; sources open with their history | reading | partly: the README is a product page (diagram, results with their run, the two commands, tools, CI) and the run records are in docs/runs.md; bench/loop opens with what a reader of the deck needs; the other sources' headers are not cut yet (issue 15 asks it of the blocks it touches) |
 | M8 | a note names a lead; --fpre-hz untested; mismatch.awk silent on an unknown model; layout PNG 214 kB | tests; reading | shown: the two notes mended; test_vctrl_for in model/tests (a straight ring at both sides of its centre, a frequency above the band refused); bench/mismatch.awk stops on a transistor of any other model, naming it (make mismatch-test: tests/cases/mismatch_lvt.sp draws five, mismatch_nokit.sp is refused); docs/plots/layout_balro_ctrl.png 80 kB (flow/layout_png.py, 4-bit palette; docs/notes/flow-bench-cost.md) |
-| M9 | static_phase_error holds only as the worst of 20 drawn seeds | own row: abs(mean) + 3 sigma at each window point | planned (issue 15; pending `spe-sigma`) |
+| M9 | static_phase_error holds only as the worst of 20 drawn seeds | own row: abs(mean) + 3 sigma at each window point | shown: own row static_pe_3sigma (pfdcp); the bottom's offset came from the steering gap of M5 and the spread from 1..3-fin gating devices; after the resize 8.47 / 9.25 / 7.98 ps at tt / ss / ff (was 14.86 at ss; helper runs of 2026-12-22, docs/notes/pfdcp-spread-area.md); in CI: docs/runs.md |
 | M10 | the loop bench's split is no longer allowed and hid a 32% disagreement at ss | loop bench at tt, ss, ff: the whole loop on transistors, agree_* <= 20% | shown: bench/loop runs the whole loop on transistors for 48 cycles at every corner (the split and bench loop_full are gone; `make loop` runs the same bench). Cause at ss: the bank's floating plates were still settling when the loop started (about 100 ns from the operating point; 2 MHz of drift after the release); every VCO and loop run now starts them at their running level, and the model takes the detector's measured zero (docs/notes/loop-plate-start.md). agree_settle_pct 0.19 / 1.82 / 0.95 %, agree_peak_pct 1.52 / 6.35 / 1.06 % (tt / ss / ff; was 3.6 / 32.7 / 0.8 and 3.6 / 32.2 / 0.2), loop runs of 92315fc (`signoff sim` of a copy of signoff/balro.toml, bench loop, 2026-12-21 19:15..19:35 UTC); CI of this issue: README |
 | M11 | make blocks printed eleven 'not measured' lines and ignored a make error | reading the target's output | shown: `make blocks CORNER=ff` runs bench `blocks` (the model bench's measurements alone), reads the file back with `balro_model params` (every key, all 16 bands, or exit 1), prints what it holds and the seconds of each measurement, and exits 0 (run of 2026-12-21 18:51..18:57 UTC, 387 s) |
 | N1 | down-spread loads P = 3, which pulse_swallow never ends | div bench: every ratio 14..29 counted | planned (spread-spectrum mode, later work; not built) |

@@ -23,9 +23,8 @@
 * e_k (before its first read at the end of state 011). Expected edges: e2 = e1 + 16 T,
 * e3 = e2 + 19 T, e4 = e3 + 27 T, e5 = e4 + 28 T; a period whose length differs from N T by more
 * than T/4, or a missing edge, is a count error.
-* mon_counter (report only: its owner's bench is monfe): its Gray count 0.85 of a /4 prescaler
-* cycle after the pck edge that made e5 must be 22 (the first pck edge after the release counts 1 and loads P: 1 + 4 + 4 + 6 + 7 pck
-* edges to e5), Gray 11101.
+* mon_counter (report only: its owner's bench is monfe): its count must move by the 21 pck edges
+* from e1 to e5 (P = 4 + 4 + 6 + 7).
 .include blocks/divider.sp
 .param fin = 2.5e9
 .param trel = 0.3n
@@ -105,6 +104,16 @@ let kk = 0
 let k = 0
 let nk = 0
 let fgok = 0
+let mcount = vector(2)
+let moved = 0
+let mc0 = 0
+let mc1 = 0
+let r = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let b4 = 0
 foreach fr $flist
   alterparam fin = $fr
   alterparam te1 = 1u
@@ -152,48 +161,55 @@ foreach fr $flist
       let eprev = ek
       let k = k + 1
     end
-*   mon_counter reading 0.85 of a /4 prescaler cycle after the pck edge that made e5 (the point
-*   its own bench reads at, mon_counter's header): 3.4 input cycles after that edge, before the next
-    let tpk = 0
-    let tq = ek - 3*tp
-    meas tran tpk when v(pck)=$&vh rise=1 td=$&tq
-    let tg = tpk + 3.4*tp
-    if tpk < tq
-      let tg = ts + 1
+*   mon_counter read 0.85 of a /4 prescaler cycle (3.4 input cycles) after the pck edge that made
+*   e1 and after the one that made e5, before the next edge; its count must have moved by the 21
+*   pck edges between (P = 4, 4, 6, 7). The difference is checked, not the count, because
+*   pulse_swallow and mon_counter leave reset a few ps apart: a pck edge that close to div_rst's
+*   release is the first for one of them only (docs/notes/div-mon-read.md)
+    let gerr = 0
+    let r = 0
+    while r < 2
+      let tpk = 0
+      let tq = e1 - 3*tp
+      if r = 1
+        let tq = ek - 3*tp
+      end
+      meas tran tpk when v(pck)=$&vh rise=1 td=$&tq
+      let tg = tpk + 3.4*tp
+      if tpk < tq
+        let tg = ts + 1
+      end
+      if tg < ts
+        let g0v = 0
+        let g1v = 0
+        let g2v = 0
+        let g3v = 0
+        let g4v = 0
+        meas tran g0v find v(g0) at=$&tg
+        meas tran g1v find v(g1) at=$&tg
+        meas tran g2v find v(g2) at=$&tg
+        meas tran g3v find v(g3) at=$&tg
+        meas tran g4v find v(g4) at=$&tg
+*       Gray to binary
+        let b4 = g4v gt vh
+        let b3 = abs(b4 - (g3v gt vh))
+        let b2 = abs(b3 - (g2v gt vh))
+        let b1 = abs(b2 - (g1v gt vh))
+        let b0 = abs(b1 - (g0v gt vh))
+        let mcount[r] = 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0
+      else
+        let gerr = 1
+      end
+      let r = r + 1
     end
-    if tg < ts
-      let g0v = 0
-      let g1v = 0
-      let g2v = 0
-      let g3v = 0
-      let g4v = 0
-      meas tran g0v find v(g0) at=$&tg
-      meas tran g1v find v(g1) at=$&tg
-      meas tran g2v find v(g2) at=$&tg
-      meas tran g3v find v(g3) at=$&tg
-      meas tran g4v find v(g4) at=$&tg
-      let gv = 0
-      if g4v > vh
-        let gv = gv + 16
-      end
-      if g3v > vh
-        let gv = gv + 8
-      end
-      if g2v > vh
-        let gv = gv + 4
-      end
-      if g1v > vh
-        let gv = gv + 2
-      end
-      if g0v > vh
-        let gv = gv + 1
-      end
+    let moved = mcount[1] - mcount[0]
+    let moved = moved - 32*floor(moved/32)
+    if moved ne 21
       let gerr = 1
-      if gv = 29
-        let gerr = 0
-      end
-      echo "div_case fin=$fr mon_gray=$&gv expected=29"
     end
+    let mc0 = mcount[0]
+    let mc1 = mcount[1]
+    echo "div_case fin=$fr mon_count_e1=$&mc0 mon_count_e5=$&mc1 moved=$&moved expected=21"
 *   divider power over the four periods (prescaler + pulse_swallow)
     meas tran idv avg i(Vidv) from=$&e1 to=$&ek
     let pw = idv*v(vdd)[0]*1e3

@@ -37,3 +37,8 @@ Run: `signoff sim build/xing/balro_xing.toml div --corner ff --at temp=125 -j 1 
 build/xing/div-ff125` (2026-12-22 01:11..01:15 UTC, schematic, a loaded machine). At 18.208 GHz
 the counts were 0 and 21 (moved 21), at 2.5 GHz 1 and 22. div_mon_errors 0, div_count_errors 0,
 div_margin_pct 25, cpu_s 214.
+
+`make crossings` with XING_BENCHES = div (MARGINS_OUT=build/xing, 2026-12-22 01:56..02:16 UTC)
+ran the same bench at the four crossings, 18 sweep points in all. The count moved by 21 at every
+point and div_mon_errors was 0. At ff -40 C with rfac 1.15 and cfac 1.10 one point read 21 at e5,
+the same one-edge offset at the release, which the old check would have counted as an error.

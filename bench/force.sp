@@ -207,8 +207,8 @@ alter vf0 dc = $&vdd_c
 alter vf1 dc = 0
 * ---- transient : vlo -> vhi at tsw1, vhi -> vlo at tsw2; start-up of Xbs at 5 ns ----
 save v(vctrl) v(vcp) v(vlo) v(vhi) i(vir2)
-* steps of at most 20 ps, as the model bench's force run takes them: the settle's tail has a
-* time constant of some 100 ns, and at 1 ps the 1.22 us run went past 30 minutes at ss -40 C
+* steps of at most 20 ps, as in the model bench's force run: the settle's tail has a time
+* constant of about 86 ns, and at 1 ps the run took 1.22 million points and over 30 minutes
 tran 20p $&tend 0 20p
 let tm1 = tsw2 - 1n
 let tm2 = tend - 1n

@@ -36,7 +36,9 @@ made to blocks/mon_counter.sp.
 Run: `signoff sim build/xing/balro_xing.toml div --corner ff --at temp=125 -j 1 --out
 build/xing/div-ff125` (2026-12-22 01:11..01:15 UTC, schematic, a loaded machine). At 18.208 GHz
 the counts were 0 and 21 (moved 21), at 2.5 GHz 1 and 22. div_mon_errors 0, div_count_errors 0,
-div_margin_pct 25, cpu_s 214.
+div_margin_pct 25, cpu_s 214. The bench of 9745655 at the same point, through a configuration copy
+(build/xing/div-old-ff125, 03:02..03:06 UTC), read Gray 11111 at 18.208 GHz as before
+(div_mon_errors 1) and took 223 CPU s, so the new check costs nothing measurable.
 
 `make crossings` with XING_BENCHES = div (MARGINS_OUT=build/xing, 2026-12-22 01:56..02:16 UTC)
 ran the same bench at the four crossings, 18 sweep points in all. The count moved by 21 at every

@@ -37,6 +37,11 @@ monfe-ff_hot, on a machine loaded by five other runs:
 |---|---|---|---|---|---|---|
 | ss -40 C, 0.665 V | 0 | 0 | 2.064 GHz | 8.5 ps | -5.76 ps | 273 |
 | ff 125 C, 0.665 V | 0 | 0 | 3.001 GHz | 127.5 ps | -4.20 ps | 316 |
+| ss 125 C, rfac 0.85, cfac 0.90 | 0 | 0 | 2.038 GHz | 18.75 ps | -5.91 ps | 261 |
+| ff -40 C, rfac 1.15, cfac 1.10 | 0 | 0 | 3.570 GHz | 9.03 ps | -3.84 ps | 361 |
+
+The last two lines are from the same command with XING_ONLY="ss_fastrc ff_slowrc", 02:46..02:56
+UTC, on the same bench.
 
 The change moves nothing at the corners. `signoff sim build/xing/balro_xing.toml monfe --corner C
 -j 1 --out build/xing/monfe-C` (2026-12-22 01:16..01:34 UTC) and, for tt, the bench of 9745655

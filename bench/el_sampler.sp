@@ -36,6 +36,9 @@ Cl_el el 0 {0.5f*cfac}
 Nlp elb el vdd vdd pmos_lvt nfin=1 l=20n
 Nln elb el 0 0 nmos_lvt nfin=1 l=20n
 .options method=trap
+* 1 GOhm from every node to ground: at ss -40 C the operating point had no solution at the kit
+* inverter that drives ref (docs/notes/elsamp-ss-cold-op.md)
+.options rshunt=1e9
 .control
 set num_threads=1
 * ---- 13 cycles: sign of each decision ----

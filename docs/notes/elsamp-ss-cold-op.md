@@ -20,7 +20,8 @@ it. We did not check whether the stack-node loads added to el_sampler since the 
 part.
 
 ## Fix
-Not made here, because bench/el_sampler.sp belongs to another owner. With `.options rshunt=1e9`
+bench/el_sampler.sp now has `.options rshunt=1e9` (not run again at the crossing before this
+note). With `.options rshunt=1e9`
 added to a copy of the run's deck (build/xing/crossings/elsamp-ss_cold/.../hand/rs.sp, 02:43 UTC)
 the whole deck ran at ss -40 C with sign_errors 0, sign_errors_5ps 0, el_offset_ps -0.25 and
 el_power_uw 0.66. blocks/el_sampler.sp needs no change for it.

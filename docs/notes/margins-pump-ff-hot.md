@@ -23,3 +23,8 @@ the miss is smaller (2.27 %) but remains. The shape (a steep rise over the windo
 A rail-to-rail servo with a constant-gm input stage, or a level shift of vrep and vctrl into the
 pmos pair's range. Until then the case stays listed as a crossing miss (a row or the
 pending list). Its effect on the static phase error was not run here.
+
+## Later (2026-12-22)
+The pump's servo amplifiers got four times their area and doubled tails (docs/notes/pump-servo-
+tails.md): the pump bench at ff 125 C, 0.665 V then read 1.70% (helper run, 02:02 UTC), under the
+2% target. Not rerun at the crossing on the merged tree.

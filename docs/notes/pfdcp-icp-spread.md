@@ -27,7 +27,7 @@ does: the calibration measures the ring's gain, not Icp (architecture section 3,
 +-12% (sigma) Icp spread enters the bandwidth rows whole, against the gain stack's +-15% for
 everything (architecture section 1). The model bench has no mismatch and does not see it.
 
-## Fix (not made here: bias_gen is not the pfdcp helper's block)
+## Fix (proposed then; made as docs/notes/bias-icp-area.md describes)
 Size bias_gen's current-setting devices by area as the pump's were (design review R5):
 for sigma(Icp)/Icp <= 2.5%, the output mirror at about 16x the area (for example 8/32 fins at
 l = 800 nm) and the OTA's pair and load at about 16x (for example 8 fins at l = 160 nm), or a

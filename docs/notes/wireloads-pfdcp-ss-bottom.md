@@ -27,3 +27,9 @@ the switch nodes' wire loads alone doubled.
 
 ## Fix
 None yet: listed under `wireloads` in signoff/pending with this figure.
+
+## Later (2026-12-22)
+Found by doubling one group's wire loads at a time: upb and dnb, driven by 1-fin gates, left
+both steering switches off for a few ps at the window bottom, so dn lost charge that up kept
+(docs/notes/pfdcp-steering-gap.md). With the detector and the pump's gating resized, pfdcp at
+ss with wlf = 2 read 8.03 ps (static_pe_3sigma 11.53 ps) over 20 seeds.

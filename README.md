@@ -48,28 +48,30 @@ the logic's routed layout. Nothing analog comes from a layout. Corner figures ar
 | row | limit | figure (tt / ss / ff) | from | state |
 |---|---|---|---|---|
 | range_low | fmin <= 4.0 GHz | 2.475, 2.098 / 1.640, 1.402 / 3.680, 3.092 GHz (-40, 125 C) | schematic | met |
-| range_high | fmax >= 7.0 GHz | 13.40, 11.67 / 9.504, 8.409 / 18.28, 15.70 GHz (-40, 125 C); the osc bench reads band 0's top about 2.6% high (pending `ring-table-top`) | schematic | met |
-| band_overlap | >= 20% | 44.0, 51.9 / 36.5, 46.9 / 51.4, 57.1% (-40, 125 C) | schematic | met |
-| bandwidth_low, bandwidth_high | 8..16 MHz, N = 16..28 | 11.72..12.57 / 10.89..12.38 / 10.59..13.21 MHz | model | met |
-| peaking | <= 2 dB | 1.46 / 1.30 / 1.87 dB | model | met |
-| cold_start | <= 5 us at ss | 4.20 us (tt 4.33, ff 4.20) | model | met |
-| jitter, jitter_stretch | <= 5 ps (4 ps) at ss | 1.50 ps, an estimate from .noise and the ring's impulse sensitivity | model | met |
+| range_high | fmax >= 7.0 GHz | 13.17, 11.40 / 9.337, 8.199 / 17.97, 15.36 GHz (-40, 125 C) | schematic | met |
+| band_overlap | >= 20% | 45.95, 53.91 / 38.65, 49.29 / 53.02, 58.87% (-40, 125 C) | schematic | met |
+| bandwidth_low, bandwidth_high | 8..16 MHz, N = 16..28 | 12.20..13.26 / 11.20..12.84 / 10.85..13.14 MHz | model | met |
+| peaking | <= 2 dB | 1.43 / 1.28 / 1.85 dB | model | met |
+| cold_start | <= 5 us at ss | 4.33 us | model | met |
+| jitter, jitter_stretch | <= 5 ps (4 ps) at ss | 1.45 ps, an estimate from .noise and the ring's impulse sensitivity | model | met |
 | monitor_accuracy | <= 0.25% | 0.071 / 0.071 / 0.074% | model | met |
 | monitor_dead_ref | <= 16 fb cycles | 13 / 13 / 13 | model | met |
 | monitor_freq_flag | <= 256 cycles | 185 / 185 / 185 | model | met |
 | monitor_no_false_flag | 0 | 0 / 0 / 0 | model | met |
 | monitor_front_count, monitor_front_sign | 0, 0 | 0, 0 at every corner | schematic | met |
-| static_phase_error | <= 12 ps, 20 seeds | 5.89 / 9.55 / 5.13 ps (mean 0.14 / -1.44 / 0.66 ps, sigma 2.69 / 4.41 / 2.10 ps) | schematic, 20 Pelgrom seeds | met (abs(mean) + 3 sigma not yet held: pending `spe-sigma`) |
-| lock_tt, lock_corners | <= 20 ps | 7.79 / 9.58 / 5.91 ps over the last 8 of 48 cycles | schematic (whole loop) | met |
-| ref_spur | <= -32 dBc at ss | -61.0 dBc (tt -59.2, ff -57.7) | schematic (whole loop) | met |
-| power | <= 12 mW at tt | 3.28 mW (ss 2.14, ff 4.86; the logic's 0.55 mW not included) | schematic (whole loop) | met |
-| model_settling, model_peak_error | <= 20% | 0.19 / 1.82 / 0.95%, 1.52 / 6.35 / 1.06% | model against the whole loop | met |
-| logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | 0 failures, 25 cases, 0 unknown bits | RTL | met |
-| flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | 0.094 ns (slow), 0.019 ns (fast), 0; 4515 cells, 550 um2 | layout of the logic | met |
-| force_settle (own) | <= 120 cycles | 81 / 109 / 58 | schematic | met |
+| static_phase_error | <= 12 ps, 20 seeds | 5.94 / 6.20 / 5.70 ps (mean 0.79 / 0.06 / 0.77 ps, sigma 2.04 / 2.44 / 1.82 ps) | schematic, 20 Pelgrom seeds | met |
+| lock_tt, lock_corners | <= 20 ps | 6.60 / 7.78 / 5.25 ps over the last 8 of 48 cycles | schematic (whole loop) | met |
+| ref_spur | <= -32 dBc at ss | -61.2 dBc (tt -59.4, ff -58.4) | schematic (whole loop) | met |
+| power | <= 12 mW at tt | 3.31 mW (ss 2.16, ff 4.89; the logic not included) | schematic (whole loop) | met |
+| model_settling, model_peak_error | <= 20% | 5.89 / 8.88 / 6.45%, 4.86 / 7.05 / 5.51% | model against the whole loop | met |
+| logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | 0 failures, 33 cases, 0 unknown bits | RTL | met |
+| flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | 0.094 ns (slow), 0.019 ns (fast), 0 | layout of the logic | met |
+| force_settle (own) | <= 120 cycles | 81 / 109 / 59 | schematic | met |
 | div_count, div_margin (own) | 0, >= 10% | 0, 25% at all six corner and temperature pairs | schematic | met |
+| static_pe_3sigma (own, M9) | <= 12 ps | 7.30 / 8.12 / 6.75 ps, abs(mean) + 3 sigma at the worst window point, 20 seeds | schematic, 20 Pelgrom seeds | met |
+| bandwidth and peaking at the lowest- and highest-Icp seed (own, M1) | 8..16 MHz, <= 2 dB | lowest: 11.73..12.76 / 10.92..12.51 / 10.37..12.58 MHz, 1.90 dB at ff; highest: 12.41..13.46 / 11.33..13.00 / 11.05..13.38 MHz, 1.83 dB at ff | model on the seeds' pump tables (DC, 20 seeds) | met |
 | duty_stretch | <= 3% (stretch) | 1.48 / 1.41 / 1.11%, 20 seeds | schematic | met |
-| area | reported | 4069 um2 (estimate) | model (from the netlist) | reported |
+| area | reported | 4070 um2 (estimate) | model (from the netlist) | reported |
 
 The planted faults are all caught: pump_mirror_half by bandwidth_high (22.7..27.4 MHz), bank_bit3_1x
 by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow_sdc_ns by

@@ -65,7 +65,7 @@ the logic's routed layout. Nothing analog comes from a layout. Corner figures ar
 | power | <= 12 mW at tt | 3.31 mW (ss 2.16, ff 4.89; the logic not included) | schematic (whole loop) | met |
 | model_settling, model_peak_error | <= 20% | 5.89 / 8.88 / 6.45%, 4.86 / 7.05 / 5.51% | model against the whole loop | met |
 | logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | 0 failures, 33 cases, 0 unknown bits | RTL | met |
-| flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | 0.094 ns (slow), 0.019 ns (fast), 0 | layout of the logic | met |
+| flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | 0.094 ns (slow), 0.019 ns (fast), 0; 4703 cells, 573 um2, 0.57 mW | layout of the logic | met |
 | force_settle (own) | <= 120 cycles | 81 / 109 / 59 | schematic | met |
 | div_count, div_margin (own) | 0, >= 10% | 0, 25% at all six corner and temperature pairs | schematic | met |
 | static_pe_3sigma (own, M9) | <= 12 ps | 7.30 / 8.12 / 6.75 ps, abs(mean) + 3 sigma at the worst window point, 20 seeds | schematic, 20 Pelgrom seeds | met |

@@ -1,6 +1,6 @@
 # Balro: 4.0 to 7.0 GHz integer-N clock multiplier with frequency and phase monitor (ASAP7)
 
-*Datasheet, draft of 2026-12-21. Pre-layout: every analog figure comes from the schematic (with
+*Datasheet, draft of 2026-12-22. Pre-layout: every analog figure comes from the schematic (with
 estimated wire loads) or from the loop model fitted to it; nothing comes from an extracted layout.
 Each figure names the run that made it (section 10, "Runs"). A figure that no named run gave says
 'pending' or 'not run'.*
@@ -28,17 +28,18 @@ predictive FinFET models (low-threshold devices) for 0.7 V +-5% and -40 to 125 C
   reference through replica mirrors, Icp = Iu (8 + trim) with a 4-bit trim; passive second-order
   filter (Rp 3 kOhm, Cp 34.8 pF, C2 1.74 pF).
 - Start-up calibration in logic: binary band search by counting, Kvco count between two forced
-  control voltages, pump trim that holds the loop gain (bandwidth 10.6 to 13.2 MHz over N and the
-  three corners, model, run CI-6952cbe).
-- Cold start from reset to lock flag 4.33 us at N = 28, slow corner (model, run CI-6952cbe).
+  control voltages, pump trim that holds the loop gain (bandwidth 10.85 to 13.26 MHz over N and
+  the three corners, model, run CI-c69a30e).
+- Cold start from reset to lock flag 4.33 us at N = 28, slow corner (model, run CI-c69a30e).
+- Automatic re-acquisition after a loss of lock, with a status bit and a count (RTL).
 - Monitor: output frequency over 256 reference cycles (worst error 0.074%, model, run CI-6952cbe),
   early-minus-late phase count over 256 cycles, a 1% frequency-error flag (185 cycles), a
   stopped-reference flag within 13 divider cycles (model, run CI-6952cbe); prescaler-rate Gray counter and
   early/late sampler on transistors.
 - Override strap and register: band and trim from pins or a register, no calibration.
 - 16-bit register port of eleven registers; straps set N, band, trim and override at reset.
-- Estimated random jitter 1.5 ps rms (1 to 125 MHz, 7 GHz, slow corner; an estimate from .noise
-  and the ring's impulse sensitivity, model, run CI-6952cbe).
+- Estimated random jitter 1.45 ps rms (1 to 125 MHz, 7 GHz, slow corner; an estimate from .noise
+  and the ring's impulse sensitivity, model, run CI-c69a30e).
 
 ## 3. Block diagram
 
@@ -206,41 +207,45 @@ logic's routed layout). The run keys are in section 10.
 
 | parameter | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| range_low: lowest output frequency reached | band 15, vctrl 0.28 vdd; every corner at -40 and 125 C | 1.402 (ss 125 C) | 2.475 (-40 C), 2.098 (125 C) | 3.680 (ff -40 C) | GHz | <= 4.0 | schematic | CI-29d4a37 |
-| range_high: highest output frequency reached | band 0, vctrl 0.68 vdd; every corner at -40 and 125 C | 8.409 (ss 125 C) | 13.40 (-40 C), 11.67 (125 C) | 18.28 (ff -40 C) | GHz | >= 7.0 | schematic | CI-29d4a37 |
-| band_overlap: least overlap of adjacent bands | share of the smaller span over 0.28..0.68 vdd; every corner at -40 and 125 C | 36.5 (ss -40 C) | 44.0 (-40 C), 51.9 (125 C) | 57.1 (ff 125 C) | % | >= 20 | schematic | CI-29d4a37 |
-| bandwidth_low: least closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 10.59 (ff) | 11.72 | 11.72 (tt) | MHz | >= 8 | model | CI-29d4a37 |
-| bandwidth_high: greatest closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 12.38 (ss) | 12.57 | 13.21 (ff) | MHz | <= 16 | model | CI-29d4a37 |
-| peaking: greatest closed-loop peaking | N = 16..28 after calibration and trim | 1.30 (ss) | 1.46 | 1.87 (ff) | dB | <= 2 | model | CI-29d4a37 |
-| cold_start: reset released to lock flag | N = 28, ss | | | 4.20 | us | <= 5 | model | CI-29d4a37 |
-| jitter: integrated random jitter, an estimate | 1 to 125 MHz, 7.0 GHz, ss; from .noise and the ring's impulse sensitivity (ngspice has no periodic noise analysis) | | | 1.50 | ps rms | <= 5 | model | CI-29d4a37 |
-| jitter_stretch | as jitter (stretch goal) | | | 1.50 | ps rms | <= 4 (stretch) | model | CI-29d4a37 |
-| monitor_accuracy: worst error of the frequency read | 256 reference cycles, N = 16..28 | 0.071 (tt, ss) | 0.071 | 0.074 (ff) | % | <= 0.25 | model | CI-29d4a37 |
-| monitor_dead_ref: last reference edge to the stopped-reference flag | every corner | 13 | 13 | 13 | fb cycles | <= 16 | model | CI-29d4a37 |
-| monitor_freq_flag: 1% frequency error to its flag | begun at any point of a counting window; every corner | 185 | 185 | 185 | ref cycles | <= 256 | model | CI-29d4a37 |
-| monitor_no_false_flag: flags while locked with no error | every N, every corner | 0 | 0 | 0 | flags | 0 | model | CI-29d4a37 |
-| monitor_front_count: Gray count read wrong by the reference domain | ring at band 0, window top, whole divider at N = 27, 8 reference cycles | 0 | 0 | 0 | counts | 0 | schematic | CI-29d4a37 |
-| monitor_front_sign: early/late decisions of the wrong sign | fb at -20, -10, +10, +20 ps | 0 | 0 | 0 | decisions | 0 | schematic | CI-29d4a37 |
-| static_phase_error: worst static phase error before trim | 20 fixed-seed mismatch samples, vctrl 0.28, 0.48, 0.68 vdd | 5.13 (ff) | 5.89 | 9.55 (ss) | ps | <= 12 | schematic | CI-29d4a37 |
-| lock_tt: largest phase error over the last 8 of 48 cycles | N = 28, tt, from the calibrated band and trim, preset vctrl, 10 degree step | | 7.79 | | ps | <= 20 | schematic (whole loop) | CI-29d4a37 |
-| lock_corners: the same at every corner | as lock_tt | 5.91 (ff) | 7.79 | 9.58 (ss) | ps | <= 20 | schematic (whole loop) | CI-29d4a37 |
-| ref_spur: reference spur, last 16 of 48 cycles | 7.0 GHz, ss (tt and ff for information) | -61.0 (ss) | -59.2 | -57.7 (ff) | dBc | <= -32 at ss | schematic (whole loop) | CI-29d4a37 |
-| power: supply power of every transistor block in lock | 7.0 GHz, tt (ss and ff for information); logic not included | 2.14 (ss) | 3.28 | 4.86 (ff) | mW | <= 12 at tt | schematic (whole loop) | CI-29d4a37 |
-| model_settling: model against transistors, settling time | phase step of 10 degrees, N = 28 | 0.19 (tt) | 0.19 | 1.82 (ss) | % | <= 20 | model against the whole loop | CI-29d4a37 |
-| model_peak_error: model against transistors, peak error | as model_settling | 1.06 (ff) | 1.52 | 6.35 (ss) | % | <= 20 | model against the whole loop | CI-29d4a37 |
-| logic_bench: failures of the self-checking bench | closed around the model, with a case where calibration can't succeed | | 0 | | failures | 0 | RTL | CI-29d4a37 |
-| logic_cases: cases the bench ran | | | 25 | | cases | >= 10 | RTL | CI-29d4a37 |
-| logic_reset: output bits unknown after reset | Icarus | | 0 | | bits | 0 | RTL | CI-29d4a37 |
-| flow_setup: worst setup slack of the routed logic | slow and fast corners, 5% derate, ref 250 MHz, fb 1.2 GHz | | 0.094 (slow; fast 0.124) | | ns | >= 0 | layout of the logic (flow) | CI-29d4a37 |
-| flow_hold: worst hold slack of the routed logic | slow and fast corners, 5% derate | | 0.019 (fast; slow 0.054) | | ns | >= 0 | layout of the logic (flow) | CI-29d4a37 |
-| flow_violations: routing, placement and DRC violations | DRC, antenna, unrouted, max slew, cap, fanout | | 0 | | violations | 0 | layout of the logic (flow) | CI-29d4a37 |
-| duty_stretch: output duty cycle's distance from 50% | 7 GHz, 20 fixed-seed mismatch samples (stretch) | 1.11 (ff) | 1.48 | 1.41 (ss) | % | <= 3 (stretch) | schematic | CI-29d4a37 |
-| area: estimated active and capacitor area | reported, never binding | | 4069 | | um2 | reported | model (from the netlist) | CI-29d4a37 |
-| force_settle (own row): force path settle after the largest step | vctrl and vcp within 1 mV, vlo to vhi | 58 (ff) | 81 | 109 (ss) | ref cycles | <= 120 | schematic | CI-29d4a37 |
-| div_count (own row): divider periods miscounted | N = 16, 19, 27, 28 from 2.5 GHz to 1.25x the ring's top; the real ring at vctrl = vdd in band 0 and the bands for N = 16, 28; every corner at -40 and 125 C | 0 | 0 | 0 | periods | 0 | schematic | CI-29d4a37 |
-| div_margin (own row): input frequency counted right over the ring's top | tested at 1.1x and 1.25x the ring's top (band 0, vctrl = vdd); every corner at -40 and 125 C | 25 | 25 | 25 | % | >= 10 | schematic | CI-29d4a37 |
+| range_low: lowest output frequency reached | band 15, vctrl 0.28 vdd; every corner at -40 and 125 C | 1.402 (ss 125 C) | 2.475 (-40 C), 2.098 (125 C) | 3.680 (ff -40 C) | GHz | <= 4.0 | schematic | CI-c69a30e |
+| range_high: highest output frequency reached | band 0, vctrl 0.68 vdd; every corner at -40 and 125 C | 8.199 (ss 125 C) | 13.17 (-40 C), 11.40 (125 C) | 17.97 (ff -40 C) | GHz | >= 7.0 | schematic | CI-c69a30e |
+| band_overlap: least overlap of adjacent bands | share of the smaller span over 0.28..0.68 vdd; every corner at -40 and 125 C | 38.65 (ss -40 C) | 45.95 (-40 C), 53.91 (125 C) | 58.87 (ff 125 C) | % | >= 20 | schematic | CI-c69a30e |
+| bandwidth_low: least closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 10.85 (ff) | 12.20 | 12.20 (tt) | MHz | >= 8 | model | CI-c69a30e |
+| bandwidth_high: greatest closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 12.84 (ss) | 13.26 | 13.26 (tt) | MHz | <= 16 | model | CI-c69a30e |
+| peaking: greatest closed-loop peaking | N = 16..28 after calibration and trim | 1.28 (ss) | 1.43 | 1.85 (ff) | dB | <= 2 | model | CI-c69a30e |
+| cold_start: reset released to lock flag | N = 28, ss | | | 4.33 | us | <= 5 | model | CI-c69a30e |
+| jitter: integrated random jitter, an estimate | 1 to 125 MHz, 7.0 GHz, ss; from .noise and the ring's impulse sensitivity (ngspice has no periodic noise analysis) | | | 1.45 | ps rms | <= 5 | model | CI-c69a30e |
+| jitter_stretch | as jitter (stretch goal) | | | 1.45 | ps rms | <= 4 (stretch) | model | CI-c69a30e |
+| monitor_accuracy: worst error of the frequency read | 256 reference cycles, N = 16..28 | 0.071 (tt, ss) | 0.071 | 0.074 (ff) | % | <= 0.25 | model | CI-c69a30e |
+| monitor_dead_ref: last reference edge to the stopped-reference flag | every corner | 13 | 13 | 13 | fb cycles | <= 16 | model | CI-c69a30e |
+| monitor_freq_flag: 1% frequency error to its flag | begun at any point of a counting window; every corner | 185 | 185 | 185 | ref cycles | <= 256 | model | CI-c69a30e |
+| monitor_no_false_flag: flags while locked with no error | every N, every corner | 0 | 0 | 0 | flags | 0 | model | CI-c69a30e |
+| monitor_front_count: Gray count read wrong by the reference domain | ring at band 0, window top, whole divider at N = 27, 8 reference cycles | 0 | 0 | 0 | counts | 0 | schematic | CI-c69a30e |
+| monitor_front_sign: early/late decisions of the wrong sign | fb at -20, -10, +10, +20 ps | 0 | 0 | 0 | decisions | 0 | schematic | CI-c69a30e |
+| static_phase_error: worst static phase error before trim | 20 fixed-seed mismatch samples, vctrl 0.28, 0.48, 0.68 vdd | 5.70 (ff) | 5.94 | 6.20 (ss) | ps | <= 12 | schematic | CI-c69a30e |
+| lock_tt: largest phase error over the last 8 of 48 cycles | N = 28, tt, from the calibrated band and trim, preset vctrl, 10 degree step | | 6.60 | | ps | <= 20 | schematic (whole loop) | CI-c69a30e |
+| lock_corners: the same at every corner | as lock_tt | 5.25 (ff) | 6.60 | 7.78 (ss) | ps | <= 20 | schematic (whole loop) | CI-c69a30e |
+| ref_spur: reference spur, last 16 of 48 cycles | 7.0 GHz, ss (tt and ff for information) | -61.2 (ss) | -59.4 | -58.4 (ff) | dBc | <= -32 at ss | schematic (whole loop) | CI-c69a30e |
+| power: supply power of every transistor block in lock | 7.0 GHz, tt (ss and ff for information); logic not included | 2.16 (ss) | 3.31 | 4.89 (ff) | mW | <= 12 at tt | schematic (whole loop) | CI-c69a30e |
+| model_settling: model against transistors, settling time | phase step of 10 degrees, N = 28 | 5.89 (tt) | 5.89 | 8.88 (ss) | % | <= 20 | model against the whole loop | CI-c69a30e |
+| model_peak_error: model against transistors, peak error | as model_settling | 4.86 (tt) | 4.86 | 7.05 (ss) | % | <= 20 | model against the whole loop | CI-c69a30e |
+| logic_bench: failures of the self-checking bench | closed around the model, with a case where calibration can't succeed | | 0 | | failures | 0 | RTL | CI-c69a30e |
+| logic_cases: cases the bench ran | | | 33 | | cases | >= 10 | RTL | CI-c69a30e |
+| logic_reset: output bits unknown after reset | Icarus | | 0 | | bits | 0 | RTL | CI-c69a30e |
+| flow_setup: worst setup slack of the routed logic | slow and fast corners, 5% derate, ref 250 MHz, fb 1.2 GHz | | 0.094 | | ns | >= 0 | layout of the logic (flow) | CI-c69a30e |
+| flow_hold: worst hold slack of the routed logic | slow and fast corners, 5% derate | | 0.019 | | ns | >= 0 | layout of the logic (flow) | CI-c69a30e |
+| flow_violations: routing, placement and DRC violations | DRC, antenna, unrouted, max slew, cap, fanout | | 0 | | violations | 0 | layout of the logic (flow) | CI-c69a30e |
+| duty_stretch: output duty cycle's distance from 50% | 7 GHz, 20 fixed-seed mismatch samples (stretch) | 1.11 (ff) | 1.48 | 1.41 (ss) | % | <= 3 (stretch) | schematic | CI-c69a30e |
+| area: estimated active and capacitor area | reported, never binding | | 4070 | | um2 | reported | model (from the netlist) | CI-c69a30e |
+| force_settle (own row): force path settle after the largest step | vctrl and vcp within 1 mV, vlo to vhi | 59 (ff) | 81 | 109 (ss) | ref cycles | <= 120 | schematic | CI-c69a30e |
+| div_count (own row): divider periods miscounted | N = 16, 19, 27, 28 from 2.5 GHz to 1.25x the ring's top; the real ring at vctrl = vdd in band 0 and the bands for N = 16, 28; every corner at -40 and 125 C | 0 | 0 | 0 | periods | 0 | schematic | CI-c69a30e |
+| div_margin (own row): input frequency counted right over the ring's top | tested at 1.1x and 1.25x the ring's top (band 0, vctrl = vdd); every corner at -40 and 125 C | 25 | 25 | 25 | % | >= 10 | schematic | CI-c69a30e |
+| static_pe_3sigma (own row, design review M9): abs(mean) + 3 sigma of the static phase error | 20 fixed-seed mismatch samples, the worst of vctrl 0.28, 0.48, 0.68 vdd | 6.75 (ff) | 7.30 | 8.12 (ss) | ps | <= 12 | schematic | CI-c69a30e |
+| bandwidth_low_icp_lo / _hi (own rows, M1): least bandwidth with the pump table of the lowest / highest-Icp seed | N = 16..28 after calibration and trim; seeds' Icp by DC runs | 10.37 / 11.05 (ff) | 11.73 / 12.41 | | MHz | >= 8 | model | CI-c69a30e |
+| bandwidth_high_icp_lo / _hi (own rows, M1): greatest bandwidth, same seeds | as above | | 12.76 / 13.46 | 12.76 / 13.46 (tt) | MHz | <= 16 | model | CI-c69a30e |
+| peaking_icp_lo / _hi (own rows, M1): greatest peaking, same seeds | as above | | | 1.90 / 1.83 (ff) | dB | <= 2 | model | CI-c69a30e |
 
-Jitter by source (model, ss, run CI-6952cbe, the total 1.51 ps then; 1.50 ps in CI-29d4a37; an estimate): ring_bias 0.94, Rp 0.86, ring 0.73, pump 0.33,
+Jitter by source (model, ss, run CI-6952cbe, the total 1.51 ps then; 1.45 ps in CI-c69a30e after the blocks' changes, shares not rerun; an estimate): ring_bias 0.94, Rp 0.86, ring 0.73, pump 0.33,
 bias_gen 0.09, reference 0.04, divider 0.02 ps rms (root sum of squares 1.51 ps); not in it: the
 divider's gates before the fb driver, the PFD's flops, the external reference's own noise.
 
@@ -260,6 +265,10 @@ kvco_cal). The osc bench (section 8, range rows, run CI-6952cbe) measures the sa
 ends: at ss 125 C it gives the same two frequencies (1.402 and 8.409 GHz), at ff -40 C 3.680 and
 18.28 GHz (18.31 here), and at tt its -40 and 125 C figures bracket the 25 C ones above. Every
 corner covers 4.0 and 7.0 GHz in at least two bands.
+The T runs predate the start of the bank's plates at their running level
+(docs/notes/osc-bench-early-window.md): their fastest bands' tops read up to 2.6% high, and the
+plots in section 9 carry the same start. The range rows of the table above come from the osc
+bench with the plates started.
 
 ## 9. Plots
 
@@ -328,22 +337,22 @@ control voltage and band code from power-up to lock.
 ## 11. Open items
 
 From the project's list of pending rows and open parts, and the runs above:
-- Every row of the specification is met in CI-29d4a37 (schematic and model; the logic on its
-  routed layout). The analog part has no layout: on ASAP7 its wire loads are estimates, and
-  `make wireloads` doubles them. With them doubled, the detector-and-pump bench at ss reads
-  14.18 ps of static phase error at the window bottom (19 of 20 seeds), over the row's 12 ps,
-  against 9.55 ps at the estimated loads; cause not found (docs/notes/wireloads-pfdcp-ss-bottom.md).
-- Margins: at the crossings the pump's up/down mismatch at ff 125 C, 0.665 V is 2.27%, over its
-  2% design target; monfe has no operating point at ss -40 C and at ff 125 C, 0.665 V (its two
-  other crossings are met); the force and pfdcp benches have not been run at the crossings.
+- Every row of the specification and every own row is met in CI-c69a30e (schematic and model; the
+  logic on its routed layout). The analog part has no layout: on ASAP7 its wire loads are
+  estimates, and `make wireloads` doubles them. With them doubled the detector-and-pump bench at
+  ss read 8.03 ps (abs(mean) + 3 sigma 11.53 ps) after the detector's resize; the whole wire-load
+  table has not been run on this design yet.
+- Temperature drift while locked (design review M2): the model's ramp on the schematic's ring
+  tables at both temperature ends shows vctrl leaving the pump's window at N = 28 at ss (0.173 V
+  cold after calibration hot, 0.461 V hot after calibration cold, window 0.186..0.452 V). The
+  tracking path (a slow switched-capacitor integrator, trk_amp, and a lever on the ring's current)
+  is designed in part: trk_amp is built and measured, the lever is not in the ring yet. Until it
+  is, a part that drifts far enough loses lock and re-acquires by itself (section 7).
+- The detector's slope (the pump current seen by the loop) spreads 5.85% (sigma, 20 seeds) at ff
+  against 1.47% for the DC pump current; its cause is not found.
+- At the ff filter the loop's gain window is 0.835..1.335 of nominal, not 0.76..1.32 (model test);
+  the calibrated part's peaking is 1.85 dB at ff.
+- At the crossings: pfdcp and the early/late sampler's deck had no operating point at ss -40 C
+  (both decks mended, not rerun there); every other bench met its rows at the four crossings.
 - The ring's DC pull-up falls 12 to 18% short of its pull-down at the window top (design review
-  L5); the output's duty over 20 mismatch seeds stays within 1.5% of 50% (D-tt, D-ss, D-ff).
-- The pump current spreads 12.8% (one sigma) over the mismatch seeds, from bias_gen's mirror and
-  OTA; the bandwidth rows (model, no mismatch) do not see it.
-- The divider bench's monitor counter read one count behind at ff 125 C, 18.2 GHz (1.1x the
-  ring's top); cause not found.
-- The osc bench reads band 0's top about 2.6% above the running ring (it measures in the ring's
-  first nanosecond; docs/notes/osc-bench-early-window.md), so range_high's margin is that much
-  smaller than printed.
-- Temperature drift after calibration and register writes during calibration (design review M2,
-  M3) are not handled yet.
+  L5); the output's duty over 20 mismatch seeds stays within 1.5% of 50% (CI-c69a30e).

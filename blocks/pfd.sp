@@ -1,3 +1,4 @@
+* pfd: three-state phase-frequency detector, two resettable flops and RESETN = NAND2(up, dn).
 * Own transistor flops, not the kit cell: the whole loop at ff stopped inside the kit's
 * RC-extracted DFFASRHQNx1 as the reset released (docs/notes/loop-pfd-kit-flop.md). pfd_ff keeps
 * that cell's topology with D and SETN tied high, and every inner node carries the local wire load.

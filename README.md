@@ -78,10 +78,10 @@ by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow
 flow_setup (-1.91 ns).
 
 Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the doubled
-wire loads (pfdcp at ss reads 14.18 ps at the window bottom), the crossings not yet run through,
-the pump current's spread over mismatch, a late monitor read at ff 125 C, temperature tracking and
-latched calibration registers (design review M2, M3), the osc bench's early window (M6) and the
-static phase error's sigma row (M9).
+wire loads and the crossings not yet rerun on this design, the detector slope's spread at ff
+(5.85% against the 2.5% asked of the pump current), the loop-gain window at the ff filter (a model
+test kept as a listed miss), and temperature tracking (design review M2: the model's ramp shows
+vctrl leaving the window at N = 28 at ss; trk_amp is built, its lever on the ring is not).
 
 ## Two commands
 

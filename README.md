@@ -41,7 +41,7 @@ closes the loop. The datasheet is docs/datasheet.md.
 ## Results
 
 Every row of the specification and the project's own rows, from the CI run named below
-(`.ci/run` on a clean clone of 29d4a37 with an empty HOME, 2026-12-21 21:44 UTC, alone on this 8-core machine: SIGNOFF PASS, 30 of 30 rows and 4 of 4 faults). "Schematic" is a transistor-level run with estimated wire loads; "model" is the loop
+(`.ci/run` on a clean clone of c69a30e with an empty HOME, 2026-12-22 03:29 UTC, alone on this 8-core machine: SIGNOFF PASS, 37 of 37 rows and 4 of 4 faults). "Schematic" is a transistor-level run with estimated wire loads; "model" is the loop
 model with parameters measured on the schematic at the same corner in the same bench; "layout" is
 the logic's routed layout. Nothing analog comes from a layout. Corner figures are tt / ss / ff.
 
@@ -91,7 +91,7 @@ On a fresh machine of this kind, from the project root:
     make test                    # builds and runs the tests (balro_meas, the model, the logic's lint, balro_margins)
 
 `make loop` runs bench loop: every analog block on transistors, the logic co-simulated, 48
-reference cycles after a 10 degree step from the calibrated band and trim (5 to 7 minutes a corner alone, CI of 29d4a37;
+reference cycles after a 10 degree step from the calibrated band and trim (5 to 7 minutes a corner alone in the CI run of 29d4a37, about four times that on this machine on 2026-12-22;
 `BALRO_CYCLES=110` runs long enough for the lock flag). Other targets: `make blocks CORNER=ff` (the
 model's parameter file from block simulations), `make model CORNER=ff`, `make wireloads`, `make
 crossings`, `make flow` and `make flow-png`, `make plots`, and `make signoff` (what CI runs).
@@ -116,24 +116,27 @@ signoff/balro.toml -j $(nproc)`, whole, and prints signoff/pending and the sign-
 seconds. The budget is 30 minutes on 8 cores and 9,000 CPU seconds for the sign-off, so that a
 2-core machine stays inside CI's 120 minutes.
 
-The CI run above: 1151 s wall (19 minutes), of which build and tests 75 s, the spec check 559 s
-and the faults 516 s; the sign-off's CPU 4713 s with `-j 8`. CPU seconds of each bench (its cpu_s;
-osc is a deck and prints none, so its share is the rest of the total):
+The CI run above: 4200 s wall, of which the spec check 2829 s and the faults 1285 s; the
+sign-off's CPU 18306 s with `-j 8`. That is over the budget, and not shown to meet it on this
+commit: on this machine ngspice ran about four times slower than in the CI run of 29d4a37 the day
+before (1151 s wall, 4713 CPU s), while the flow and the logic ran 1.2 times slower. The unchanged
+duty bench alone at tt took 129 CPU s afterwards against 34 s in that run (pending `ci-time`).
+CPU seconds of each bench (its cpu_s; osc is a deck and prints none):
 
-| bench | tt | ss | ff |
-|---|---|---|---|
-| loop | 323 | 275 | 400 |
-| pfdcp (20 seeds) | 143 | 136 | 167 |
-| model | 96 | 120 | 116 |
-| monfe | 55 | 50 | 67 |
-| duty (20 seeds) | 34 | 41 | 37 |
-| div (-40 C, 125 C) | 48, 50 | 49, 54 | 44, 45 |
-| flow (once) | 672 | | |
-| logic (once) | 25 | | |
-| osc (six points) and fault 2's osc rerun | about 420 together | | |
-| faults: flow_sdc_ns 880; pump_mirror_half 98 / 124 / 118; band_search_keep_low 24 | | | |
+| bench | tt | ss | ff | CI of 29d4a37 (tt / ss / ff) |
+|---|---|---|---|---|
+| loop | 1890 | 1613 | 2232 | 323 / 275 / 400 |
+| pfdcp (20 seeds) | 364 | 419 | 446 | 143 / 136 / 167 |
+| model | 458 | 901 | 973 | 96 / 120 / 116 |
+| monfe | 298 | 285 | 409 | 55 / 50 / 67 |
+| duty (20 seeds) | 168 | 181 | 164 | 34 / 41 / 37 |
+| div (-40 C, 125 C) | 256, 293 | 276, 279 | 286, 282 | 48, 50 / 49, 54 / 44, 45 |
+| flow (once) | 814 | | | 672 |
+| logic (once) | 31 | | | 25 |
+| faults: flow_sdc_ns 1036; pump_mirror_half 434 / 812 / 848; band_search_keep_low 26 | | | | 880; 98 / 124 / 118; 24 |
 
-A 2-core machine of this kind needs about 4713 / 2 s, some 40 minutes, for the sign-off.
+The model bench gained the Icp seeds' DC runs (every corner) and, at ss and ff, the ring table at
+the other temperature end and the temperature ramp.
 
 Each command bench prints its own CPU seconds (cpu_s). The run records of every bench and the
 earlier CI runs are in docs/runs.md; the design reviews' findings and the runs that show them in

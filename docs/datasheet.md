@@ -322,6 +322,7 @@ control voltage and band code from power-up to lock.
 
 | key | run |
 |---|---|
+| CI-c69a30e | CI run of c69a30e: `.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine, 2026-12-22 03:29..04:39 UTC (`signoff run signoff/balro.toml -j 8`): SIGNOFF PASS, spec 37 of 37 items (2829 s), faults 4 of 4 (1285 s), wall 4200 s, sign-off CPU 18306 s (over the budget on a machine whose ngspice ran about four times slower than the day before; docs/runs.md). The parameter table's figures come from it |
 | CI-29d4a37 | CI run of 29d4a37: `.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine, 2026-12-21 21:44..22:03 UTC (`signoff run signoff/balro.toml -j 8`): SIGNOFF PASS, spec 30 of 30 items (559 s), faults 4 of 4 (516 s), wall 1151 s, sign-off CPU 4713 s. Every figure of the parameter table comes from it |
 | CI-6039ab0 | CI run of 6039ab0: `.ci/run` on a clean clone with an empty HOME, 2026-12-21 from 12:50 UTC (`signoff run signoff/balro.toml -j 8`): spec check PASS, 30 of 30 items, 3494 s; the faults and verdict: docs/runs.md, section "CI run". the parameter table's figures of the draft before |
 | CI-6952cbe | CI run of 6952cbe: `.ci/run` on a clean clone, 2026-12-21 06:34 UTC (`signoff run signoff/balro.toml -j 8`, spec check 2146 s). Its blocks are those of f98a25e and of the tree of this draft (the later commits changed benches, the model's code, tests and comments; no block's circuit). docs/runs.md, section "CI run" |

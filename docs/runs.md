@@ -178,6 +178,24 @@ The monfe line is from `make crossings` with XING_BENCHES = monfe on 07c9ebd (MA
 | whole CI (.ci/run, -j 8) | 6829 s (114 min; near the 120-minute limit, far over the 30-minute aim) | CI of 6039ab0 |
 
 ## CI runs
+`.ci/run` on a clean clone of c69a30e with an empty HOME and CI=true, beside a read-only copy of
+shared/, 2026-12-22 03:29..04:39 UTC, alone on this 8-core machine (every helper had stopped):
+`make test` 216 (balro_meas), 33 (graycheck), 9 (tuning_plot), 89 (noise), 287 (model; 1 listed
+miss, the gain window at the ff filter), 50 (balro_margins), 2 (mismatch) passed, 0 failed.
+`signoff run signoff/balro.toml -j 8`: lock PASS, spec **PASS, 37 of 37 items, 2829 s**, faults
+**PASS, 4 of 4, 1285 s** (pump_mirror_half by bandwidth_high 22.8..27.2 MHz, bank_bit3_1x by
+band_overlap -100% at all six pairs, band_search_keep_low by logic_bench 15 failures, flow_sdc_ns
+by flow_setup -1.75 ns), **SIGNOFF PASS**. Wall 4200 s (sign-off 4115 s), sign-off CPU 18306 s:
+over the budget of 30 minutes and 9,000 s. Every ngspice bench cost 3.5 to 6 times its CPU of
+the run below, among them benches whose decks did not change (duty 164..181 against 34..41 s;
+div 256..293 against 44..54 s), while the flow (814 against 672 s) and the logic (31 against 25 s)
+cost 1.2 times. The duty bench alone at tt afterwards (`signoff sim build/me/balro_me.toml duty
+--corner tt`, 04:40 UTC, one other run beside it) took 129 CPU s and printed the same 1.481%.
+Hand runs of the loop's transistor deck for 40 ns (04:10..04:19 UTC, beside CI's fault stage)
+with the blocks of 9745655 for pfd, pump and bias_gen in turn, and with the RTL of 9745655 in the
+co-simulation, took 162 to 188 CPU s each with the same 69,200 Newton iterations and 15,590
+accepted time points: neither the blocks nor the logic changed the deck's cost. Pending `ci-time`.
+
 `.ci/run` on a clean clone of 29d4a37 with an empty HOME and CI=true, beside a read-only copy of
 shared/, 2026-12-21 21:44..22:03 UTC, alone on this 8-core machine (the helpers' runs were stopped
 before it started): `make test` 216 (balro_meas), 33 (graycheck), 9 (tuning_plot), 89 (noise),

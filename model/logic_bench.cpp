@@ -515,18 +515,23 @@ private:
         report(name, c, pass, d);
     }
 
+    // A cold start at N = 28 that must lock, then 400 cycles in lock; false (reported) if not.
+    bool settled_lock(Loop& L, const std::string& name, const Corner& c) {
+        if (!run_cold_start(L, 2 * kColdStartCycles).locked) {
+            report(name, c, false, "the cold start did not lock");
+            return false;
+        }
+        L.run_cycles(400);
+        return true;
+    }
+
     // The same after a cold start (OVR = 0): holdover and dead_ref as above, and the return
     // takes the dead reference's own path (SAcq), which is no relock: RELOCK stays 0.
     void case_dead_in_lock_calibrated(const Corner& c) {
         const std::string name = "dead_ref_in_lock_calibrated";
         if (!wanted(name)) return;
         Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
-        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
-        if (!cs.locked) {
-            report(name, c, false, "the cold start did not lock");
-            return;
-        }
-        L.run_cycles(400);
+        if (!settled_lock(L, name, c)) return;
         std::string d;
         bool pass = dead_in_lock(L, d);
         const unsigned count = L.read_reg(kRelock);
@@ -1012,12 +1017,7 @@ private:
         const std::string name = "relock_after_ring_upset";
         if (!wanted(name)) return;
         Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
-        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
-        if (!cs.locked) {
-            report(name, c, false, "the cold start did not lock");
-            return;
-        }
-        L.run_cycles(400);
+        if (!settled_lock(L, name, c)) return;
         const unsigned band = L.out().band, trim = L.out().trim;
         const bool clean = L.read_reg(kRelock) == 0 && !(L.read_reg(kStatus) & kStRelock);
         L.set_ring_override(28 * c.p.fref * 1.02);
@@ -1058,12 +1058,7 @@ private:
         const std::string name = "ref_steps_no_relock";
         if (!wanted(name)) return;
         Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
-        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
-        if (!cs.locked) {
-            report(name, c, false, "the cold start did not lock");
-            return;
-        }
-        L.run_cycles(400);
+        if (!settled_lock(L, name, c)) return;
         long falls = 0, rises = 0, low = 0;
         bool left = false, lock = L.out().lock;
         auto step = [&](double shift) {
@@ -1098,12 +1093,7 @@ private:
         const std::string name = "no_relock_with_en_off";
         if (!wanted(name)) return;
         Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
-        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
-        if (!cs.locked) {
-            report(name, c, false, "the cold start did not lock");
-            return;
-        }
-        L.run_cycles(400);
+        if (!settled_lock(L, name, c)) return;
         L.write_reg(kCtrl, 28u);
         L.set_ring_override(28 * c.p.fref * 1.02);
         Trace t = trace(L, 400);
@@ -1134,12 +1124,7 @@ private:
         const std::string name = "relock_storm_bound";
         if (!wanted(name)) return;
         Loop L(c.p, Straps{28, 8, 8, false}, c.p.vmid_v);
-        const ColdStart cs = run_cold_start(L, 2 * kColdStartCycles);
-        if (!cs.locked) {
-            report(name, c, false, "the cold start did not lock");
-            return;
-        }
-        L.run_cycles(400);
+        if (!settled_lock(L, name, c)) return;
         L.set_ring_override(28 * c.p.fref * 1.05);
         const Trace t = trace(L, 8000);
         const unsigned count = L.read_reg(kRelock);

@@ -51,7 +51,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | shown: bias_gen's mirror 1:1 at 72 fins x 1.5 um and its OTA by area (docs/notes/bias-icp-area.md); pfdcp slope sigma 1.69 / 1.38 / 2.41% at tt / ss / ff (helper runs of 2026-12-22 01:07..01:52 UTC, 20 seeds); the trim re-centred (Rb 18 kOhm, TRIM_K 416: mean calibrated trim 9.1 / 8.2 / 8.9); own rows bandwidth_low_icp_lo/hi, bandwidth_high_icp_lo/hi, peaking_icp_lo/hi met at tt, ss, ff in the model bench (lowest seed at ff 10.38..12.58 MHz, 1.90 dB); in CI: docs/runs.md |
 | M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | partly: automatic re-acquisition built (STATUS.relock, RELOCK; logic bench cases); the model measures the ring at the corner's other temperature end and runs the ramp (balro_model ramp; at ss N = 28 vctrl reaches 0.173 V cold after calibration hot and 0.461 V hot after calibration cold, outside 0.186..0.452 V); the tracking path's proposal reviewed (below, T-1..T-12); trk_amp (switched-capacitor integrator, 1.46..1.53 /ms per V at seven corner and temperature pairs, docs/notes/trk-amp.md) built with its bench; the lever on the ring not built (lever B reaches +30% / -25% in DC but moves band 15's bottom at ff -40 C over 4.0 GHz); pending `temp-tracking` |
 | M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | shown: a write of any of the three during the band search or the Kvco count restarts the cold start (rtl/seq.sv; latched copies were built first and cost the flow's power estimate 0.55 -> 1.46 mW, docs/notes/logic-latch-power.md); logic bench cases for each, the trim equal to the undisturbed run's after the restart (logic run of 2026-12-22 01:12 UTC: 33 cases, 0 failures; on the old RTL the CAL_LEN case gave trim 0 with lock flagged); the datasheet's register table says so |
-| M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI |
+| M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI; the CI run of c69a30e (2026-12-22) took 4200 s wall and 18306 CPU s on the same machine, whose ngspice then ran about four times slower (the unchanged duty bench 129 against 34 CPU s), so the budget is not shown for that commit (pending `ci-time`, docs/runs.md) |
 | M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | partly: the node found by doubling one group's loads at a time: upb and dnb, driven by 1-fin gates, left both steering switches off for a few ps at the window bottom (docs/notes/pfdcp-steering-gap.md); pfd and the pump's gating sized up: pfdcp at ss, wlf = 2: static_pe 8.03 ps, static_pe_3sigma 11.53 ps (helper run of 2026-12-22 01:30 UTC, 20 seeds, before bias_gen's change); the whole make wireloads on the merged tree: docs/runs.md |
 | M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | shown: the cause was the bank's floating plates starting at 0 V in the osc bench's operating point (not the ring's own start); the osc and tuning benches start the plates at their running level and the model table's fastest bands get 36 steps a cycle: osc against model within 0.32% at both ends of bands 0 and 15 at tt, ss, ff (helper runs of 2026-12-22, docs/notes/osc-bench-early-window.md) |
 | M7 | README a run log; sources open with their history | reading | partly: the README is a product page (diagram, results with their run, the two commands, tools, CI) and the run records are in docs/runs.md; bench/loop opens with what a reader of the deck needs; the other sources' headers are not cut yet (issue 15 asks it of the blocks it touches) |

@@ -120,7 +120,8 @@ The CI run above: 4200 s wall, of which the spec check 2829 s and the faults 128
 sign-off's CPU 18306 s with `-j 8`. That is over the budget, and not shown to meet it on this
 commit: on this machine ngspice ran about four times slower than in the CI run of 29d4a37 the day
 before (1151 s wall, 4713 CPU s), while the flow and the logic ran 1.2 times slower. The unchanged
-duty bench alone at tt took 129 CPU s afterwards against 34 s in that run (pending `ci-time`).
+duty bench alone at tt took 129 CPU s afterwards against 34 s in that run, and that run's own
+loop bench at tt, run again, 1631 CPU s against 323 with the same figures (pending `ci-time`).
 CPU seconds of each bench (its cpu_s; osc is a deck and prints none):
 
 | bench | tt | ss | ff | CI of 29d4a37 (tt / ss / ff) |

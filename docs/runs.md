@@ -194,7 +194,7 @@ cost 1.2 times. The duty bench alone at tt afterwards (`signoff sim build/me/bal
 Hand runs of the loop's transistor deck for 40 ns (04:10..04:19 UTC, beside CI's fault stage)
 with the blocks of 9745655 for pfd, pump and bias_gen in turn, and with the RTL of 9745655 in the
 co-simulation, took 162 to 188 CPU s each with the same 69,200 Newton iterations and 15,590
-accepted time points: neither the blocks nor the logic changed the deck's cost. Pending `ci-time`.
+accepted time points: neither the blocks nor the logic changed the deck's cost. The loop bench of 9745655 itself (the tree of the CI run below but for the pfdcp bench and docs), `signoff sim <config> loop --corner tt` in a worktree of that commit, 04:20..04:47 UTC beside CI's fault stage and two other runs, printed the same lock_pe_ps (7.789 ps) as that CI run and cost 1631 CPU s against its 323 s. Pending `ci-time`.
 
 `.ci/run` on a clean clone of 29d4a37 with an empty HOME and CI=true, beside a read-only copy of
 shared/, 2026-12-21 21:44..22:03 UTC, alone on this 8-core machine (the helpers' runs were stopped

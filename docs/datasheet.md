@@ -353,7 +353,10 @@ From the project's list of pending rows and open parts, and the runs above:
   against 1.47% for the DC pump current; its cause is not found.
 - At the ff filter the loop's gain window is 0.835..1.335 of nominal, not 0.76..1.32 (model test);
   the calibrated part's peaking is 1.85 dB at ff.
-- At the crossings: pfdcp and the early/late sampler's deck had no operating point at ss -40 C
-  (both decks mended, not rerun there); every other bench met its rows at the four crossings.
+- At the crossings: every bench met its rows at the four crossings on the design before the
+  detector's, pump's and bias_gen's changes, but for pfdcp and the early/late sampler at ss -40 C,
+  which had no operating point; with their decks mended both meet their rows there on this design
+  (7.37 ps static phase error, 8.77 ps abs(mean) + 3 sigma; sign errors 0; runs of 2026-12-22
+  04:43..04:52 UTC). The other crossings of the changed blocks were not rerun.
 - The ring's DC pull-up falls 12 to 18% short of its pull-down at the window top (design review
   L5); the output's duty over 20 mismatch seeds stays within 1.5% of 50% (CI-c69a30e).

@@ -18,7 +18,22 @@ reset overlap is about 36 ps and the offsets are 2 to 5 ps, so the slope depends
 seed's up and dn pulse widths follow the offset through the flops and the gating. The devices
 there were resized for the zero's spread (docs/notes/pfdcp-spread-area.md), not for the slope's.
 
+## Wider offsets
+The two extreme seeds at ff with offsets 10, -20, 20, -10 ps in place of 2, -5, 5, -2 (a copy of
+bench/pfdcp with only OFFS changed, `BALRO_PFDCP_SEEDS="4" / "10" signoff sim <config> pfdcp
+--corner ff`, 2026-12-22 04:55..05:03 UTC; the copy's own fit refuses these offsets, so the line
+was fitted by hand through the four charges printed at 0.48 vdd):
+
+| seed | DC current (uA) | slope, 2..5 ps (uA) | slope, 10..20 ps (uA) |
+|---|---|---|---|
+| 4 | 66.34 | 61.40 | 66.2 |
+| 10 | 67.86 | 76.53 | 69.1 |
+
+Over 10 to 20 ps the slope follows the DC current within 2% for both; the spread is in the charge
+curve's shape within about 5 ps of zero, where the up and dn pulses are barely wider than the
+reset overlap. That small-signal gain is what the locked loop sees, so it enters the bandwidth at
+ff much as a current spread would.
+
 ## Next
-Per seed at ff: the up and dn pulse widths against the offset (from the run's waveforms), and the
-slope over a wider range of offsets (+-10, +-20 ps) to see whether the spread is a small-signal
-effect of the switches' edges. Pending `icp-spread-ff`.
+Per seed at ff: the up and dn pulse widths against the offset within +-5 ps, and which devices'
+draws set the curve's shape there. Pending `icp-spread-ff`.

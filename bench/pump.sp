@@ -1,9 +1,10 @@
 pump bench: up and down currents against vctrl over the window, trim 0/8/15, off leakage (pump dev bench)
-* The pump alone. iref: an ideal 10.8 uA current source into the pump's iref port (stand-in for
-* the bias_gen pmos mirror). Logic inputs through 1 kOhm from ideal levels (static bench).
+* The pump alone. iref: an ideal 13.6 uA current source into the pump's iref port (stand-in for
+* the bias_gen pmos mirror, its tt value; a copy of this bench at 13.8 uA read 0.12 / 0.36 / 0.12%
+* of up/down mismatch at tt / ss / ff, docs/notes/bias-icp-area.md). Logic inputs through 1 kOhm from ideal levels (static bench).
 * vctrl is held by a bench voltage source and swept 0.28..0.68*vdd; the current into that source
 * is the pump's output current. Figures in uA, %, nA.
-.param iref_ua = 10.8
+.param iref_ua = 13.6
 Vdd vdd 0 {vdd}
 Iref vdd iref {iref_ua*1u}
 Cw_iref iref 0 {cwg*cfac*wlf}

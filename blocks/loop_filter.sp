@@ -1,7 +1,9 @@
 * loop_filter: second-order passive loop filter of the pump (architecture section 1).
 * Rp from vctrl to vcp and Cp from vcp to vss make the zero; C2 from vctrl to vss the pole.
 * Cp/C2 = 20: zero 1/(2*pi*Rp*Cp) = 1.53 MHz, pole (Cp+C2)/(2*pi*Rp*Cp*C2) = 32 MHz,
-* sized for the plan's 7.0 MHz crossover (f-3dB 11.5 MHz, 60 degrees) with Icp = 43 uA at trim 8;
+* sized for the plan's 7.0 MHz crossover (f-3dB 11.5 MHz, 60 degrees) with Icp = 43 uA at trim 8
+* (since then Iu is 1.28 times larger and TRIM_K 416, so calibrated parts sit near trim 8 at the
+* same loop gain; CI run of c69a30e: 10.85..13.26 MHz, peaking 1.85 dB at ff);
 * the model on the tt parameter file (balro_model figures, tests/cases/params_tt.txt, 2026-12-21)
 * gives at N = 28 after calibration (band 2, trim 8, Icp 41.6 uA, local Kvco 10.7 GHz/V)
 * f-3dB 12.0 MHz, 59.9 degrees, 1.45 dB of peaking. First sized from the ring

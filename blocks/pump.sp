@@ -1,6 +1,6 @@
 * pump: charge pump with current steering and a replica servo (architecture section 2; R5).
-* Icp = Iu*(8 + trim), trim = t3..t0 (0..15), Iu = 2.7 uA: 21.6..62 uA, 43 uA at trim 8.
-* iref = 4*Iu = 10.8 uA flows INTO the iref port (pmos mirror of bias_gen) and ends in the nmos
+* Icp = Iu*(8 + trim), trim = t3..t0 (0..15). bias_gen gives iref = 13.6 uA at tt, so Iu = 3.4 uA:
+* 27..77 uA, 53 uA at trim 8 (model bench, tests/cases/params_tt.txt). iref = 4*Iu flows INTO the iref port (pmos mirror of bias_gen) and ends in the nmos
 * reference diode Nref; every nmos current source is a copy of it (gate vbn = iref).
 * Sink: 8 always-on units + binary trim legs of 1, 2, 4, 8 units (gate vbn).
 * Source: the same legs in pmos (gate vbp). vbp is set by a servo: a replica branch (8-unit
@@ -16,7 +16,7 @@
 *
 * Mismatch by Pelgrom's area law (R5): sigma(Vt) = sigvt2*sqrt(2*20n/(nfin*l)), sigvt2 = 15 mV.
 * Unit = nmos nfin 4, l 320 nm (16x minimum; area 1280 fin*nm) and pmos nfin 10, l 320 nm
-* (3200 fin*nm), each at about 2.7 uA in moderate inversion: gm/I about 14 /V, Vdsat near 0.1 V
+* (3200 fin*nm), each at about 3.4 uA in moderate inversion: gm/I about 14 /V, Vdsat near 0.1 V
 * (the pmos gets more fins for headroom at the window top, vdd - vctrl = 0.21 V at ss).
 *   nmos sigma(Vt): 1 unit 2.65 mV; sink trim 8 (16 units) 0.66 mV; trim 0 (8 units) 0.94 mV;
 *         reference (4 units) 1.33 mV; replica (8 units) 0.94 mV.
@@ -34,8 +34,8 @@
 *   0.1 fC, some 2.5 ps, for the 12 mV at the window bottom at ss.
 * The source switches in every leg (2 nmos / 3 pmos fins per unit at 20 nm, full gate drive) run
 * at one current density, so their few-mV drops match between legs, replica and reference.
-* Power at tt: Icp 43 + iref 10.8 + replica 21.6 + amplifier tails 32.4 + bias 2.7 uA, about
-* 0.08 mW; the pump bench reads 0.069 mW (docs/notes/pfdcp-spread-area.md).
+* Power at tt: Icp 53 + iref 13.6 + replica 27 + amplifier tails 41 + bias 3.4 uA, about 0.1 mW.
+* The pump bench, whose ideal iref is 10.8 uA, reads 0.069 mW (docs/notes/pfdcp-spread-area.md).
 .subckt pump up upb dn dnb t0 t1 t2 t3 iref vctrl en vdd vss
 .param pump_lm = 320n
 * ---------------- reference and bias ----------------
@@ -58,7 +58,7 @@ Nrns   srn  vdd  vss  vss nmos_lvt nfin=16 l=20n
 * ---------------- servo amplifier A1: vbp = A*(vrep - vctrl) ----------------
 * complementary inputs (nmos pair for the window top, pmos pair for the bottom), outputs tied;
 * inputs 8 fins at 8x minimum length and mirror loads 8 fins at 16x, for area (offset) and gain.
-* Tails 4 units each (10.8 uA): at the window's ends the working pair must outvote the starved
+* Tails 4 units each (13.6 uA at tt): at the window's ends the working pair must outvote the starved
 * one, whose output pulls vbp toward its own diode level. With 2-unit tails that left 18.7 mV of
 * servo error and 2.27 % up/down mismatch at the bottom at ff 125 C 0.665 V
 * (docs/notes/margins-pump-ff-hot.md).
@@ -87,7 +87,7 @@ Nb2b   vdump vdump b2t vdd pmos_lvt nfin=8  l=160n
 Nb2t   b2t  vbpd vdd  vdd pmos_lvt nfin=20 l={pump_lm}
 Nb2la  b2d  b2d  vss  vss nmos_lvt nfin=8  l=320n
 Nb2lb  vdump b2d vss  vss nmos_lvt nfin=8  l=320n
-* holds vdump while a lone up or dn pulse draws Icp from it (43 uA * 50 ps / 0.2 pF = 11 mV)
+* holds vdump while a lone up or dn pulse draws Icp from it (53 uA * 50 ps / 0.2 pF = 13 mV)
 Cdump  vdump vss {0.2p*cfac}
 * ---------------- enable gating of the switch drives ----------------
 * upbi = NAND(up, en), upi = NOR(upb, enb): with en = 1 each is one gate from its own pfd
@@ -149,7 +149,7 @@ Nnm2   nn   iref sn2  vss nmos_lvt nfin=16 l={pump_lm}
 Nns3   sn3  t3   vss  vss nmos_lvt nfin=16 l=20n
 Nnm3   nn   iref sn3  vss nmos_lvt nfin=32 l={pump_lm}
 * ---------------- steering transmission gates ----------------
-* 16 pmos + 12 nmos fins: about 30 mV of drop at 43 uA at the side's tight end of the window
+* 16 pmos + 12 nmos fins: about 30 mV of drop at 43 uA (37 mV at 53 uA) at the side's tight end of the window
 * (ss); every transmission gate has equal parts, so the charges they inject cancel in pairs
 Nsup   vctrl upbi np    vdd pmos_lvt nfin=16 l=20n
 Nsun   vctrl upi  np    vss nmos_lvt nfin=12 l=20n

@@ -349,6 +349,8 @@ From the project's list of pending rows and open parts, and the runs above:
   tracking path (a slow switched-capacitor integrator, trk_amp, and a lever on the ring's current)
   is designed in part: trk_amp is built and measured, the lever is not in the ring yet. Until it
   is, a part that drifts far enough loses lock and re-acquires by itself (section 7).
+  At ff a part calibrated at one end peaks up to 2.14 dB at the other with its trim unchanged
+  (model ramp, CI-c69a30e), over the 2 dB that the peaking row holds at calibration.
 - The detector's slope (the pump current seen by the loop) spreads 5.85% (sigma, 20 seeds) at ff
   against 1.47% for the DC pump current; its cause is not found.
 - At the ff filter the loop's gain window is 0.835..1.335 of nominal, not 0.76..1.32 (model test);

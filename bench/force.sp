@@ -7,7 +7,7 @@ Balro force path: bias_gen levels, iref and power; the force path's resistance, 
 * r_force_ohm (tau of the settle's tail / (Cp + C2)), r_switch_ohm and r_path_dc_ohm (switch alone
 * and tap + switch, from a small DC current, worst level), t_settle_ns (vctrl and vcp within 1 mV,
 * worst of vlo->vhi and vhi->vlo), settle_cycles (ceil(t_settle/4 ns)), leak_na, leak_vctrl_na.
-.param rp_f={3k*rfac} cp_f={34.8p*cfac} c2_f={1.74p*cfac}
+.param rp_f={3k*rfac} cp_f={36.5p*cfac} c2_f={1.48p*cfac}
 .param t_up=20n t_win=600n
 
 Vdd vdd 0 {vdd}
@@ -246,7 +246,7 @@ let tau_ns = tau1_ns
 if tau2_ns > tau_ns
   let tau_ns = tau2_ns
 end
-let r_force_ohm = tau_ns*1e-9/((34.8p + 1.74p)*cfac_c)
+let r_force_ohm = tau_ns*1e-9/((36.5p + 1.48p)*cfac_c)
 print t_up_ns t_down_ns t_settle_ns settle_cycles tau_ns r_force_ohm
 * ---- start-up: Xbs's iref at the end, and when it first reached 90 % of that ----
 meas tran iref_start find i(vir2) at=$&tm2

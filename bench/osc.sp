@@ -1,7 +1,7 @@
 osc: ring VCO tuning table f(out) over bands 0..15 at vctrl = 0.28*vdd and 0.68*vdd; rows range_low, range_high, band_overlap
 * The vco (three ring_stage, ring_bias, out_buffer on out, clock tap ck and a dummy buffer)
 * with out loaded by cload and ck by the prescaler (mc held low through 1 kOhm).
-* vctrl comes from a source through 1 kOhm onto the loop filter's C2 (1.74 pF); the band bits
+* vctrl comes from a source through 1 kOhm onto the loop filter's C2 (1.48 pF); the band bits
 * come from sources through 1 kOhm (logic outputs). Each point: a transient from its operating
 * point with the ring nodes and the off bank plates held (below), with a maximum step of
 * a 150th of the period (0.56 ps at 12 GHz), at most 1 ps; f = 3 periods / (rise 5 - rise 2)
@@ -33,7 +33,7 @@ Vivco vdd vddv 0
 * vctrl: source, 1 kOhm, and the loop filter's C2
 Vctl vcs 0 {vfr*vdd}
 Rctl vcs vctrl {1k*rfac}
-C2 vctrl 0 {1.74p*cfac}
+C2 vctrl 0 {1.48p*cfac}
 * band bits from sources through 1 kOhm
 Vb0 bs0n 0 {bs0*vdd}
 Vb1 bs1n 0 {bs1*vdd}

@@ -3,7 +3,7 @@ pfd bench: net pump charge per cycle against ref-fb offset, slope, zero, dead zo
 * VCO's vctrl input. iref: an ideal 10.8 uA source into the pump's iref port (stand-in for bias_gen).
 * ref and fb: 250 MHz pulses with 20 ps edges through kit inverters (the reference buffer's and
 * the divider's real source impedance). vctrl and vcp start at vmid = 0.48*vdd (.ic); over 7 ns
-* the 36.5 pF of the filter (Cp 34.8 pF + C2 1.74 pF, blocks/loop_filter.sp) keeps them there.
+* the 38.0 pF of the filter (Cp 36.5 pF + C2 1.48 pF, blocks/loop_filter.sp) keeps them there.
 * Offset pfd_toff in ps: positive = ref leads fb (fb later) -> UP pulses -> charge into vctrl.
 * Net charge per cycle: the integral of the pump's output current (through Vm) over one ref period
 * (3..7 ns), the second pair of edges (the first, at 1 ns, sets the flops from their power-up state).

@@ -55,7 +55,7 @@ Rrr rrs rstr 1k
 .subckt vsrc out vss lvl=0.3
 Vs s vss {lvl}
 Rs s out 3k
-C2 out vss {1.74p*cfac}
+C2 out vss {1.48p*cfac}
 .ends vsrc
 Xvb vcb  0 vsrc lvl={v_b*vdd}
 Xvm vcm  0 vsrc lvl={v_m*vdd}

@@ -1,7 +1,7 @@
 tuning: ring VCO tuning curves, f(out) at 9 control voltages 0.28..0.68 vdd in every band (development bench, no row)
 * The set-up of bench/osc.sp: the vco (three ring_stage, ring_bias, out_buffer on out, clock tap
 * ck and a dummy buffer), out loaded by cload and ck by the prescaler (mc low through 1 kOhm),
-* vctrl from a source through 1 kOhm onto the loop filter's C2 (1.74 pF), band bits through 1 kOhm,
+* vctrl from a source through 1 kOhm onto the loop filter's C2 (1.48 pF), band bits through 1 kOhm,
 * the three ring nodes and the off bank plates held in the transient's operating point and
 * released at t = 0.
 * Point K = 0..8 of band B: vctrl = (0.28 + 0.05*K)*vdd, f = 3 periods / (rise 5 - rise 2) at
@@ -19,7 +19,7 @@ Vdd vdd 0 {vdd}
 Vivco vdd vddv 0
 Vctl vcs 0 {vfr*vdd}
 Rctl vcs vctrl {1k*rfac}
-C2 vctrl 0 {1.74p*cfac}
+C2 vctrl 0 {1.48p*cfac}
 Vb0 bs0n 0 {bs0*vdd}
 Vb1 bs1n 0 {bs1*vdd}
 Vb2 bs2n 0 {bs2*vdd}

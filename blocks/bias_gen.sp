@@ -3,7 +3,7 @@
 * 1:1 pmos mirror sources the copy into the pump's nmos diode (0.37..0.40 V). Rb is the same ideal
 * resistor kind as the filter's Rp, so Icp*Rp does not move with the resistor corner.
 * A stiff ladder (about 5 kOhm, 140 uA) gives vlo 0.36*vdd, vmid 0.48*vdd, vhi 0.60*vdd with taps
-* near 1.2 kOhm Thevenin: they drive the force switch into Cp + C2 = 36.5 pF (34.8 + 1.74 pF,
+* near 1.2 kOhm Thevenin: they drive the force switch into Cp + C2 = 38.0 pF (36.5 + 1.48 pF,
 * blocks/loop_filter.sp).
 * Sized for: iref_cp 13.6 uA at tt (Icp 53 uA at trim 8), power about 0.12 mW (ladder 0.098 mW of
 * it), en = 1 enables. Nothing calibrates Icp, so the devices that set it are sized by area

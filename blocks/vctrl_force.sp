@@ -52,7 +52,7 @@ Nmip vsel s_midb vmid vdd pmos_lvt nfin=32 l=20n
 Nhin vsel s_hi vhi vss nmos_lvt nfin=32 l=20n
 Nhip vsel s_hib vhi vdd pmos_lvt nfin=32 l=20n
 
-* ---- series gates (en): vcp carries Cp (34.8 pF): 32 + 32 fins; vctrl only C2 (1.74 pF), and it
+* ---- series gates (en): vcp carries Cp (36.5 pF): 32 + 32 fins; vctrl only C2 (1.48 pF), and it
 * also reaches vsel through Rp and the vcp gate: 8 + 8 fins (less leakage into the pump's node) ----
 Nscpn vcp eni vsel vss nmos_lvt nfin=32 l=20n
 Nscpp vcp enb vsel vdd pmos_lvt nfin=32 l=20n

@@ -35,7 +35,6 @@ using balro_test::check;
 using balro_test::g_fail;
 using balro_test::g_miss;
 using balro_test::g_pass;
-using balro_test::listed_miss;
 using balro_test::near;
 
 // Expects a ParamError whose message holds `needle`.
@@ -229,15 +228,15 @@ void test_pieces() {
 // ---- linearised loop ------------------------------------------------------------------------
 // Design review R3: the loop gain may lie in 0.76..1.32 of nominal, and at every rfac/cfac pair
 // f-3dB must stay in 8..16 MHz with peaking <= 2 dB. Nominal: f-3dB 11.5 MHz with the tt filter
-// (blocks/loop_filter.sp: Rp 3 kOhm, Cp 34.8 pF, C2 1.74 pF, and the running ring's 45 fF) at
+// (blocks/loop_filter.sp: Rp 3 kOhm, Cp 36.5 pF, C2 1.48 pF, and the running ring's 45 fF) at
 // Kvco 10.8 GHz/V, N = 28. Icp*Rp holds over rfac (Rb and Rp are one kind), so Icp goes as
-// 1/rfac. At rfac 0.85, cfac 0.90 (ff) a gain of 0.76 peaks 2.11 dB: the window there is
-// 0.835..1.335 (listed miss; docs/notes/model-gain-window-ff.md).
+// 1/rfac. The first filter (Cp 34.8 pF, C2 1.74 pF) peaked 2.11 dB at gain 0.76 at rfac 0.85,
+// cfac 0.90 (docs/notes/model-gain-window-ff.md).
 void test_gain_window() {
     LoopGain g;
     g.rp = 3000;
-    g.cp = 34.8e-12;
-    g.c2 = 1.74e-12 + 45e-15;
+    g.cp = 36.5e-12;
+    g.c2 = 1.48e-12 + 45e-15;
     g.kvco = 10.8e9;
     g.n = 28;
     g.tref = 4e-9;
@@ -253,15 +252,14 @@ void test_gain_window() {
             LoopGain h = g;
             h.rp = 3000 * pr[0];
             h.icp = icp0 / pr[0] * k;
-            h.cp = 34.8e-12 * pr[1];
-            h.c2 = 1.74e-12 * pr[1] + 45e-15;
+            h.cp = 36.5e-12 * pr[1];
+            h.c2 = 1.48e-12 * pr[1] + 45e-15;
             const ClosedLoop c = analyse(h);
             std::ostringstream w;
             w << "gain " << k << " at rfac " << pr[0] << ", cfac " << pr[1] << ": f-3dB "
               << c.f3db * 1e-6 << " MHz, peaking " << c.peaking_db << " dB";
             const bool ok = c.f3db >= 8e6 && c.f3db <= 16e6 && c.peaking_db <= 2;
-            if (pr[0] == 0.85 && pr[1] == 0.90 && k == 0.76) listed_miss(ok, w.str());
-            else check(ok, w.str());
+            check(ok, w.str());
         }
     }
 }

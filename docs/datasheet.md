@@ -26,7 +26,7 @@ predictive FinFET models (low-threshold devices) for 0.7 V +-5% and -40 to 125 C
   run CI-6952cbe).
 - Three-state PFD of two resettable flops (own transistor flops), charge pump copied from one
   reference through replica mirrors, Icp = Iu (8 + trim) with a 4-bit trim; passive second-order
-  filter (Rp 3 kOhm, Cp 34.8 pF, C2 1.74 pF).
+  filter (Rp 3 kOhm, Cp 36.5 pF, C2 1.48 pF).
 - Start-up calibration in logic: binary band search by counting, Kvco count between two forced
   control voltages, pump trim that holds the loop gain (bandwidth 10.85 to 13.26 MHz over N and
   the three corners, model, run CI-c69a30e).

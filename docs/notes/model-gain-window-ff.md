@@ -22,9 +22,24 @@ At ff the zero moves up (Rp Cp is 0.765 of tt) while the loop's crossover does n
 margin at a low gain falls under what 2 dB of peaking needs. The plan's window was worked out for
 the tt filter.
 
-## State
-Not mended: the case stays in the test as a listed miss (pending `gain-window-ff`). The gain stack
-after trim (+-15%) still lands inside 0.835..1.335, which is why the model bench's peaking row holds
-at ff (1.87 dB worst, CI run of 29d4a37), but the pump's spread over mismatch (M1) and the trim's
-staleness over temperature (T-9) take from the same margin. A filter with more phase margin at
-the ff pair (a lower zero or a higher C2 pole there) is the mend.
+## Fix
+We lowered the zero and raised the pole: Cp 34.8 -> 36.5 pF, C2 1.74 -> 1.48 pF (Cp/C2 from 20 to
+24.7; zero 1.53 -> 1.45 MHz, pole 32 -> 37 MHz). The same linearised loop, re-centred on 11.5 MHz
+at tt (Icp 40.2 uA), scanned over Cp x1.00..1.07 and C2 x0.75..0.95 (a scratch program on
+model/linear.cpp, 2026-12-22 07:10 UTC):
+
+| Cp, C2 | passing gain, worst pair | nominal peaking |
+|---|---|---|
+| 34.8 pF, 1.74 pF (first) | 0.835..1.335 | 1.48 dB |
+| 34.8 pF, 1.31 pF | 0.760..1.320 | 1.38 dB |
+| 35.8 pF, 1.39 pF | 0.745..1.325 | 1.36 dB |
+| 36.5 pF, 1.48 pF (chosen) | 0.735..1.330 | 1.35 dB |
+| 37.2 pF, 1.48 pF | 0.725..1.325 | 1.33 dB |
+
+A larger Cp alone also works (x1.2: 0.725..1.335) but the force path charges Cp + C2 through its
+switch, and the sequencer waits 120 cycles: force_settle was 109 cycles at ss (CI run of c69a30e),
+so Cp + C2 may grow by about 4% at most. The chosen pair grows it by 4.0%. The smaller C2 lets
+more of the pump's ripple through (the reference spur, -61.2 dBc at ss in that run, about 1.4 dB
+worse by the pole's move, an estimate).
+
+make model-test passes all ten cases of test_gain_window with the new values (2026-12-22).

@@ -43,3 +43,14 @@ more of the pump's ripple through (the reference spur, -61.2 dBc at ss in that r
 worse by the pole's move, an estimate).
 
 make model-test passes all ten cases of test_gain_window with the new values (2026-12-22).
+
+The model bench on the new filter (`signoff sim signoff/balro.toml model --corner C --out
+build/filter/model-C`, 2026-12-22 06:36..06:59 UTC, schematic tables, run beside three helpers'
+runs):
+
+| corner | bandwidth (MHz) | peaking (dB) | force_settle (cycles) | far-end peaking of the ramp (dB) |
+|---|---|---|---|---|
+| ss | 11.08..12.78 | 1.17 (was 1.28) | 113 (was 109) | 1.29 |
+| ff | 10.66..13.79 | 1.72 (was 1.85) | 61 (was 59) | 2.00 (was 2.14) |
+
+The seeds' rows (icp_lo, icp_hi) were met at both corners (ff: 10.19..14.04 MHz, 1.76 dB).

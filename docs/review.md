@@ -15,7 +15,7 @@ Figures here come from schematic runs unless marked; each names the command that
 |---|---|---|---|
 | R1 | ring range too narrow for the corners; prescaler to the ring's top | osc bench rows range_low, range_high, band_overlap at tt, ss, ff x -40/125 C; div bench at the corner's top frequency | shown: the osc rows meet at all six pairs on the two-nmos ring (fmin 1.40..3.68 GHz, fmax 8.41..18.28 GHz, overlap 36.5..57.1%; osc runs of 2026-12-21, README); the div bench counts N = 16, 19, 27, 28 to 1.25x the ring's measured top at all six pairs (own rows div_count, div_margin; div runs, README) |
 | R2 | PFD reset polarity; a flat charge curve would still show a zero | pfd bench: slope, sign, dead zone, reset width | shown: RESETN = NAND2(up, dn), up = INV(QN); slope 46.8 uA, +-5 ps move the charge with the right sign, dead zone 0 (`signoff sim signoff/balro.toml pfd --corner tt`); the loop bench's detector slope 46 uA and zero 0.18 ps (loop run tt); the overlap (68 ps at tt) is counted in static_phase_error and ref_spur as the corrected plan says (L12) |
-| R3 | loop-gain window; Kvco count length | model bench: bandwidth and peaking over N and corners, trim quantised | shown by the model: 8.42..14.47 (tt), 8.69..14.59 (ss), 11.27..15.22 MHz (ff), peaking <= 1.82 dB, with TRIM_K 512 (`balro_model figures` on tests/cases/params_{tt,ss,ff}.txt; docs/notes/model-trim-k.md). Kvco counts of 128 cycles in trim_cal. The test at gain 0.76 and 1.32 of nominal at each rfac/cfac pair (make model-test, test_gain_window): nine of ten cases pass; at rfac 0.85, cfac 0.90 a gain of 0.76 peaks 2.11 dB (the window there is 0.835..1.335; listed miss, pending `gain-window-ff`, docs/notes/model-gain-window-ff.md) |
+| R3 | loop-gain window; Kvco count length | model bench: bandwidth and peaking over N and corners, trim quantised | shown by the model: 8.42..14.47 (tt), 8.69..14.59 (ss), 11.27..15.22 MHz (ff), peaking <= 1.82 dB, with TRIM_K 512 (`balro_model figures` on tests/cases/params_{tt,ss,ff}.txt; docs/notes/model-trim-k.md). Kvco counts of 128 cycles in trim_cal. The test at gain 0.76 and 1.32 of nominal at each rfac/cfac pair (make model-test, test_gain_window): with the first filter nine of ten cases passed (at rfac 0.85, cfac 0.90 a gain of 0.76 peaked 2.11 dB); with Cp 36.5 pF and C2 1.48 pF all ten pass (window 0.735..1.330 at the worst pair; make model-test, 2026-12-22), and the model bench gives peaking 1.17 dB at ss and 1.72 dB at ff (build/filter runs, docs/notes/model-gain-window-ff.md) |
 | R4 | monitor 1% flag latency with fixed windows | model and logic bench, sliding sum | shown: monitor.sv compares the sliding sum of eight 32-cycle counts every 32 cycles; mon_ferr_cycles 185 at tt, ss, ff (model bench); the logic bench's 1% cases flag within 162 (N = 28) and 186 (N = 16) cycles (logic run) |
 | R5 | static phase error from mirror mismatch | pfdcp over 20 seeds at 3 corners; leakage at ss 125 C | partly: the pfdcp bench (20 seeds, Pelgrom draws on every transistor, the flops included) is built; with the kit-flop PFD tt gave 15.85 ps (seed 20, 10.5 ps of it from the kit flops' 1..3-fin devices, docs/notes/pfdcp-pfd-flop-mismatch.md); with the own-flop PFD the CI run of 6952cbe gives 5.89 ps (tt) and 9.55 ps (ss) over 20 seeds, and no figure at ff (seed 2 has no operating point, docs/notes/pfdcp-ff-seed2-op.md; pending); leakage 0.15 nA at 25 C, 0.53..0.61 nA at 125 C (pfdcp runs tt) |
 | R6 | cal_fail at rail codes | logic bench | shown: cal_fail only from counts (trim_cal.sv); N = 28 at ss calibrates to band 0 with no cal_fail; a ring 10% slower than band 0 allows raises cal_fail (logic bench cases) |

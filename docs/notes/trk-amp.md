@@ -81,9 +81,11 @@ Not run: mismatch seeds, the supply at 0.665 V outside the ss corner, a trk_ck e
 falls, and the block in the loop.
 
 ## The lever (bench/trk_lever.sp)
-The deck holds today's stage and bias and two candidates, each a copy of ring_stage and ring_bias
-written in the deck, and reads the stage's source and sink current at mid-swing (as the osc bench
-does) against vtrk at vctrl = 0.48 vdd. The ring's frequency is taken as proportional to
+The deck holds today's stage and bias and two early candidates, each a copy of ring_stage and
+ring_bias written in the deck, and reads the stage's source and sink current at mid-swing (as the
+osc bench does) against vtrk at vctrl = 0.48 vdd. It now also holds lever C, the proposed
+ring_stage_trk and ring_bias_trk (the note "The tracking lever: a steered copy of the stage
+current"). The ring's frequency is taken as proportional to
 1/(1/Isrc + 1/Isnk) (frq below), an estimate from DC currents, not an oscillator run.
 
 - Lever A: one nmos (128 fins, 40 nm) gated by vtrk itself, beside Nsn and Nsb, its 1/8 copy in

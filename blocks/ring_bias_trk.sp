@@ -1,3 +1,6 @@
+* ring_bias_trk: ring_bias with the tracking lever (lever C, proposed and not in vco.sp). A 1:3 pair on
+* vtrk against vmid steers a copy of the stage's starving current into the lever's diodes (vln, vlp),
+* so at vtrk = vmid the lever gets a quarter of the tail at every corner.
 .subckt ring_bias_trk vctrl vtrk vmid vbn vbp vln vlp vdd vss
 .param rb_nct=11 rb_nsb=11 rb_pct=44 rb_nfl=11 rb_pfl=15 rb_fol=32 rb_cs=2
 .param rb_tail=3 rb_sh=128 rb_shl=1 rb_pt=64 rb_pm=192 rb_dl=27 rb_dm=81 rb_dn=12

@@ -1,3 +1,6 @@
+* ring_stage_trk: ring_stage with the tracking lever's share (lever C, proposed for the tracking
+* path and not in vco.sp). Its fixed starving devices are ring_stage's at 60/88 of the fins, and two
+* mirrors of ring_bias_trk's lever diodes carry about a third of the current at vtrk = vmid.
 .subckt ring_stage_trk in out vctrl vbn vbp vln vlp b0 b1 b2 b3 vdd vss
 .param rs_ncore=320 rs_pcore=400 rs_nfl=60 rs_pfl=82 rs_nct=60 rs_nsb=60 rs_pct=240
 .param rs_nlev=408 rs_plev=864

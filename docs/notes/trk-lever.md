@@ -46,9 +46,9 @@ the nmos one) with the lever's bias added:
 | vln, vlp | out | lever gates for the three stages |
 | vdd, vss | | supply |
 
-The blocks are proposals. They are not in vco.sp, balro.sp or the [library] of
-signoff/balro.toml. Their runs below use a copy of signoff/balro.toml in build/lever that adds
-the two cells and the development benches trk_lever and trk_lever_noise.
+The blocks are proposals. They are not in vco.sp or balro.sp. Their runs below used a copy of
+signoff/balro.toml in build/lever that added the two cells and the development benches trk_lever
+and trk_lever_noise; signoff/balro.toml now holds the same (no rows name them).
 
 ## Bench figures
 trk_lever prints, for each lever (a, b, c) and side (src, snk, frq):

@@ -207,9 +207,10 @@ alter vf0 dc = $&vdd_c
 alter vf1 dc = 0
 * ---- transient : vlo -> vhi at tsw1, vhi -> vlo at tsw2; start-up of Xbs at 5 ns ----
 save v(vctrl) v(vcp) v(vlo) v(vhi) i(vir2)
-* steps of at most 20 ps, as in the model bench's force run: the settle's tail has a time
-* constant of about 86 ns, and at 1 ps the run took 1.22 million points and over 30 minutes
-tran 20p $&tend 0 20p
+* Steps are capped at 5 ps, because at 20 ps the Newton loop fails on Xbs's enable edge at 5 ns
+* (timestep too small at 5.014 ns) at about a third of the process, temperature and cfac points.
+* At 1 ps the run took 1.22 million points; the settle's tail has a time constant of about 86 ns.
+tran 5p $&tend 0 5p
 let tm1 = tsw2 - 1n
 let tm2 = tend - 1n
 meas tran vhi_end find v(vhi) at=$&tm1

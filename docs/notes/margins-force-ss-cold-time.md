@@ -20,6 +20,8 @@ CI at nice 19 the run went past 30 minutes.
 The transient's step is capped at 20 ps, as in the model bench's force run. The settle's tail has a
 time constant of some 86 ns. The 5 ps and 20 ps decks read the same settle at ss -40 C (437.744 and
 437.745 ns up, 389.207 ns down, tau 86.137 ns, start-up 2.708 ns).
+The 20 ps cap later stopped the start-up check at ff with the passives slow, so the cap is now
+5 ps (force-start-edge-step.md).
 
 ## Runs (schematic, bench/force.sp with the 20 ps cap)
 `MARGINS_OUT=build/xing MARGINS_CONFIG=build/xing/balro_xing.toml XING_ONLY=... bash bench/crossings

@@ -78,10 +78,9 @@ by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow
 flow_setup (-1.91 ns).
 
 Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the doubled
-wire loads and the crossings not yet rerun on this design, the detector slope's spread at ff
-(5.85% against the 2.5% asked of the pump current), the loop-gain window at the ff filter (a model
-test kept as a listed miss), and temperature tracking (design review M2: the model's ramp shows
-vctrl leaving the window at N = 28 at ss; trk_amp is built, its lever on the ring is not).
+wire loads and the crossings not yet rerun on this design, the loop-gain window at the ff filter
+(a model test kept as a listed miss), and temperature tracking (design review M2: the model's ramp
+shows vctrl leaving the window at N = 28 at ss; trk_amp is built, its lever on the ring is not).
 
 ## Two commands
 

@@ -351,8 +351,11 @@ From the project's list of pending rows and open parts, and the runs above:
   is, a part that drifts far enough loses lock and re-acquires by itself (section 7).
   At ff a part calibrated at one end peaks up to 2.14 dB at the other with its trim unchanged
   (model ramp, CI-c69a30e), over the 2 dB that the peaking row holds at calibration.
-- The detector's slope (the pump current seen by the loop) spreads 5.85% (sigma, 20 seeds) at ff
-  against 1.47% for the DC pump current; its cause is not found.
+- The detector's slope (the pump current seen by the loop) read 5.85% (sigma, 20 seeds) at ff in
+  the CI run of c69a30e against 1.47% for the DC pump current. The spread was the pfdcp bench's
+  time resolution across the pump's switching (docs/notes/pfdcp-slope-spread-ff.md). With the
+  bench mended it reads 1.28 / 1.00 / 1.69% at tt / ss / ff (helper runs of 2026-12-22,
+  schematic), not yet in a CI run.
 - At the ff filter the loop's gain window is 0.835..1.335 of nominal, not 0.76..1.32 (model test);
   the calibrated part's peaking is 1.85 dB at ff.
 - At the crossings: every bench met its rows at the four crossings on the design before the

@@ -61,3 +61,6 @@ A seed that still stops is run again once with a 0.5 ps maximum step and no brea
   falling-edge window is now 120 ps.
 - The bench's time a seed at tt: about 85 s (transients 80 s, leakage 5 s) on the loaded machine:
   28 minutes for 20 seeds, against the brief's 12.
+- ff, 2026-12-22: with the detector and the gating at three times their fins, the 4 ps spacing
+  put up to 0.05 fC of error into a cycle's charge and spread the slope by 5.4% over the seeds.
+  The vmid cycles now have 2 ps across the pump's switching (docs/notes/pfdcp-slope-spread-ff.md).

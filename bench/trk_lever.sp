@@ -95,6 +95,9 @@ Xuc  0   ouc vctrl vbnc vbpc vlnc vlpc 0 0 0 0 vdd 0 ring_stage_trk
 Xdc  vdd odc vctrl vbnc vbpc vlnc vlpc 0 0 0 0 vdd 0 ring_stage_trk
 Vuc  ouc 0 {vdd/2}
 Vdc  odc 0 {vdd/2}
+* The sweep's first point at ss -40 C, vctrl at 0.28 vdd, once settled with sp at 0.05 V and the
+* source current reversed. The guess keeps it on the working solution.
+.nodeset v(xuc.sp)={0.7*vdd} v(xdc.sn)={0.3*vdd}
 
 .control
 set num_threads=1
@@ -116,6 +119,8 @@ let ibc = 1e6*(abs(i(vsbc)) - abs(i(vsb0)))
 let igc = 1e9*i(vitc)
 echo "b_shift_v = $&sh"
 echo "c_x_v = $&v(xbc.x)"
+echo "c_sn_v = $&v(xd0.sn)"
+echo "c_vlp_v = $&v(vlpc)"
 echo "c_ibias_ua = $&ibc"
 echo "c_vtrk_na = $&igc"
 

@@ -55,6 +55,28 @@ foreach n 1 3
   echo "{$lv}_noise_100k_ppm = $&d100k"
   echo "{$lv}_noise_10m_ppm = $&d10m"
   echo "{$lv}_noise_int_ppm = $&tot"
+  if $n = 1
+    set todayint = "$&tot"
+  else
+    let ratio = tot/$todayint
+    echo "c_noise_int_ratio = $&ratio"
+  end
 end
+
+* gain from vctrl, relative to the current, at 10 Hz and at 7 MHz
+ac lin 1 10 10
+let g0 = abs(v(hn0))
+let gc = abs(v(hnc))
+set g0slow = "$&g0"
+set gcslow = "$&gc"
+let r0 = g0/$id0v
+let rc = gc/$idcv
+echo "today_gain_per_v = $&r0"
+echo "c_gain_per_v = $&rc"
+ac lin 1 7meg 7meg
+let k7 = (abs(v(hnc))/$gcslow)/(abs(v(hn0))/$g0slow)
+let p7 = 180/pi*(cph(v(hnc)) - cph(v(hn0)))
+echo "c_kvco_7m_ratio = $&k7"
+echo "c_kvco_7m_deg = $&p7"
 .endc
 .end

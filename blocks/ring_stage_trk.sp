@@ -1,26 +1,30 @@
 * ring_stage_trk: ring_stage with the tracking lever's share (lever C, proposed for the tracking
-* path and not in vco.sp). Its fixed starving devices are ring_stage's at 60/88 of the fins, and two
-* mirrors of ring_bias_trk's lever diodes carry about a third of the current at vtrk = vmid.
+* path and not in vco.sp). Its fixed starving devices are ring_stage's at about 0.6 of the fins, and
+* two mirrors of ring_bias_trk's filtered lever diodes carry the rest of the current at vtrk = vmid.
 .subckt ring_stage_trk in out vctrl vbn vbp vln vlp b0 b1 b2 b3 vdd vss
-.param rs_ncore=320 rs_pcore=400 rs_nfl=60 rs_pfl=82 rs_nct=60 rs_nsb=60 rs_pct=240
-.param rs_nlev=408 rs_plev=864
+.param rs_ncore=320 rs_pcore=400 rs_nfl=58 rs_pfl=80 rs_nct=50 rs_nsb=50 rs_pct=201
+.param rs_nlev=362 rs_plev=762
 .param rs_cfix=72f rs_cu=28f rs_sw=48
 * CORE INVERTER
 Nmp   out in  sp  vdd pmos_lvt nfin={rs_pcore} l=20n
 Nmn   out in  sn  vss nmos_lvt nfin={rs_ncore} l=20n
 * FIXED SHARE
-* ring_stage's starving devices at 60/88 of their fins. ring_bias_trk keeps ring_bias's replica
-* at its old size, so vbp still sets the pmos share to the nmos one.
+* ring_stage's starving devices at 50/88 (tuned) and 58/88 (floors) of their fins, set on
+* oscillator runs and not on the DC currents at mid-swing. The floors keep a larger part because
+* the lever devices, in weak inversion, hold their current late in an edge where the floors lose
+* it, and with all five at 60/88 the ring's ratio to today's rose by 2% from the window bottom to
+* its top (osc bench, ff -40 C and ss 125 C). ring_bias_trk keeps ring_bias's replica at its old
+* size, so vbp still sets the pmos share to the nmos one.
 Nsn   sn  vctrl vss vss nmos_lvt nfin={rs_nct} l=40n
 Nsb   sn  vbn   vss vss nmos_lvt nfin={rs_nsb} l=40n
 Nsp   sp  vbp   vdd vdd pmos_lvt nfin={rs_pct} l=40n
 Nfn   sn  vdd   vss vss nmos_lvt nfin={rs_nfl} l=40n
 Nfp   sp  vss   vdd vdd pmos_lvt nfin={rs_pfl} l=40n
 * LEVER SHARE
-* Mirrors of ring_bias_trk's Nnl (x34) and Npl (x32). The pmos ratio is 32, not 34, so the lever
-* keeps the stage's own pull-up to pull-down ratio and the duty cycle stays put as vtrk moves.
-Nsnl  sn  vln   vss vss nmos_slvt nfin={rs_nlev} l=40n
-Nspl  sp  vlp   vdd vdd pmos_slvt nfin={rs_plev} l=40n
+* Mirrors of ring_bias_trk's Nnl (x30.2) and Npl (x28.2). The pmos ratio is the lower one, so the
+* lever keeps the stage's own pull-up to pull-down ratio and the duty cycle stays put as vtrk moves.
+Nsnl  sn  vln   vss vss nmos_lvt nfin={rs_nlev} l=40n
+Nspl  sp  vlp   vdd vdd pmos_lvt nfin={rs_plev} l=40n
 * FIXED LOAD AND BANK
 Cfix  out vss {rs_cfix*cfac}
 Cb0   out x0 {1*rs_cu*cfac}

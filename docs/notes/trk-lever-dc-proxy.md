@@ -30,7 +30,9 @@ and sp is a small part: today's vco with off copies of them (osc_cap, 06:56 UTC)
 1.7% faster.
 
 ## Fix
-Not settled. With every starving fin count of ring_stage_trk at 0.95 (osc_trk95, 07:01 UTC) the
-ring sits at -2.8% to +3.9% of today's at the two pairs. A neutral target taken from the osc
-bench, or a DC figure averaged over the output's swing, would size the lever for the ring rather
-than for mid-swing. The lead decides which target the blocks are sized to.
+The neutral is now sized on oscillator runs. The osc bench cut to bands 0 and 15 runs on a copy
+of vco.sp with the lever's blocks at ff -40 C and ss 125 C, against the same cut of today's vco,
+and the fixed share's fins are set so that both bands at both window ends sit within +-3% of
+today's ring. The DC proxy then reads 0.93 to 0.97 at vtrk = vmid. The floors keep a larger part
+of their fins than the tuned devices, which took out the ring's 2% rise from the window bottom
+to its top (the note "The tracking lever: a steered copy of the stage current" has the runs).

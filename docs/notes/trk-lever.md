@@ -202,11 +202,13 @@ vctrl at 10 Hz and 7 MHz. `signoff sim build/lever2/balro_lever2.toml trk_lever_
   times, where the loop's gain suppresses the ring's noise.
 - The filter keeps the lever from following vctrl at the loop's frequencies. The stage current's
   gain from vctrl at 7 MHz is 0.66 to 0.71 of its gain at 10 Hz (today's stage: 1.00), with no
-  phase left from the pole. The calibration measures Kvco slowly, so with the lever in the ring
-  the loop's gain at its crossover would be about 0.7 of the gain the trim aims for, and its
-  bandwidth would fall roughly with it. The lowest seed's bandwidth at ff in the review (10.37
-  MHz) leaves no room for that above bandwidth_low's 8 MHz. This is a ratio of the sink
-  current's gain, not a ring or loop run.
+  phase left from the pole. This is a ratio of the sink current's gain, not a ring or loop run.
+- The Kvco count is fast against the filter: it forces vlo and vhi, waits 120 reference cycles
+  and counts 128, about 1 us for each point (the datasheet's sequence), against the filter's
+  time constant of 77 to 127 us. The count therefore sees the fixed share's gain, as the loop
+  does, and the trim matches the loop to it (calculated). The pump then needs about 1/0.7 = 1.43
+  times its current. With Icp = Iu (8 + trim) and a mean trim of 8 to 9 today, that is 23 to 24
+  Iu, the top of the trim's range (23 Iu at trim 15).
 - The gates leak through the resistors: with three stages on vln and vlp, vlp sits 1.0 mV (tt
   25 C) to 1.9 mV (ss 125 C) above the diode's node and vln under 0.1 mV below it (hand deck
   build/lever2/hand/leak.sp, 07:43 UTC). The osc runs above include it.
@@ -252,10 +254,10 @@ to 07:27 UTC, schematic DC) and the osc runs named:
    noise and 1 MOhm into 20 pF 1.69 times.
 
 ## Open
-- Kvco at the loop's frequencies: with the filter, the ring's small-signal gain at 7 MHz is about
-  0.7 of what the calibration measures. Either the trim aims that much higher with the lever in
-  the ring, or the filter goes and the lever's noise (five times today's) comes back. The lead
-  decides.
+- Kvco at the loop's frequencies: with the filter, the ring's small-signal gain at 7 MHz and in
+  the Kvco count is about 0.7 of its DC gain, and the trim would sit at the top of its range. The
+  trim's range (or Iu) has to grow, or the filter goes and the lever's noise (five times
+  today's) comes back. The lead decides.
 - Start-up: after power-up or a reset of vtrk the filter needs 0.4 to 0.6 ms, and the band
   calibration starts 0.5 us after trk_rst falls. A switch across each resistor during trk_rst,
   or a calibration that waits, is needed before the blocks are wired.

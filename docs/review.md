@@ -49,7 +49,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | L15 | 64 cycles do not settle with this filter | settled value from the detector's zero | shown at tt: agree_settle_pct 13.7 / 12.5 / 11.9% and agree_peak_pct 12.6 / 11.8 / 11.1% for the settled value -1 / 0 / +1 ps (loop run tt) |
 | L16 | ring measured before its bias settled | frequency at the preset | shown at tt: the ring measured over 8..12 ns (the slow part is the off bank plates, not vbp); with 1 kOhm on the band pins the transistor run's ring is -0.0008% off N*fref at the preset (loop run tt; docs/notes/loop-ring-settling.md) |
 | M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | partly: bias_gen's mirror 1:1 at 72 fins x 1.5 um and its OTA by area (docs/notes/bias-icp-area.md); pfdcp slope sigma 1.69 / 1.38 / 2.41% at tt / ss / ff (helper runs of 2026-12-22 01:07..01:52 UTC, 20 seeds); the trim re-centred (Rb 18 kOhm, TRIM_K 416: mean calibrated trim 9.1 / 8.2 / 8.9); own rows bandwidth_low_icp_lo/hi, bandwidth_high_icp_lo/hi, peaking_icp_lo/hi met at tt, ss, ff in the model bench (lowest seed at ff 10.38..12.58 MHz, 1.90 dB); in the CI run of c69a30e the six own rows are met (lowest seed at ff 10.37 MHz, 1.90 dB) and the DC Icp spreads 1.24 / 1.01 / 1.47%, but pfdcp's slope spreads 2.30 / 1.34 / 5.85% (ff over 2.5%); that spread was the bench's 4 ps breakpoint grid across the pump's switching, and with 2 ps there the bench reads 1.28 / 1.00 / 1.69% (helper runs of 2026-12-22 07:02..07:18 UTC, schematic, docs/notes/pfdcp-slope-spread-ff.md), not yet in a CI run |
-| M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | partly: automatic re-acquisition built (STATUS.relock, RELOCK; logic bench cases); the model measures the ring at the corner's other temperature end and runs the ramp (balro_model ramp; at ss N = 28 vctrl reaches 0.173 V cold after calibration hot and 0.461 V hot after calibration cold, outside 0.186..0.452 V); the tracking path's proposal reviewed (below, T-1..T-12); trk_amp (switched-capacitor integrator, 1.46..1.53 /ms per V at seven corner and temperature pairs, docs/notes/trk-amp.md) built with its bench; the lever on the ring not built (lever B reaches +30% / -25% in DC but moves band 15's bottom at ff -40 C over 4.0 GHz); pending `temp-tracking` |
+| M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | partly: automatic re-acquisition built (STATUS.relock, RELOCK; logic bench cases); the model measures the ring at the corner's other temperature end and runs the ramp (balro_model ramp; at ss N = 28 vctrl reaches 0.173 V cold after calibration hot and 0.461 V hot after calibration cold, outside 0.186..0.452 V); the tracking path's proposal reviewed (below, T-1..T-12); trk_amp (switched-capacitor integrator, 1.46..1.53 /ms per V at seven corner and temperature pairs, docs/notes/trk-amp.md) built with its bench; lever B reached +30% / -25% in DC but moved band 15's bottom at ff -40 C over 4.0 GHz; lever C (a pair on vtrk against vmid steering a copy of the stage current, blocks/ring_stage_trk.sp and ring_bias_trk.sp, proposed and not in vco.sp) holds the ring within -1.1..+1.4% at vtrk = vmid and reaches -28.7% / +31.5% at least (cut oscillator decks, ff -40 C and ss 125 C, bands 0 and 15), its noise 0.89..1.08 of today's stage behind a filter that lowers the fast Kvco to 0.66..0.71 of the slow one (docs/notes/trk-lever.md); not in the ring, no ramp rows; pending `temp-tracking` |
 | M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | shown: a write of any of the three during the band search or the Kvco count restarts the cold start (rtl/seq.sv; latched copies were built first and cost the flow's power estimate 0.55 -> 1.46 mW, docs/notes/logic-latch-power.md); logic bench cases for each, the trim equal to the undisturbed run's after the restart (logic run of 2026-12-22 01:12 UTC: 33 cases, 0 failures; on the old RTL the CAL_LEN case gave trim 0 with lock flagged); the datasheet's register table says so |
 | M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI; the CI run of c69a30e (2026-12-22) took 4200 s wall and 18306 CPU s on the same machine, whose ngspice then ran about four times slower (the unchanged duty bench 129 against 34 CPU s), so the budget is not shown for that commit (pending `ci-time`, docs/runs.md) |
 | M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | partly: the node found by doubling one group's loads at a time: upb and dnb, driven by 1-fin gates, left both steering switches off for a few ps at the window bottom (docs/notes/pfdcp-steering-gap.md); pfd and the pump's gating sized up: pfdcp at ss, wlf = 2: static_pe 8.03 ps, static_pe_3sigma 11.53 ps (helper run of 2026-12-22 01:30 UTC, 20 seeds, before bias_gen's change); the whole make wireloads on the merged tree: docs/runs.md |

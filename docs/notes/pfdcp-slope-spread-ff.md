@@ -118,3 +118,12 @@ leakage. The zeros moved by at most 0.2 ps seed by seed at tt, and the mean zero
 run at ff had our hand decks beside it). The time points grew by 10.4, 9.7 and 8.1% at tt, ss
 and ff, so on a quiet machine the bench may cost up to about 10% more. At ff four points of seeds 16 and 17 fell back to the long form's decks in both
 benches (pfdcp_retries 4). The pump bench was not run, because no block changed.
+
+The committed bench (comments edited after the runs above) at ff, `signoff sim
+signoff/balro.toml pfdcp --corner ff --out build/icp/pfdcp-ff-commit` (07:32..07:44 UTC), prints
+the same figures, cpu_s 644. At the crossing ss -40 C, `signoff sim signoff/balro.toml pfdcp
+--corner ss --at temp=-40 --out build/icp/pfdcp-ss-m40` (07:32..07:51 UTC, beside it) reads
+pfdcp_slope_sigma_pct 1.67 (42.42..45.14 uA), static_pe_ps 7.311 and static_pe_3sigma_ps 8.753
+(the merged tree's run before the change, in signoff/pending: 7.37 and 8.77 ps), with seed 2 at
+the window bottom through the deck with node shunts as before (pfdcp_reruns 1, pfdcp_retries 7).
+That run's fine region is the ss one. The other crossings were not run.

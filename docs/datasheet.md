@@ -143,7 +143,7 @@ CAL_LEN at the next cold start, SETTLE also at the next acquisition).
 | 2 | MON_COUNT | [15:0] prescaler count over the last 256 reference cycles, a sliding sum updated every 32 cycles; f_out = MON_COUNT * N * fref / (256 * P) | 0 | R |
 | 3 | MON_PHASE | [15:0] early minus late over the last complete 256-cycle window, signed | 0 | R |
 | 4 | FERR_THRESH | [15:0] frequency flag threshold as a fraction of 256 P in units of 2^-16: flag when \|sum - 256 P\| * 2^16 > 256 P * FERR_THRESH | 328 (0x0148, 0.50%) | R/W |
-| 5 | TRIM_K | [15:0] K of the trim rule trim = clamp(round(K P / dK) - 8, 0, 15), dK counted over 128 cycles | 512 (0x0200) | R/W |
+| 5 | TRIM_K | [15:0] K of the trim rule trim = clamp(round(K P / dK) - 8, 0, 15), dK counted over 128 cycles | 416 (0x01A0) | R/W |
 | 6 | BAND_TRIM | write: [3:0] band, [7:4] trim used under OVR; read: [3:0] band and [7:4] trim that the pins carry now | straps (strap_band_i, strap_trim_i) | R/W |
 | 7 | ID | [15:0] identification: 'BA' for Balro, version 02 | 0xBA02 | R |
 | 8 | SETTLE | [7:0] wait after each force step, reference cycles | 120 (0x0078) | R/W |

@@ -149,3 +149,13 @@ What lever B does to the range rows and the divider, frq against today's stage w
 - The sampling load on vctrl (up to 4.4 nA, calculated) is not in the pfdcp bench or the model.
 - Mismatch was not run. By Pelgrom's law the pair's offset is about 3.4 mV (one sigma), and it
   only moves where vctrl rests and the size of the step at the release.
+
+## Dropped
+The design review of the landings of issues 13 to 16 (findings P1 to P3) dropped this path with
+lever C. The lever's share followed vctrl only through its 1 MOhm / 100 pF filter, so the ring's
+gain at the loop's frequencies moved with the lever's setting (-17..+20% of the loop gain at ss,
+N = 28); the filter's 77..127 us state could not be held by any static ring table of the model;
+and the filter needed 0.38..0.63 ms to settle after power-up, against the 5 us cold start.
+trk_amp, ring_stage_trk, ring_bias_trk and their benches were removed. The fix is a multiplicative
+fine trim of the ring's current, a code stepped by the logic from two clocked comparators on
+vctrl, with no bias chain, filter or other state in the ring (docs/notes/ring-fine-trim.md).

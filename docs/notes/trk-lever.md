@@ -270,3 +270,11 @@ to 07:27 UTC, schematic DC) and the osc runs named:
   filter carries the noise, larger diodes at a lower mirror ratio would cut it.
 - Wiring into vco.sp (vtrk, vmid through the vco's ports), the [library] cells and the range,
   div, duty, mismatch and loop benches.
+
+## Dropped
+Lever C was dropped with trk_amp (design review P1 to P3). The filter that made its noise
+acceptable also made its share follow vctrl only below about 10 Hz, so Kvco at the loop's
+frequencies was 0.66..0.71 of the DC Kvco and moved with the lever's setting, the model could not
+describe its 77..127 us state, and the filter could not settle inside the cold start. The blocks
+and benches were removed. The replacement scales the stage's own current-setting devices by a
+digital code (docs/notes/ring-fine-trim.md).

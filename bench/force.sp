@@ -14,7 +14,7 @@ Vdd vdd 0 {vdd}
 
 * ---- bias generator under test; its supply through an ammeter for the power ----
 Vbm vdd vdd_b 0
-Xbias iref vlo vmid vhi en_b vdd_b 0 bias_gen
+Xbias iref vlo vtl vmid vth vhi en_b vdd_b 0 bias_gen
 * en through 1 kOhm, held high
 Ven en_bs 0 {vdd}
 Ren en_bs en_b 1k
@@ -37,7 +37,7 @@ Cp vcp 0 {cp_f}
 C2 vctrl 0 {c2_f}
 
 * ---- start-up check: a second bias_gen, enabled at 5 ns from the off state ----
-Xbs iref2 vlo2 vmid2 vhi2 en2 vdd 0 bias_gen
+Xbs iref2 vlo2 vtl2 vmid2 vth2 vhi2 en2 vdd 0 bias_gen
 Ven2 en2_s 0 pwl(0 0 5n 0 {5n+20p} {vdd})
 Ren2 en2_s en2 1k
 Vir2 iref2 iref2_l 0

@@ -66,7 +66,7 @@ icp_logic() {  # $1 up, $2 dn, $3 trim
 # bias_gen into the pump's iref; the output current through the ammeter Vm$1
 icp_sample() {  # $1 name, $2 seed
   cat <<EOD
-Xb$1 iref$1 vlo$1 vmid$1 vhi$1 en vdd 0 bias_gen_s$2
+Xb$1 iref$1 vlo$1 vtl$1 vmid$1 vth$1 vhi$1 en vdd 0 bias_gen_s$2
 Cw_iref$1 iref$1 0 {cwg*cfac*wlf}
 Xp$1 up upb dn dnb t0 t1 t2 t3 iref$1 vc$1 en vdd 0 pump_s$2
 Vm$1 vc$1 vcs 0

@@ -158,7 +158,7 @@ jitter_pump_noise_deck() {  # $1 trim, $2 vctrl
   echo "* Balro jitter: .noise of the pump (up and dn on, trim $1) fed by bias_gen, vctrl $2 V"
   meas_header
   cat <<EOD
-Xbg iref vlo vmid vhi en vdd 0 bias_gen
+Xbg iref vlo vtl vmid vth vhi en vdd 0 bias_gen
 Cw_iref iref 0 {cwg*cfac*wlf}
 Ren vdd en 1k
 Rup vdd up 1k

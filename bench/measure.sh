@@ -557,7 +557,7 @@ meas_pump() {
   { echo "* Balro model bench: pump currents against vctrl for trim 0..15, fed by bias_gen"
     meas_header
     cat <<EOD
-Xbias iref vlo vmid vhi en vdd 0 bias_gen
+Xbias iref vlo vtl vmid vth vhi en vdd 0 bias_gen
 Cw_iref iref 0 {cwg*cfac*wlf}
 Vupl upl 0 0
 Vupbl upbl 0 1
@@ -638,7 +638,7 @@ meas_pfd() {
     meas_header
     cat <<EOD
 .param tper={1/fref}
-Xbias iref vlo vmid vhi vdd vdd 0 bias_gen
+Xbias iref vlo vtl vmid vth vhi vdd vdd 0 bias_gen
 Vrefp refp 0 pulse({vdd} 0 {1n-10p} 20p 20p {tper/2-20p} {tper})
 Vfbp fbp 0 pulse({vdd} 0 {1n-10p} 20p 20p {tper/2-20p} {tper})
 * drivers: inverters of 4 + 5 fins (the reference buffer's and the divider's fb driver's size)
@@ -758,7 +758,7 @@ meas_force() {
   { echo "* Balro model bench: force path levels, resistance and settle"
     meas_header
     cat <<EOD
-Xbias iref vlo vmid vhi en vdd 0 bias_gen
+Xbias iref vlo vtl vmid vth vhi en vdd 0 bias_gen
 Ren vdd en 1k
 Xfrc vlo vmid vhi fsel0 fsel1 fen vctrl vcp vdd 0 vctrl_force
 Rfen vdd fen 1k
@@ -836,7 +836,7 @@ meas_leak() {
     meas_header
     cat <<EOD
 .include $MEAS_LEVELS/vco.sp
-Xbias iref vlo vmid vhi vdd vdd 0 bias_gen
+Xbias iref vlo vtl vmid vth vhi vdd vdd 0 bias_gen
 Xfrc vlo vmid vhi 0 0 0 vctrl vcp vdd 0 vctrl_force
 Xlf vctrl vcp 0 loop_filter
 Xp 0 vdd 0 vdd 0 0 0 vdd iref vctrl 0 vdd 0 pump

@@ -6,8 +6,8 @@
 * early/late sampler (architecture section 1, ref_in -> buf; design review L14).
 .subckt balro ref out fb el g0 g1 g2 g3 g4 b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 s0 s1
 + div_rst pump_en force_en fsel0 fsel1 en vdd vss
-* bias: pump reference current and the calibration levels vlo/vmid/vhi
-Xbias  iref vlo vmid vhi en vdd vss bias_gen
+* bias: pump reference current, the calibration levels vlo/vmid/vhi and the tracking taps vtl/vth
+Xbias  iref vlo vtl vmid vth vhi en vdd vss bias_gen
 * calibration force of vctrl and of the filter's Cp node
 Xforce vlo vmid vhi fsel0 fsel1 force_en vctrl vcp vdd vss vctrl_force
 * loop filter Rp, Cp, C2
@@ -35,7 +35,9 @@ Cw_dn    dn    vss {cwg*cfac*wlf}
 Cw_dnb   dnb   vss {cwg*cfac*wlf}
 Cw_iref  iref  vss {cwg*cfac*wlf}
 Cw_vlo   vlo   vss {cwg*cfac*wlf}
+Cw_vtl   vtl   vss {cwg*cfac*wlf}
 Cw_vmid  vmid  vss {cwg*cfac*wlf}
+Cw_vth   vth   vss {cwg*cfac*wlf}
 Cw_vhi   vhi   vss {cwg*cfac*wlf}
 Cw_vctrl vctrl vss {cwg*cfac*wlf}
 Cw_vcp   vcp   vss {cwg*cfac*wlf}

@@ -4,7 +4,8 @@
 * resistor kind as the filter's Rp, so Icp*Rp does not move with the resistor corner.
 * A stiff ladder (about 5 kOhm, 140 uA) gives vlo 0.36*vdd, vmid 0.48*vdd, vhi 0.60*vdd with taps
 * near 1.2 kOhm Thevenin: they drive the force switch into Cp + C2 = 38.0 pF (36.5 + 1.48 pF,
-* blocks/loop_filter.sp).
+* blocks/loop_filter.sp). The tracking taps vtl 0.42*vdd and vth 0.54*vdd halve the two inner
+* segments and feed only the gates of the tracking comparators (trk_cmp).
 * Sized for: iref_cp 13.6 uA at tt (Icp 53 uA at trim 8), power about 0.12 mW (ladder 0.098 mW of
 * it), en = 1 enables. Nothing calibrates Icp, so the devices that set it are sized by area
 * (sigma(Vt) = sigvt2*sqrt(2*20n/(nfin*l))): sigma(Icp) from this block is 0.50..0.58% over tt,
@@ -12,16 +13,18 @@
 * docs/notes/bias-icp-area.md).
 * Start-up: with no current x sits at vss, the sense node sb is pulled high by Rsu and Nsu pulls
 * the OTA's output g low; once x reaches about 0.2 V, Nk pulls sb low and Nsu is off.
-.subckt bias_gen iref_cp vlo vmid vhi en vdd vss
+.subckt bias_gen iref_cp vlo vtl vmid vth vhi en vdd vss
 * bg_rb = 0.36*0.7 V / 14 uA; the mirror is 1:1, so iref_cp = 0.36*vdd/Rb less 2.5% (M2's lower Vsd)
 .param bg_rlad=5k bg_rfoot=55 bg_rb=18k bg_rsu=470k
 .param bg_lm=1.5u bg_lp=0.8u bg_ln=1u
 
-* ---- ladder: vdd - vhi - vmid - vlo - foot switch - vss (shares 0.40, 0.12, 0.12, 0.36) ----
+* ---- ladder: vdd - vhi - vth - vmid - vtl - vlo - foot switch - vss (shares 0.40, 0.06 x 4, 0.36) ----
 * R1 is short by the foot switch's on resistance (about 55 Ohm at tt) so vlo stays 0.36*vdd
 Rl4 vdd vhi {0.40*bg_rlad*rfac}
-Rl3 vhi vmid {0.12*bg_rlad*rfac}
-Rl2 vmid vlo {0.12*bg_rlad*rfac}
+Rl3b vhi vth {0.06*bg_rlad*rfac}
+Rl3a vth vmid {0.06*bg_rlad*rfac}
+Rl2b vmid vtl {0.06*bg_rlad*rfac}
+Rl2a vtl vlo {0.06*bg_rlad*rfac}
 Rl1 vlo nfoot {(0.36*bg_rlad - bg_rfoot)*rfac}
 * foot switch: 96 fins, 40..80 Ohm over the corners (about 1% of the ladder); its tt value is taken
 * out of R1, so the taps move by under 0.3% with the corner

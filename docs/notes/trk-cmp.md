@@ -42,16 +42,16 @@ comparators on one vctrl node (loop filter, no other driver than 100 MOhm) and v
 0.48 and 0.58 vdd. The largest of the three is reported.
 
 ## Results
-Schematic, 20 seeds, `signoff sim signoff/balro.toml trkcmp --corner C`. The tt and ss rows are
-from the runs of 2026-12-22 19:01 to 19:05 UTC (kick deck at a 10 ps step) and the ff rows from
-19:15 UTC (5 ps step).
+Schematic, 20 seeds, `signoff sim signoff/balro.toml trkcmp --corner C` with the committed bench,
+run one corner at a time on 2026-12-22: ff from 19:15, tt from 19:17 and ss from 19:19 UTC.
+Earlier tt and ss runs with the kick deck at a 10 ps step (19:01 UTC) gave the same figures.
 
 | corner | temp | offset abs(mean) + 3 sigma | mean | sigma | worst seed | kick | power | cpu_s |
 |---|---|---|---|---|---|---|---|---|
-| tt | -40 C | 11.57 mV | 0.02 mV | 3.85 mV | 10.47 mV | 0.026 mV | 1.20 uW | 109 |
-| tt | 125 C | 16.17 mV | 0.59 mV | 5.19 mV | 14.22 mV | 0.050 mV | 1.49 uW | 104 |
-| ss | -40 C | 11.44 mV | -0.06 mV | 3.79 mV | 10.16 mV | 0.016 mV | 0.89 uW | 92 |
-| ss | 125 C | 15.22 mV | 0.53 mV | 4.90 mV | 13.59 mV | 0.031 mV | 1.12 uW | 99 |
+| tt | -40 C | 11.57 mV | 0.02 mV | 3.85 mV | 10.47 mV | 0.026 mV | 1.20 uW | 112 |
+| tt | 125 C | 16.17 mV | 0.59 mV | 5.19 mV | 14.22 mV | 0.050 mV | 1.49 uW | 108 |
+| ss | -40 C | 11.44 mV | -0.06 mV | 3.79 mV | 10.16 mV | 0.016 mV | 0.89 uW | 115 |
+| ss | 125 C | 15.22 mV | 0.53 mV | 4.90 mV | 13.59 mV | 0.031 mV | 1.12 uW | 113 |
 | ff | -40 C | 11.87 mV | 0.06 mV | 3.94 mV | 10.78 mV | 0.046 mV | 1.67 uW | 110 |
 | ff | 125 C | 17.69 mV | 0.67 mV | 5.67 mV | 15.16 mV | 0.088 mV | 2.05 uW | 114 |
 
@@ -59,8 +59,8 @@ Limits: offset 20 mV, kick 0.2 mV, power 10 uW (a comparator). The seed-free thr
 within +-0.16 mV at every corner and temperature (the bisection's first step).
 
 ## Open
-- The bench costs about 190 to 210 CPU s a corner (both temperatures) on today's machine, over
-  the 150 s aimed at. Seven bisection steps (0.63 mV) or a shorter transient after the decision
+- The bench costs 220 to 228 CPU s a corner (both temperatures) on today's machine, over the
+  150 s aimed at. Seven bisection steps (0.63 mV) or a shorter transient after the decision
   would bring it near 150 s.
 - The sigma grows at 125 C (4.9 to 5.7 mV against 3.8 at -40 C), which leaves 2 to 4 mV of margin
   on the row there. A larger pair costs kick and decision time.

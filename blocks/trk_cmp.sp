@@ -2,7 +2,7 @@
 .subckt trk_cmp clk in ref out vdd vss
 .param trk_cmp_rf=200k trk_cmp_cf=50f
 
-* ---- clock: a pulse of about 0.5 ns from the falling edge of clk ----
+* ---- clock: a pulse of about 0.4 ns at tt from the falling edge of clk ----
 * The comparator evaluates only inside this pulse and is reset at its end, so both its kick and
 * its reset act on in and ref in the low half of the reference, away from the rising edge at which
 * the detector and the pump drive vctrl.
@@ -21,7 +21,7 @@ Nrn1 rst ckb rm  vss nmos_lvt nfin=2 l=20n
 Nrn2 rm  ckd vss vss nmos_lvt nfin=2 l=20n
 
 * ---- input filters ----
-* The pair's channel charge comes and goes within the 0.5 ns pulse. Behind 10 ns filters, in and
+* The pair's channel charge comes and goes within the 0.4 ns pulse. Behind 10 ns filters, in and
 * ref see only about a twentieth of it, and the pair's gates see the rest in common mode.
 Rfin in  gin  {trk_cmp_rf*rfac}
 Cfin gin vss  {trk_cmp_cf*cfac}

@@ -56,14 +56,15 @@ set reg_in [get_ports {addr_i[*] wdata_i[*] we_i strap_n_i[*] strap_band_i[*] st
 set_input_delay -clock ref_clk -max [expr {0.30 * $ref_period}] $reg_in
 set_input_delay -clock ref_clk -min [expr {0.05 * $ref_period}] $reg_in
 
-# gray_i (mon_counter, prescaler rate) and el_i (el_sampler) are asynchronous to ref: each
-# goes into a two-flop synchroniser (u_cnt_front.u_gray_sync, u_el_sync). No setup or hold
+# gray_i (mon_counter, prescaler rate), el_i (el_sampler) and trk_hi_i, trk_lo_i (the tracking
+# comparators, clocked by the buffered reference) are asynchronous to ref: each goes into a
+# two-flop synchroniser (u_cnt_front.u_gray_sync, u_el_sync, u_trk.u_cmp_sync). No setup or hold
 # check is real there, but the wire to the first stage keeps a bound: the five Gray bits must
 # reach their flops within one Gray step of each other, or a sample reads a code that was
 # never counted. The prescaler's top rate (18.3 GHz / 4) gives a step of at least 218 ps;
 # 150 ps from pin to first flop bounds the skew well inside it. The input delay of 0 only
 # gives the bound a start; hold is not checked (false path).
-set async_in [get_ports {gray_i[*] el_i}]
+set async_in [get_ports {gray_i[*] el_i trk_hi_i trk_lo_i}]
 set_input_delay -clock ref_clk 0.0 $async_in
 set_max_delay 150.0 -ignore_clock_latency -from $async_in
 set_false_path -hold -from $async_in
@@ -80,12 +81,12 @@ set_false_path -from [get_ports rst_ni]
 # (wire and its setup), as for the inputs.
 set_output_delay -clock ref_clk -max [expr {0.30 * $ref_period}] [get_ports {rdata_o[*]}]
 set_output_delay -clock ref_clk -min 0.0 [get_ports {rdata_o[*]}]
-# Analog controls and flags from the ref domain (band, trim, p, s, force_en, fsel, pump_en,
+# Analog controls and flags from the ref domain (band, trim, ftrim, p, s, force_en, fsel, pump_en,
 # div_rst, lock, lol, dead_ref, cal_fail): settled 20% of the reference period before the
 # next edge, the budget of the wire to the analog block and its input stage (the analog
 # blocks take a new code over many cycles; the sequencer waits at least 4 after each change).
 # dead_ref_o, and the fb parts of lock_o and pump_en_o, come from the fb domain: against
 # ref_clk they are cut by the clock groups above (an asynchronous level into the analog).
-set ana_out [get_ports {band_o[*] trim_o[*] p_o[*] s_o[*] force_en_o fsel_o[*] pump_en_o div_rst_o lock_o lol_o dead_ref_o cal_fail_o}]
+set ana_out [get_ports {band_o[*] trim_o[*] ftrim_o[*] p_o[*] s_o[*] force_en_o fsel_o[*] pump_en_o div_rst_o lock_o lol_o dead_ref_o cal_fail_o}]
 set_output_delay -clock ref_clk -max [expr {0.20 * $ref_period}] $ana_out
 set_output_delay -clock ref_clk -min 0.0 $ana_out

@@ -30,6 +30,8 @@ LogicOut Logic::eval(const LogicIn& in) {
     t.strap_band_i = in.straps.band & 15u;
     t.strap_trim_i = in.straps.trim & 15u;
     t.strap_ovr_i = in.straps.ovr;
+    t.trk_hi_i = in.trk_hi;
+    t.trk_lo_i = in.trk_lo;
     t.eval();
     LogicOut o;
     o.band = t.band_o;
@@ -45,6 +47,7 @@ LogicOut Logic::eval(const LogicIn& in) {
     o.dead_ref = t.dead_ref_o;
     o.cal_fail = t.cal_fail_o;
     o.rdata = t.rdata_o;
+    o.ftrim = t.ftrim_o;
     return o;
 }
 

@@ -11,6 +11,7 @@ namespace balro {
 
 struct LogicIn {
     bool ref_clk = false, rst_n = false, fb = false, el = false, we = false;
+    bool trk_hi = false, trk_lo = false;  // tracking comparators: vctrl above vth, below vtl
     unsigned gray = 0, addr = 0, wdata = 0;
     Straps straps;
 };

@@ -32,6 +32,7 @@ struct LogicOut {
     bool pump_en = false, div_rst = true;
     bool lock = false, lol = false, dead_ref = false, cal_fail = false;
     unsigned rdata = 0;  // register read port at the address last set (read_reg)
+    unsigned ftrim = 64; // fine-trim code ft6..ft0 (64: the middle)
 };
 
 // The strap pins.

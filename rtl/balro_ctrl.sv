@@ -10,6 +10,7 @@
 //   lock_detect lock and sticky loss of lock, on 32-cycle counts from the loop's release
 //   monitor     MON_COUNT, MON_PHASE and the frequency flag (sliding 256-cycle sum)
 //   watchdog    stopped-reference detection in the fb domain: pump hold and dead_ref
+//   trk         the ring's fine trim ftrim, stepped from the two vctrl comparators in lock
 //   regs        the register block (map in balro_pkg)
 //
 // Outputs that must work with the reference stopped are not taken through ref-clocked
@@ -33,6 +34,8 @@ module balro_ctrl (
   input  logic [3:0]  strap_band_i,
   input  logic [3:0]  strap_trim_i,
   input  logic        strap_ovr_i,
+  input  logic        trk_hi_i,
+  input  logic        trk_lo_i,
   output logic [3:0]  band_o,
   output logic [3:0]  trim_o,
   output logic [2:0]  p_o,
@@ -45,6 +48,7 @@ module balro_ctrl (
   output logic        lol_o,
   output logic        dead_ref_o,
   output logic        cal_fail_o,
+  output logic [6:0]  ftrim_o,
   output logic [15:0] rdata_o
 );
 
@@ -79,6 +83,10 @@ module balro_ctrl (
   logic [3:0]  bs_log, kv_log;
   logic [2:0]  state;
   logic        lock, lol, dead_fb, dead_s, cal_fail, ferr, busy, relock;
+  logic [6:0]  trk_code;
+  logic        trk_en, trk_ovr, trk_sat, trk_clr;
+  logic [2:0]  trk_ramp;
+  logic [15:0] trk_period;
 
   regs u_regs (
     .clk_i        (ref_clk_i),
@@ -103,6 +111,8 @@ module balro_ctrl (
     .band_i       (band_o),
     .trim_i       (trim_o),
     .relock_i     (relock),
+    .ftrim_i      (ftrim_o),
+    .trk_sat_i    (trk_sat),
     .n_o          (n),
     .en_o         (en),
     .ovr_o        (ovr),
@@ -117,7 +127,12 @@ module balro_ctrl (
     .ferr_thr_o   (ferr_thr),
     .recal_o      (recal),
     .cal_wr_o     (cal_wr),
-    .lol_clr_o    (lol_clr)
+    .lol_clr_o    (lol_clr),
+    .trk_code_o   (trk_code),
+    .trk_en_o     (trk_en),
+    .trk_ovr_o    (trk_ovr),
+    .trk_ramp_o   (trk_ramp),
+    .trk_period_o (trk_period)
   );
 
   // Calibrating or acquiring (STATUS.busy).
@@ -181,7 +196,8 @@ module balro_ctrl (
     .mon_clr_o   (mon_clr),
     .cal_fail_o  (cal_fail),
     .ack_o       (ack),
-    .relock_o    (relock)
+    .relock_o    (relock),
+    .trk_clr_o   (trk_clr)
   );
 
   band_search u_band_search (
@@ -236,6 +252,24 @@ module balro_ctrl (
     .delta_i     (delta),
     .lock_o      (lock),
     .lol_o       (lol)
+  );
+
+  // ---- fine-trim tracking ----
+  trk u_trk (
+    .clk_i      (ref_clk_i),
+    .rst_ni     (rst_ref_n),
+    .trk_hi_i   (trk_hi_i),
+    .trk_lo_i   (trk_lo_i),
+    .run_i      ((state == SRun) && lock && !dead_s),
+    .hold_i     (dead_s),
+    .clr_i      (trk_clr),
+    .en_i       (trk_en),
+    .ovr_i      (trk_ovr),
+    .ovr_code_i (trk_code),
+    .ramp_i     (trk_ramp),
+    .period_i   (trk_period),
+    .code_o     (ftrim_o),
+    .sat_o      (trk_sat)
   );
 
   // ---- pins ----

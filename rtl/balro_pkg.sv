@@ -10,7 +10,8 @@
 //                [4] ferr (monitor frequency flag, as last evaluated), [5] ferr_seen (sticky;
 //                write 1 clears), [6] busy (calibrating or acquiring), [7] relock (sticky;
 //                write 1 clears: the sequencer re-acquired by itself after a loss of lock),
-//                [10:8] sequencer state (seq_state_e)
+//                [10:8] sequencer state (seq_state_e), [11] trk_sat (sticky; write 1 clears:
+//                the tracker asked for a step beyond code 0 or 127)
 //   2 MON_COUNT  prescaler count over the last 256 ref cycles (sliding, every 32 cycles);
 //                frequency = MON_COUNT * N * fref / (256 * P)
 //   3 MON_PHASE  early minus late over the last complete 256-cycle window (signed)
@@ -27,6 +28,13 @@
 //                [11:8] band-search settle after each band change, ref cycles (default 4)
 //  10 RELOCK     [7:0] re-acquisitions the sequencer started by itself since reset (saturates
 //                at 255); a write of any value clears it
+//  11 TRK        [6:0] fine-trim code (reads the code on the ftrim pins; a write sets the
+//                override code, default 64), [7] TRK_EN (default 1), [8] TRK_OVR (default 0:
+//                when 1 the pins carry the written code), [11:9] TRK_RAMP (log2 of the
+//                reference cycles over which a step is dithered from the old code to the
+//                new one; 0 = a raw step; default 4)
+//  12 TRK_PERIOD [15:0] least reference cycles between two tracking steps
+//                (default TrkPeriodDefault)
 // Until a register is first written it reads its default. Every flop resets to 0, which is
 // also the state a Verilated model powers up in (it sees no reset edge if rst_n starts low):
 // a default that is not 0 is a multiplexer on a 'written' flag that resets to 0.
@@ -50,6 +58,8 @@ package balro_pkg;
   localparam logic [AddrW-1:0] AddrSettle   = 4'd8;
   localparam logic [AddrW-1:0] AddrCalLen   = 4'd9;
   localparam logic [AddrW-1:0] AddrRelock   = 4'd10;
+  localparam logic [AddrW-1:0] AddrTrk      = 4'd11;
+  localparam logic [AddrW-1:0] AddrTrkPer   = 4'd12;
 
   // Division ratio N = 4P + S, limited to the specified 16..28.
   localparam logic [4:0] NMin = 5'd16;
@@ -98,6 +108,12 @@ package balro_pkg;
   localparam logic [11:0] RelockWait = 12'd256;
   localparam logic [11:0] AcqTimeout = 12'd512;
   localparam logic [11:0] HoldCycles = 12'd4095;
+
+  // Tracking defaults. The period is provisional until the model's temperature ramp sets it.
+  localparam logic        TrkEnDefault     = 1'b1;
+  localparam logic [2:0]  TrkRampDefault   = 3'd4;
+  localparam logic [6:0]  TrkCodeMid       = 7'd64;
+  localparam logic [15:0] TrkPeriodDefault = 16'd1024;
 
   // Identification: 'BA' for Balro, version 02 (calibration logic).
   localparam logic [DataW-1:0] IdValue = 16'hBA02;

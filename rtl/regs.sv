@@ -10,7 +10,7 @@
 // recal_o is high during a CTRL write (we_i, combinational, so the sequencer and lock_detect
 // act on the same edge that loads the new N) with RECAL = 1, with an N different from the one
 // in force, or with OVR going from 1 to 0: the sequencer then runs the cold start again. lol_clr_o and
-// the sticky ferr_seen and relock clear on a STATUS write with bit 1, 5 or 7 set.
+// the sticky ferr_seen, relock and trk_sat clear on a STATUS write with bit 1, 5, 7 or 11 set.
 // cal_wr_o is high during a write to TRIM_K, SETTLE or CAL_LEN (combinational, as recal_o):
 // the sequencer restarts a calibration whose counts it would corrupt.
 module regs (
@@ -39,6 +39,8 @@ module regs (
   input  logic [3:0]  band_i,
   input  logic [3:0]  trim_i,
   input  logic        relock_i,      // the sequencer started a re-acquisition
+  input  logic [6:0]  ftrim_i,       // fine-trim code on the pins
+  input  logic        trk_sat_i,     // the tracker asked for a step beyond 0 or 127
   // register contents
   output logic [4:0]  n_o,
   output logic        en_o,
@@ -54,7 +56,12 @@ module regs (
   output logic [15:0] ferr_thr_o,
   output logic        recal_o,
   output logic        cal_wr_o,
-  output logic        lol_clr_o
+  output logic        lol_clr_o,
+  output logic [6:0]  trk_code_o,    // TRK override code
+  output logic        trk_en_o,
+  output logic        trk_ovr_o,
+  output logic [2:0]  trk_ramp_o,
+  output logic [15:0] trk_period_o
 );
 
   import balro_pkg::*;
@@ -70,6 +77,10 @@ module regs (
   logic [3:0]  bs_settle_q;
   logic        lol_clr_q, ferr_seen_q, relock_seen_q;
   logic [7:0]  relock_cnt_q;
+  logic        trk_wr_q, trk_per_wr_q, trk_en_q, trk_ovr_q, trk_sat_q;
+  logic [6:0]  trk_code_q;
+  logic [2:0]  trk_ramp_q;
+  logic [15:0] trk_period_q;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -94,10 +105,21 @@ module regs (
       ferr_seen_q   <= 1'b0;
       relock_seen_q <= 1'b0;
       relock_cnt_q  <= '0;
+      trk_wr_q      <= 1'b0;
+      trk_per_wr_q  <= 1'b0;
+      trk_en_q      <= 1'b0;
+      trk_ovr_q     <= 1'b0;
+      trk_sat_q     <= 1'b0;
+      trk_code_q    <= '0;
+      trk_ramp_q    <= '0;
+      trk_period_q  <= '0;
     end else begin
       lol_clr_q <= 1'b0;
       if (ferr_i) begin
         ferr_seen_q <= 1'b1;
+      end
+      if (trk_sat_i) begin
+        trk_sat_q <= 1'b1;
       end
       if (relock_i) begin
         relock_seen_q <= 1'b1;
@@ -120,6 +142,9 @@ module regs (
             end
             if (wdata_i[7] && !relock_i) begin
               relock_seen_q <= 1'b0;
+            end
+            if (wdata_i[11] && !trk_sat_i) begin
+              trk_sat_q <= 1'b0;
             end
           end
           AddrFerrThr: begin
@@ -148,6 +173,17 @@ module regs (
           AddrRelock: begin
             relock_cnt_q <= relock_i ? 8'd1 : 8'd0;   // an attempt in the same cycle still counts
           end
+          AddrTrk: begin
+            trk_wr_q   <= 1'b1;
+            trk_code_q <= wdata_i[6:0];
+            trk_en_q   <= wdata_i[7];
+            trk_ovr_q  <= wdata_i[8];
+            trk_ramp_q <= wdata_i[11:9];
+          end
+          AddrTrkPer: begin
+            trk_per_wr_q <= 1'b1;
+            trk_period_q <= wdata_i;
+          end
           default: ; // read-only or unused: writes are ignored
         endcase
       end
@@ -172,12 +208,17 @@ module regs (
   assign cal_wr_o    = we_i && ((addr_i == AddrTrimK) || (addr_i == AddrSettle) ||
                                   (addr_i == AddrCalLen));
   assign lol_clr_o   = lol_clr_q;
+  assign trk_code_o   = trk_wr_q     ? trk_code_q   : TrkCodeMid;
+  assign trk_en_o     = trk_wr_q     ? trk_en_q     : TrkEnDefault;
+  assign trk_ovr_o    = trk_wr_q     && trk_ovr_q;
+  assign trk_ramp_o   = trk_wr_q     ? trk_ramp_q   : TrkRampDefault;
+  assign trk_period_o = trk_per_wr_q ? trk_period_q : TrkPeriodDefault;
 
   // Read port.
   always_comb begin
     unique case (addr_i)
       AddrCtrl:     rdata_o = {8'd0, ovr_o, 1'b0, en_o, n_o};
-      AddrStatus:   rdata_o = {5'd0, state_i, relock_seen_q, busy_i, ferr_seen_q, ferr_i,
+      AddrStatus:   rdata_o = {4'd0, trk_sat_q, state_i, relock_seen_q, busy_i, ferr_seen_q, ferr_i,
                                cal_fail_i, dead_ref_i, lol_i, lock_i};
       AddrMonCount: rdata_o = mon_count_i;
       AddrMonPhase: rdata_o = mon_phase_i;
@@ -188,7 +229,9 @@ module regs (
       AddrSettle:   rdata_o = {8'd0, settle_o};
       AddrCalLen:   rdata_o = {4'd0, bs_settle_o, kv_log_o, bs_log_o};
       AddrRelock:   rdata_o = {8'd0, relock_cnt_q};
-      default:      rdata_o = '0; // 11..15: unused
+      AddrTrk:      rdata_o = {4'd0, trk_ramp_o, trk_ovr_o, trk_en_o, ftrim_i};
+      AddrTrkPer:   rdata_o = trk_period_o;
+      default:      rdata_o = '0; // 13..15: unused
     endcase
   end
 

@@ -7,15 +7,15 @@
 
 RTL_SRCS   := rtl/balro_pkg.sv rtl/rst_sync.sv rtl/sync2.sv rtl/cnt_front.sv rtl/win_count.sv \
               rtl/band_search.sv rtl/trim_cal.sv rtl/lock_detect.sv rtl/monitor.sv \
-              rtl/watchdog.sv rtl/seq.sv rtl/regs.sv rtl/balro_ctrl.sv
+              rtl/watchdog.sv rtl/seq.sv rtl/trk.sv rtl/regs.sv rtl/balro_ctrl.sv
 COSIM_SRCS := $(RTL_SRCS) rtl/balro_cosim.sv
 COSIM_DIR  := build/cosim
 COSIM_SO   := $(COSIM_DIR)/balro_cosim.so
 
 # Port order that d_cosim sees (generated header of the Verilated top, ranges only);
 # bench/cosim_smoke.sp and the loop deck list their nodes in this order.
-COSIM_IN_ORDER  := loop_i,22,0) bus_i,20,0)
-COSIM_OUT_ORDER := loop_o,17,0) bus_o,19,0)
+COSIM_IN_ORDER  := loop_i,24,0) bus_i,20,0)
+COSIM_OUT_ORDER := loop_o,24,0) bus_o,19,0)
 
 .PHONY: cosim rtl-lint rtl-reset
 

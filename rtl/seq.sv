@@ -1,55 +1,4 @@
-// seq: start-up sequencer of balro_ctrl (architecture, section 3; review S1, R10).
-//
-// Cold start (OVR = 0), in ref cycles after the release of rst_n, at the defaults
-// (SETTLE = 120, band-search counts of 32 after a settle of 4, Kvco counts of 128); the
-// cycle each state is entered is what the logic bench prints (`steps` of its cold-start cases):
-//   step                                                           cycles   entered at
-//   ref-domain reset release (rst_sync, 2) and SInit's first cycle       1        1
-//   SInit: vctrl and vcp forced to vmid, pump off; wait max(SETTLE,16)
-//          (+2: timer compare, start)                                 122      123
-//   SBand: 5 counts of (4 settle + 1 start + 32 + 1 done) + choose     193      316
-//   SKvco: force vlo, SETTLE, count 128; force vhi, SETTLE, count 128
-//          (2 x (120 + 1 + 128 + 1)); trim 15 cycles; hand-over       517      833
-//   SAcq:  force vmid with the new band and trim, wait SETTLE          121      954
-//   SRun:  force off, pump on (the release); lock after three good
-//          32-cycle counts from here: 96 + 32 for every count the
-//          acquisition spoils                                  96 + 32 k  1050 + 32 k
-// In general the release comes 4 * SETTLE + 474 cycles after rst_n, so lock within 1250
-// cycles (5 us) leaves (1250 - 1050) / 32 = 6 spoiled counts at SETTLE = 120, and allows
-// SETTLE up to 162 with one spoiled count. Every wait after a force step is SETTLE (S1).
-//
-// OVR = 1 (strap_ovr_i or CTRL.OVR): no calibration. The sequencer goes straight to SRun;
-// balro_ctrl masks force_en and opens pump_en from the release of rst_n on, so the pump is on
-// from the first comparison.
-//
-// Events: recal_i (CTRL write: RECAL, a new N, OVR cleared) restarts the cold start at SInit
-// (or, under OVR, restarts lock detection). A write to TRIM_K, SETTLE or CAL_LEN during the
-// band search or the Kvco step (cal_wr_i) restarts it too, so that every count and the trim
-// use the values written (design review M3); in any other state the value is read when next
-// needed. A dead reference (dead_i, the watchdog's flag through the ref domain's
-// synchroniser, seen when the reference runs again) is acknowledged (ack_o, held while dead_i
-// stands) and the loop re-acquires: SAcq from SRun or SAcq (the band and trim stand), SInit
-// from a calibration step (its counts spanned the dead time).
-// A failed calibration (cal_fail) still goes on to SAcq and SRun with the band and trim found:
-// the loop tries, and lock stays clear if the frequency is out of its reach.
-//
-// Loss of lock in SRun (OVR = 0) starts a re-acquisition when lock has not come back within
-// RelockWait cycles. The first two attempts take SAcq with the band and trim standing: a
-// reference phase or frequency step, a supply kick or a slip leaves the band right, and SAcq
-// relocks in SETTLE + 97 + 32 k cycles where a cold start needs 4 SETTLE + 570 + 32 k.
-// An attempt fails when it has not locked AcqTimeout cycles after its release, or loses lock
-// again before holding it for HoldCycles. The third attempt is a cold start, since two failed
-// ones mean the band or trim no longer fits (vctrl drifted out of the pump's window with
-// temperature, M2). After that the sequencer stays in SRun without acting, lol and relock
-// standing, until lock holds HoldCycles on its own or the host starts a cold start: at most
-// three attempts follow a lock. Every attempt pulses relock_o (STATUS.relock, the RELOCK
-// count). While EN = 0 the host has opened the loop, so the wait is held at its start.
-// A dead reference keeps its own path above and is not counted. While locked the sequencer
-// only watches for the loss; a tracking path that steps a fine trim while locked would act
-// in SRun beside it.
-//
-// Every output is a flop, and every flop resets to 0, which is SInit: force on (force_off_q
-// = 0), fsel vmid, pump off, band and trim from the register defaults.
+// seq: start-up sequencer, calibration hand-over and re-acquisition of balro_ctrl.
 module seq (
   input  logic        clk_i,
   input  logic        rst_ni,
@@ -78,7 +27,8 @@ module seq (
   output logic        mon_clr_o,
   output logic        cal_fail_o,
   output logic        ack_o,
-  output logic        relock_o
+  output logic        relock_o,
+  output logic        trk_clr_o     // fine-trim code to its middle
 );
 
   import balro_pkg::*;
@@ -88,7 +38,7 @@ module seq (
   logic       force_off_q, pump_q, band_sel_q, trim_sel_q;
   logic [1:0] fsel_q;
   logic       bs_start_q, tc_start_q, ld_clr_q, mon_clr_q;
-  logic       arm_q, fail_q, ack_q;
+  logic       arm_q, fail_q, ack_q, trk_clr_q;
 
   // Re-acquisition
   logic        lock_q;      // lock_i a cycle ago
@@ -128,12 +78,14 @@ module seq (
       wait_q      <= '0;
       tries_q     <= '0;
       relock_q    <= 1'b0;
+      trk_clr_q   <= 1'b0;
     end else begin
       bs_start_q <= 1'b0;
       tc_start_q <= 1'b0;
       ld_clr_q   <= 1'b0;
       mon_clr_q  <= 1'b0;
       relock_q   <= 1'b0;
+      trk_clr_q  <= 1'b0;
       ack_q      <= dead_i;
       lock_q     <= lock_i;
       timer_q    <= timer_q + 8'd1;
@@ -161,6 +113,7 @@ module seq (
         watch_q     <= 1'b0;
         attempt_q   <= 1'b0;
         tries_q     <= '0;
+        trk_clr_q   <= recal_i || state_q != SRun;
       end else if (recal_i || (dead_event && state_q != SRun && state_q != SAcq) ||
                    (cal_wr_i && (state_q == SBand || state_q == SKvco))) begin
         // Cold start again (new N, RECAL, OVR cleared, or a dead reference or a calibration
@@ -174,6 +127,7 @@ module seq (
         fail_q      <= 1'b0;
         arm_q       <= 1'b0;
         watch_q     <= 1'b0;
+        trk_clr_q   <= 1'b1;
         if (recal_i) begin
           attempt_q <= 1'b0;
           tries_q   <= '0;
@@ -191,6 +145,7 @@ module seq (
                    tries_q != 2'd3) begin
         // Re-acquire: SAcq twice, then a cold start.
         relock_q    <= 1'b1;
+        trk_clr_q   <= 1'b1;
         tries_q     <= tries_q + 2'd1;
         attempt_q   <= 1'b1;
         watch_q     <= 1'b0;
@@ -253,7 +208,10 @@ module seq (
               wait_q <= '0;
             end
           end
-          default: state_q <= SInit;
+          default: begin
+            state_q   <= SInit;
+            trk_clr_q <= 1'b1;
+          end
         endcase
       end
     end
@@ -274,5 +232,6 @@ module seq (
   assign cal_fail_o  = fail_q;
   assign ack_o       = ack_q;
   assign relock_o    = relock_q;
+  assign trk_clr_o   = trk_clr_q;
 
 endmodule

@@ -3,7 +3,8 @@
 //
 // rst_ni starts unknown and is then driven low (an asynchronous reset acts on its edge; a
 // reset that is low from time 0 would never be seen), held for 20 ns, and released. fb_i is
-// held still throughout (the divider's output under div_rst), gray_i and el_i at 0, the
+// held still throughout (the divider's output under div_rst), gray_i, el_i and the tracking
+// comparators at 0, the
 // register port idle. The reference either runs (250 MHz, +REF_RUNNING) or is stopped low.
 // At four instants (in reset; 2 ns, 40 ns and 400 ns after the release) every output bit is
 // checked, rdata_o at each of the 16 addresses; the test prints
@@ -22,12 +23,14 @@ module tb_reset;
   logic [4:0]  strap_n;
   logic [3:0]  strap_band, strap_trim;
   logic        strap_ovr;
+  logic        trk_hi, trk_lo;
 
   logic [3:0]  band, trim;
   logic [2:0]  p;
   logic [1:0]  s, fsel;
   logic        force_en, pump_en, div_rst, lock, lol, dead_ref, cal_fail;
   logic [15:0] rdata;
+  logic [6:0]  ftrim;
 
   balro_ctrl dut (
     .ref_clk_i    (ref_clk),
@@ -42,6 +45,8 @@ module tb_reset;
     .strap_band_i (strap_band),
     .strap_trim_i (strap_trim),
     .strap_ovr_i  (strap_ovr),
+    .trk_hi_i     (trk_hi),
+    .trk_lo_i     (trk_lo),
     .band_o       (band),
     .trim_o       (trim),
     .p_o          (p),
@@ -54,6 +59,7 @@ module tb_reset;
     .lol_o        (lol),
     .dead_ref_o   (dead_ref),
     .cal_fail_o   (cal_fail),
+    .ftrim_o      (ftrim),
     .rdata_o      (rdata)
   );
 
@@ -70,11 +76,11 @@ module tb_reset;
 
   // Unknown bits among the outputs other than rdata.
   function automatic int unknown_pins();
-    logic [21:0] v;
+    logic [28:0] v;
     int c;
-    v = {band, trim, p, s, force_en, fsel, pump_en, div_rst, lock, lol, dead_ref, cal_fail};
+    v = {ftrim, band, trim, p, s, force_en, fsel, pump_en, div_rst, lock, lol, dead_ref, cal_fail};
     c = 0;
-    for (int i = 0; i < 22; i++) begin
+    for (int i = 0; i < 29; i++) begin
       if (v[i] !== 1'b0 && v[i] !== 1'b1) c++;
     end
     return c;
@@ -116,6 +122,8 @@ module tb_reset;
     strap_band = selftest_x ? 4'bxxxx : 4'd8;
     strap_trim = 4'd8;
     strap_ovr = $test$plusargs("STRAP_OVR");
+    trk_hi = 1'b0;
+    trk_lo = 1'b0;
     #1000 rst_n = 1'b0;
     #19000 check("in_reset");
     rst_n = 1'b1;

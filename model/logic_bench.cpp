@@ -1,6 +1,8 @@
 // logic_bench.cpp: the self-checking bench of the control logic (rtl/balro_ctrl.sv, Verilated)
 // with its loops closed around the event-driven model (loop.h). Bench `logic` of the plan
 // (architecture section 4; review R4, R6, R10, R12, S2, S3, S4, M2, M3), run by bench/logic.
+// The tracking cases (trk_*) drive the logic alone (Direct), with the comparator levels set
+// by the case.
 //
 //   logic_bench --params CORNER=FILE [--params CORNER=FILE ...] [--note CORNER=TEXT ...]
 //               [--only NAME]
@@ -22,12 +24,15 @@
 #include <string>
 #include <vector>
 
+#include "logic.h"
 #include "loop.h"
 #include "params.h"
 #include "ring.h"
 
 namespace {
 
+using balro::Logic;
+using balro::LogicIn;
 using balro::Loop;
 using balro::LogicOut;
 using balro::Params;
@@ -36,10 +41,13 @@ using balro::Straps;
 
 // Register addresses and fields (rtl/balro_pkg.sv).
 constexpr unsigned kCtrl = 0, kStatus = 1, kMonCount = 2, kMonPhase = 3, kFerrThr = 4,
-                   kTrimK = 5, kBandTrim = 6, kId = 7, kSettle = 8, kCalLen = 9, kRelock = 10;
+                   kTrimK = 5, kBandTrim = 6, kId = 7, kSettle = 8, kCalLen = 9, kRelock = 10,
+                   kTrk = 11, kTrkPeriod = 12;
 constexpr unsigned kCtrlEn = 1u << 5, kCtrlRecal = 1u << 6, kCtrlOvr = 1u << 7;
 constexpr unsigned kStLol = 1u << 1, kStFerr = 1u << 4, kStFerrSeen = 1u << 5,
-                   kStRelock = 1u << 7;
+                   kStRelock = 1u << 7, kStTrkSat = 1u << 11;
+constexpr unsigned kTrkEn = 1u << 7, kTrkOvr = 1u << 8, kTrkRampShift = 9;
+constexpr unsigned kTrkMid = 64, kTrkPeriodDefault = 1024, kTrkRampDefault = 4;
 constexpr unsigned kIdValue = 0xBA02, kTrimKDefault = 416, kSettleDefault = 120,
                    kFerrThrDefault = 328, kCalLenDefault = 0x0475;
 enum SeqState : unsigned { kSInit = 0, kSBand = 1, kSKvco = 2, kSAcq = 3, kSRun = 4 };
@@ -187,6 +195,83 @@ std::string steps_text(const ColdStart& c) {
     return s;
 }
 
+// ---- the logic alone --------------------------------------------------------------------
+
+// balro_ctrl driven directly, one reference cycle at a time, for the tracking cases: fb at the
+// reference's rate, a prescaler count of `pulses` a cycle (P: a locked ring) and the two
+// comparator levels as the case sets them. With the reference dead only fb runs.
+class Direct {
+public:
+    explicit Direct(Straps s) : pulses_(s.n / 4) { in_.straps = s; }
+
+    void release() {
+        for (long k = 0; k < kResetCycles; ++k) cycle();
+        in_.rst_n = true;
+    }
+
+    void cycle() {
+        if (ref_alive_) {
+            in_.ref_clk = true;
+            eval();
+        }
+        in_.fb = true;
+        eval();
+        if (ref_alive_) {
+            in_.ref_clk = false;
+            eval();
+        }
+        count_ = (count_ + pulses_) & 31u;
+        in_.gray = count_ ^ (count_ >> 1);
+        in_.fb = false;
+        in_.we = false;
+        eval();
+        ++cycles_;
+    }
+
+    void write(unsigned addr, unsigned data) {
+        in_.we = true;
+        in_.addr = addr;
+        in_.wdata = data;
+        cycle();
+    }
+
+    unsigned read(unsigned addr) {
+        in_.addr = addr;
+        eval();
+        return out_.rdata;
+    }
+
+    // Cycles to lock, or -1 after max_cycles.
+    long run_until_lock(long max_cycles) {
+        for (long k = 1; k <= max_cycles; ++k) {
+            cycle();
+            if (out_.lock) return k;
+        }
+        return -1;
+    }
+
+    void set_cmp(bool hi, bool lo) {
+        in_.trk_hi = hi;
+        in_.trk_lo = lo;
+    }
+    void set_pulses(unsigned p) { pulses_ = p; }
+    void set_ref_alive(bool alive) { ref_alive_ = alive; }
+    unsigned state() { return (read(kStatus) >> 8) & 7u; }
+    unsigned code() const { return out_.ftrim; }
+    const LogicOut& out() const { return out_; }
+    long cycles() const { return cycles_; }
+
+private:
+    void eval() { out_ = logic_.eval(in_); }
+
+    Logic logic_;
+    LogicIn in_;
+    LogicOut out_;
+    unsigned count_ = 0, pulses_;
+    bool ref_alive_ = true;
+    long cycles_ = 0;
+};
+
 // ---- the bench --------------------------------------------------------------------------
 
 class Bench {
@@ -226,6 +311,16 @@ public:
         guard("ref_steps_no_relock", m, [&] { case_ref_steps(m); });
         guard("relock_storm_bound", m, [&] { case_relock_bound(m); });
         guard("no_relock_with_en_off", m, [&] { case_en_off(m); });
+        guard("trk_saturate_top", m, [&] { case_trk_saturate(m, true); });
+        guard("trk_saturate_bottom", m, [&] { case_trk_saturate(m, false); });
+        guard("trk_override", m, [&] { case_trk_override(m); });
+        guard("trk_disable", m, [&] { case_trk_disable(m); });
+        guard("trk_mid_after_cold_start", m, [&] { case_trk_cold_start(m); });
+        guard("trk_mid_after_relock", m, [&] { case_trk_relock(m); });
+        guard("trk_dead_ref_freeze", m, [&] { case_trk_dead_ref(m); });
+        guard("trk_period_write", m, [&] { case_trk_period_write(m); });
+        guard("trk_step_rate", m, [&] { case_trk_step_rate(m); });
+        guard("trk_ramp_dither", m, [&] { case_trk_ramp(m); });
         int fails = 0;
         for (const Result& r : results_) fails += r.pass ? 0 : 1;
         std::printf("bench_cases = %zu\n", results_.size());
@@ -1173,7 +1268,10 @@ private:
         expect("CAL_LEN default", L.read_reg(kCalLen), kCalLenDefault);
         expect("RELOCK default", L.read_reg(kRelock), 0);
         expect("STATUS.relock default", L.read_reg(kStatus) & kStRelock, 0);
-        expect("unused 12", L.read_reg(12), 0);
+        expect("TRK default", L.read_reg(kTrk), kTrkMid | kTrkEn | (kTrkRampDefault << kTrkRampShift));
+        expect("TRK_PERIOD default", L.read_reg(kTrkPeriod), kTrkPeriodDefault);
+        expect("STATUS.trk_sat default", L.read_reg(kStatus) & kStTrkSat, 0);
+        expect("unused 13", L.read_reg(13), 0);
         L.write_reg(kId, 0);
         expect("ID after a write", L.read_reg(kId), kIdValue);
         L.write_reg(kTrimK, 600);
@@ -1215,6 +1313,414 @@ private:
         for (const std::string& b : bad) d += " [" + b + "]";
         if (bad.empty()) d += "defaults, write/read, read-only ID, N clamp and P/S, OVR with BAND_TRIM, EN, RECAL)";
         report(name, c, bad.empty(), d, false);
+    }
+
+    // ---- fine-trim tracking (the logic driven directly) ----
+
+    // A loop in lock at N = 28 with the comparators quiet; under strap OVR the sequencer is in
+    // SRun from the release. False (reported) when lock does not come.
+    bool trk_locked(Direct& d, const std::string& name, const Corner& c, long max_cycles = 600) {
+        d.release();
+        if (d.run_until_lock(max_cycles) < 0) {
+            report(name, c, false, "the logic did not lock on a count of exactly P a cycle", false);
+            return false;
+        }
+        return true;
+    }
+
+    static unsigned trk_word(unsigned code, bool en, bool ovr, unsigned ramp) {
+        return (code & 127u) | (en ? kTrkEn : 0u) | (ovr ? kTrkOvr : 0u) | (ramp << kTrkRampShift);
+    }
+
+    // One comparator held: the code walks one step a period to its end, never past it, and
+    // STATUS.trk_sat rises only when a step beyond the end is asked. A STATUS write of bit 11
+    // clears it, and the comparator still asking sets it again.
+    void case_trk_saturate(const Corner& c, bool top) {
+        const std::string name = top ? "trk_saturate_top" : "trk_saturate_bottom";
+        if (!wanted(name)) return;
+        const unsigned period = 8, end = top ? 127u : 0u;
+        Direct d(Straps{28, 8, 8, true});
+        if (!trk_locked(d, name, c)) return;
+        d.write(kTrkPeriod, period);
+        d.write(kTrk, trk_word(kTrkMid, true, false, 0));
+        d.set_cmp(top, !top);
+        unsigned last = d.code();
+        long last_step = -1, min_gap = 1L << 30, at_end = -1, sat_at = -1;
+        int bad_steps = 0;
+        const long span = 64 * period + 100;
+        for (long k = 1; k <= span; ++k) {
+            d.cycle();
+            const unsigned code = d.code();
+            if (code != last) {
+                if (code != (top ? last + 1 : last - 1)) ++bad_steps;
+                if (last_step >= 0) min_gap = std::min(min_gap, k - last_step);
+                last_step = k;
+                last = code;
+                if (code == end && at_end < 0) at_end = k;
+            }
+            if (sat_at < 0 && (d.read(kStatus) & kStTrkSat)) sat_at = k;
+        }
+        d.set_cmp(false, false);
+        for (int k = 0; k < 3; ++k) d.cycle();  // through the synchroniser
+        d.write(kStatus, kStTrkSat);
+        d.cycle();
+        const bool cleared = !(d.read(kStatus) & kStTrkSat);
+        d.set_cmp(top, !top);
+        long again = -1;
+        for (long k = 1; k <= 4 * static_cast<long>(period) && again < 0; ++k) {
+            d.cycle();
+            if (d.read(kStatus) & kStTrkSat) again = k;
+        }
+        const bool pass = last == end && bad_steps == 0 && min_gap >= static_cast<long>(period) &&
+                          at_end > 0 && sat_at > at_end && cleared && again > 0 && d.code() == end;
+        report(name, c, pass,
+               "code " + std::to_string(kTrkMid) + " to " + std::to_string(last) + " (end " +
+                   std::to_string(end) + "), steps other than one code " + std::to_string(bad_steps) +
+                   ", least gap " + std::to_string(min_gap) + " cycles (TRK_PERIOD " +
+                   std::to_string(period) + "), end reached at cycle " + std::to_string(at_end) +
+                   ", trk_sat at " + std::to_string(sat_at) + ", cleared by a write " +
+                   std::to_string(cleared) + ", set again after " + std::to_string(again) + " cycles",
+               false);
+    }
+
+    // TRK_OVR puts the written code on the pins and holds it against a comparator; cleared,
+    // the tracker resumes from the written code.
+    void case_trk_override(const Corner& c) {
+        const std::string name = "trk_override";
+        if (!wanted(name)) return;
+        Direct d(Straps{28, 8, 8, true});
+        if (!trk_locked(d, name, c)) return;
+        d.write(kTrkPeriod, 8);
+        d.write(kTrk, trk_word(20, true, true, 0));
+        d.cycle();
+        const unsigned pins = d.code(), reg = d.read(kTrk);
+        d.set_cmp(true, false);
+        bool held = true;
+        for (long k = 0; k < 200; ++k) {
+            d.cycle();
+            held = held && d.code() == 20;
+        }
+        d.write(kTrk, trk_word(20, true, false, 0));
+        long next = -1;
+        unsigned after = 0;
+        for (long k = 1; k <= 40 && next < 0; ++k) {
+            d.cycle();
+            if (d.code() != 20) {
+                next = k;
+                after = d.code();
+            }
+        }
+        const bool pass = pins == 20 && (reg & 127u) == 20 && (reg & kTrkOvr) && held && next > 0 &&
+                          after == 21;
+        report(name, c, pass,
+               "pins " + std::to_string(pins) + " and TRK[6:0] " + std::to_string(reg & 127u) +
+                   " after writing 20 with TRK_OVR, held over 200 cycles of trk_hi " +
+                   std::to_string(held) + "; TRK_OVR cleared: code " + std::to_string(after) + " after " +
+                   std::to_string(next) + " cycles",
+               false);
+    }
+
+    // TRK_EN = 0 holds the code against a comparator; set again, tracking resumes.
+    void case_trk_disable(const Corner& c) {
+        const std::string name = "trk_disable";
+        if (!wanted(name)) return;
+        Direct d(Straps{28, 8, 8, true});
+        if (!trk_locked(d, name, c)) return;
+        d.write(kTrkPeriod, 8);
+        d.write(kTrk, trk_word(kTrkMid, false, false, 0));
+        const unsigned reg = d.read(kTrk);
+        d.set_cmp(true, false);
+        bool held = true;
+        for (long k = 0; k < 400; ++k) {
+            d.cycle();
+            held = held && d.code() == kTrkMid;
+        }
+        d.set_cmp(false, true);
+        for (long k = 0; k < 400; ++k) {
+            d.cycle();
+            held = held && d.code() == kTrkMid;
+        }
+        d.write(kTrk, trk_word(kTrkMid, true, false, 0));
+        long next = -1;
+        for (long k = 1; k <= 40 && next < 0; ++k) {
+            d.cycle();
+            if (d.code() != kTrkMid) next = k;
+        }
+        const bool pass = !(reg & kTrkEn) && held && next > 0 && d.code() == kTrkMid - 1;
+        report(name, c, pass,
+               "TRK_EN read " + std::to_string((reg & kTrkEn) != 0) + ", code held at 64 over 400 cycles of " +
+                   "trk_hi and 400 of trk_lo " + std::to_string(held) + "; TRK_EN set: code " +
+                   std::to_string(d.code()) + " after " + std::to_string(next) + " cycles",
+               false);
+    }
+
+    // Steps the code of a locked loop (TRK_PERIOD 8, raw steps) up to `code` with trk_hi.
+    bool trk_step_to(Direct& d, unsigned code) {
+        d.write(kTrkPeriod, 8);
+        d.write(kTrk, trk_word(kTrkMid, true, false, 0));
+        d.set_cmp(true, false);
+        for (long k = 0; k < 20 * 8 && d.code() != code; ++k) d.cycle();
+        d.set_cmp(false, false);
+        return d.code() == code;
+    }
+
+    // The code reads 64 through a whole cold start with trk_hi held (no step before lock), is
+    // stepped up in lock, and returns to 64 within two cycles of a RECAL, staying there until
+    // the next lock.
+    void case_trk_cold_start(const Corner& c) {
+        const std::string name = "trk_mid_after_cold_start";
+        if (!wanted(name)) return;
+        Direct d(Straps{28, 8, 8, false});
+        d.release();
+        d.set_cmp(true, false);
+        bool mid = true;
+        long lock1 = -1;
+        for (long k = 1; k <= 3 * kColdStartCycles && lock1 < 0; ++k) {
+            d.cycle();
+            mid = mid && d.code() == kTrkMid;
+            if (d.out().lock) lock1 = k;
+        }
+        if (lock1 < 0) {
+            report(name, c, false, "the logic's first cold start did not lock", false);
+            return;
+        }
+        const bool stepped = trk_step_to(d, 72);
+        d.set_cmp(true, false);
+        d.write(kCtrl, 28u | kCtrlEn | kCtrlRecal);
+        long back = -1, lock2 = -1;
+        bool held = true, init_seen = false;
+        for (long k = 1; k <= 3 * kColdStartCycles && lock2 < 0; ++k) {
+            d.cycle();
+            init_seen = init_seen || d.state() == kSInit;
+            if (back < 0 && d.code() == kTrkMid) back = k;
+            if (back >= 0 && d.code() != kTrkMid) held = false;
+            if (d.out().lock) lock2 = k;
+        }
+        const bool pass = mid && stepped && init_seen && back > 0 && back <= 2 && held && lock2 > 0;
+        report(name, c, pass,
+               "code 64 through the cold start from reset with trk_hi held " + std::to_string(mid) +
+                   " (lock at cycle " + std::to_string(lock1) + "), stepped to 72 " + std::to_string(stepped) +
+                   "; RECAL: SInit " + std::to_string(init_seen) + ", code 64 after " + std::to_string(back) +
+                   " cycles, held to the lock " + std::to_string(held) + " (lock " + std::to_string(lock2) +
+                   " cycles after the write)",
+               false);
+    }
+
+    // After a loss of lock that the sequencer answers with a re-acquisition, the code is 64
+    // within two cycles of SRun being left, and stays 64 until lock returns.
+    void case_trk_relock(const Corner& c) {
+        const std::string name = "trk_mid_after_relock";
+        if (!wanted(name)) return;
+        const unsigned p = 7;
+        Direct d(Straps{28, 8, 8, false});
+        if (!trk_locked(d, name, c, 3 * kColdStartCycles)) return;
+        const bool stepped = trk_step_to(d, 72);
+        d.set_pulses(p + 1);
+        long left = -1, back = -1, relock = -1;
+        bool held = true;
+        for (long k = 1; k <= 3000 && relock < 0; ++k) {
+            d.cycle();
+            if (left < 0 && d.state() != kSRun) {
+                left = k;
+                d.set_pulses(p);
+            }
+            if (left >= 0) {
+                if (back < 0 && d.code() == kTrkMid) back = k - left;
+                if (back >= 0 && d.code() != kTrkMid) held = false;
+                if (d.out().lock) relock = k;
+            }
+        }
+        const unsigned count = d.read(kRelock);
+        const bool pass = stepped && left > 0 && back >= 0 && back <= 2 && held && relock > 0 && count == 1;
+        report(name, c, pass,
+               "stepped to 72 " + std::to_string(stepped) + ", ring fast by one pulse a cycle: SRun left at cycle " +
+                   std::to_string(left) + ", code 64 " + std::to_string(back) + " cycles later, held to the lock " +
+                   std::to_string(held) + " (lock at cycle " + std::to_string(relock) + "), RELOCK " +
+                   std::to_string(count),
+               false);
+    }
+
+    // The reference stops for 100 cycles in lock with trk_hi held: dead_ref rises, and the code
+    // stays exactly where it was through the dead time and the re-acquisition, until lock.
+    void case_trk_dead_ref(const Corner& c) {
+        const std::string name = "trk_dead_ref_freeze";
+        if (!wanted(name)) return;
+        Direct d(Straps{28, 8, 8, false});
+        if (!trk_locked(d, name, c, 3 * kColdStartCycles)) return;
+        const bool stepped = trk_step_to(d, 72);
+        d.set_cmp(true, false);
+        d.set_ref_alive(false);
+        bool dead_seen = false, held = true;
+        for (long k = 0; k < 100; ++k) {
+            d.cycle();
+            dead_seen = dead_seen || d.out().dead_ref;
+            held = held && d.code() == 72;
+        }
+        d.set_ref_alive(true);
+        std::string states;
+        unsigned last = 99;
+        long relock = -1;
+        for (long k = 1; k <= 2000 && relock < 0; ++k) {
+            d.cycle();
+            const unsigned st = d.state();
+            if (st != last) states += (states.empty() ? "" : " ") + std::to_string(st);
+            last = st;
+            held = held && d.code() == 72;
+            if (d.out().lock && !d.out().dead_ref && st == kSRun) relock = k;
+        }
+        const bool pass = stepped && dead_seen && held && relock > 0 && states.find('0') == std::string::npos;
+        report(name, c, pass,
+               "stepped to 72 " + std::to_string(stepped) + ", dead_ref seen " + std::to_string(dead_seen) +
+                   ", code held at 72 through 100 dead cycles and the re-acquisition " + std::to_string(held) +
+                   " (states " + states + ", lock " + std::to_string(relock) + " cycles after the reference returned)",
+               false);
+    }
+
+    // Cycles at which the code on the pins changed while a comparator is held (raw steps).
+    std::vector<long> trk_steps(Direct& d, long span) {
+        std::vector<long> at;
+        unsigned last = d.code();
+        for (long k = 1; k <= span; ++k) {
+            d.cycle();
+            if (d.code() != last) at.push_back(d.cycles());
+            last = d.code();
+        }
+        return at;
+    }
+
+    // A TRK_PERIOD write reads back and sets the spacing of steps exactly: 100, then 300.
+    void case_trk_period_write(const Corner& c) {
+        const std::string name = "trk_period_write";
+        if (!wanted(name)) return;
+        Direct d(Straps{28, 8, 8, true});
+        if (!trk_locked(d, name, c)) return;
+        d.write(kTrk, trk_word(kTrkMid, true, false, 0));
+        std::string gaps;
+        bool ok = true;
+        unsigned read_back[2] = {0, 0};
+        const unsigned periods[2] = {100, 300};
+        for (int i = 0; i < 2; ++i) {
+            d.write(kTrkPeriod, periods[i]);
+            read_back[i] = d.read(kTrkPeriod);
+            d.set_cmp(true, false);
+            const std::vector<long> at = trk_steps(d, 5 * periods[i] + 20);
+            d.set_cmp(false, false);
+            ok = ok && read_back[i] == periods[i] && at.size() >= 4;
+            gaps += (i ? "; " : "") + std::string("TRK_PERIOD ") + std::to_string(periods[i]) + " (read " +
+                    std::to_string(read_back[i]) + "): gaps";
+            for (std::size_t j = 1; j < at.size(); ++j) {
+                gaps += " " + std::to_string(at[j] - at[j - 1]);
+                ok = ok && at[j] - at[j - 1] == static_cast<long>(periods[i]);
+            }
+        }
+        report(name, c, ok, gaps, false);
+    }
+
+    // Step rate at the defaults (TRK_PERIOD 1024, TRK_RAMP 4) under comparators that toggle at
+    // random (seeded) every cycle: a step is the first code change after the pins held still for
+    // the whole ramp, no two steps are nearer than 1024 cycles, and every settled code differs
+    // from the one before by exactly one.
+    void case_trk_step_rate(const Corner& c) {
+        const std::string name = "trk_step_rate";
+        if (!wanted(name)) return;
+        const long ramp = 1L << kTrkRampDefault;
+        Direct d(Straps{28, 8, 8, true});
+        if (!trk_locked(d, name, c)) return;
+        unsigned long long seed = 21;
+        auto draw = [&seed] {
+            seed = seed * 6364136223846793005ULL + 1442695040888963407ULL;
+            return static_cast<double>(seed >> 11) / 9007199254740992.0;
+        };
+        unsigned last = d.code(), settled = d.code();
+        long still = 1L << 20, prev_step = -1, min_gap = 1L << 30;
+        int steps = 0, bad = 0;
+        for (long k = 1; k <= 30 * static_cast<long>(kTrkPeriodDefault); ++k) {
+            const double r = draw();
+            d.set_cmp(r < 0.2, r > 0.8);
+            d.cycle();
+            const unsigned code = d.code();
+            if (code != last) {
+                if (still >= ramp) {
+                    if (prev_step >= 0) min_gap = std::min(min_gap, k - prev_step);
+                    prev_step = k;
+                    ++steps;
+                }
+                still = 0;
+            } else {
+                ++still;
+                if (still == ramp + 1) {
+                    if (code != settled && code + 1 != settled && code != settled + 1) ++bad;
+                    settled = code;
+                }
+            }
+            last = code;
+        }
+        const bool pass = steps >= 20 && min_gap >= static_cast<long>(kTrkPeriodDefault) && bad == 0;
+        report(name, c, pass,
+               std::to_string(steps) + " steps in " + std::to_string(30 * kTrkPeriodDefault) +
+                   " cycles, least gap " + std::to_string(min_gap) + " cycles (TRK_PERIOD " +
+                   std::to_string(kTrkPeriodDefault) + "), settled codes that moved by more than one " +
+                   std::to_string(bad) + ", code now " + std::to_string(d.code()),
+               false);
+    }
+
+    // One step at TRK_RAMP = 0, 2, 4 and 7 from a trk_hi pulse of one cycle (TRK_PERIOD 0).
+    // The decision comes at the third edge (two synchroniser flops). A raw step is on the pins
+    // from that edge; a ramp of L = 2^TRK_RAMP cycles follows it, carrying the new code in
+    // floor((L + 1) / 2) of them, more in its second half than in its first, and on its last
+    // cycle and every cycle after.
+    void case_trk_ramp(const Corner& c) {
+        const std::string name = "trk_ramp_dither";
+        if (!wanted(name)) return;
+        std::string each;
+        bool ok = true;
+        for (unsigned ramp : {0u, 2u, 4u, 7u}) {
+            Direct d(Straps{28, 8, 8, true});
+            if (!trk_locked(d, name, c)) return;
+            d.write(kTrkPeriod, 0);
+            d.write(kTrk, trk_word(kTrkMid, true, false, ramp));
+            d.set_cmp(true, false);
+            d.cycle();
+            d.set_cmp(false, false);
+            d.cycle();
+            const unsigned before = d.code();
+            d.cycle();
+            const unsigned at_decision = d.code();
+            const long len = 1L << ramp;
+            long on = 0, on_first = 0, on_second = 0;
+            bool last_new = false, stray = false;
+            for (long k = 0; k < len && ramp > 0; ++k) {
+                d.cycle();
+                const unsigned code = d.code();
+                stray = stray || (code != kTrkMid && code != kTrkMid + 1);
+                if (code == kTrkMid + 1) {
+                    ++on;
+                    (k < len / 2 ? on_first : on_second)++;
+                }
+                last_new = code == kTrkMid + 1;
+            }
+            bool settled = true;
+            for (long k = 0; k < 50; ++k) {
+                d.cycle();
+                settled = settled && d.code() == kTrkMid + 1;
+            }
+            bool good;
+            if (ramp == 0) {
+                good = before == kTrkMid && at_decision == kTrkMid + 1 && settled;
+            } else {
+                good = before == kTrkMid && at_decision == kTrkMid && !stray && last_new &&
+                       on == (len + 1) / 2 && on_second > on_first && settled;
+            }
+            ok = ok && good;
+            each += (each.empty() ? "" : "; ") + std::string("TRK_RAMP ") + std::to_string(ramp) + ": ";
+            if (ramp == 0)
+                each += "code " + std::to_string(at_decision) + " at the decision";
+            else
+                each += "new code in " + std::to_string(on) + " of " + std::to_string(len) + " cycles (" +
+                        std::to_string(on_first) + " in the first half), on the last " + std::to_string(last_new);
+            each += ", settled " + std::to_string(settled);
+        }
+        report(name, c, ok, each, false);
     }
 };
 

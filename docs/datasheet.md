@@ -130,7 +130,7 @@ capacitors are ideal elements scaled by rfac and cfac (the kit has none).
 
 16-bit registers, 4-bit address. A write takes effect at the rising edge of ref with we_i high;
 a read is combinational. A register that has not been written since reset reads its default;
-writes to read-only or unused addresses are ignored; addresses 11 to 15 read 0. A write to
+writes to read-only or unused addresses are ignored; addresses 13 to 15 read 0. A write to
 TRIM_K, SETTLE or CAL_LEN while the band search or the Kvco count runs restarts the cold start,
 which then uses the value written, so a host that configures the part at boot gets its values in
 the first calibration. Written at any other time, the value is used when next needed (TRIM_K and
@@ -139,7 +139,7 @@ CAL_LEN at the next cold start, SETTLE also at the next acquisition).
 | addr | name | fields | reset value | access |
 |---|---|---|---|---|
 | 0 | CTRL | [4:0] N (16..28, clamped); [5] EN, loop enable (gates pump_en); [6] RECAL, write 1 to run the cold start again (reads 0); [7] OVR, no calibration: band and trim from BAND_TRIM, loop closed at once. A write that changes N, or clears OVR, also runs the cold start again | N = strap_n_i (clamped), EN = 1, OVR = strap_ovr_i | R/W ([6] W) |
-| 1 | STATUS | [0] lock; [1] lol (sticky, write 1 clears); [2] dead_ref; [3] cal_fail; [4] ferr (frequency flag as last evaluated); [5] ferr_seen (sticky, write 1 clears); [6] busy (calibrating or acquiring); [7] relock (sticky, write 1 clears: the sequencer re-acquired by itself after a loss of lock); [10:8] sequencer state (0 init, 1 band search, 2 Kvco count and trim, 3 acquire, 4 run) | 0x0040 (busy, state 0) while calibrating; under OVR the state is 4 from the first ref edge after the release | R ([1], [5], [7] W1C) |
+| 1 | STATUS | [0] lock; [1] lol (sticky, write 1 clears); [2] dead_ref; [3] cal_fail; [4] ferr (frequency flag as last evaluated); [5] ferr_seen (sticky, write 1 clears); [6] busy (calibrating or acquiring); [7] relock (sticky, write 1 clears: the sequencer re-acquired by itself after a loss of lock); [10:8] sequencer state (0 init, 1 band search, 2 Kvco count and trim, 3 acquire, 4 run); [11] trk_sat (sticky, write 1 clears: the tracker asked for a step beyond fine-trim code 0 or 127) | 0x0040 (busy, state 0) while calibrating; under OVR the state is 4 from the first ref edge after the release | R ([1], [5], [7], [11] W1C) |
 | 2 | MON_COUNT | [15:0] prescaler count over the last 256 reference cycles, a sliding sum updated every 32 cycles; f_out = MON_COUNT * N * fref / (256 * P) | 0 | R |
 | 3 | MON_PHASE | [15:0] early minus late over the last complete 256-cycle window, signed | 0 | R |
 | 4 | FERR_THRESH | [15:0] frequency flag threshold as a fraction of 256 P in units of 2^-16: flag when \|sum - 256 P\| * 2^16 > 256 P * FERR_THRESH | 328 (0x0148, 0.50%) | R/W |
@@ -149,10 +149,12 @@ CAL_LEN at the next cold start, SETTLE also at the next acquisition).
 | 8 | SETTLE | [7:0] wait after each force step, reference cycles | 120 (0x0078) | R/W |
 | 9 | CAL_LEN | [3:0] log2 of the band-search count length (4..6, clamped); [7:4] log2 of the Kvco count length (6..8, clamped); [11:8] band-search settle after each band change, cycles | 0x0475 (32-cycle counts, 128-cycle counts, 4 cycles) | R/W |
 | 10 | RELOCK | [7:0] re-acquisitions the sequencer started by itself since reset, saturating at 255; a write of any value clears it | 0 | R/W (write clears) |
+| 11 | TRK | [6:0] fine-trim code: a read gives the code on ft6..ft0, a write sets the override code; [7] TRK_EN, tracking enabled; [8] TRK_OVR, the pins carry the written code (the tracker resumes from it when TRK_OVR is cleared); [11:9] TRK_RAMP, log2 of the reference cycles over which one step is dithered from the old code to the new one (0: a raw step) | 0x08C0 (code 64, TRK_EN = 1, TRK_OVR = 0, TRK_RAMP = 4) | R/W |
+| 12 | TRK_PERIOD | [15:0] least reference cycles between two tracking steps, counted from lock | 1024 (0x0400, provisional) | R/W |
 
 ## 7. Calibration and lock sequence
 
-As written in the RTL (the sequencer's and the package's headers), at the register defaults
+As written in the RTL, at the register defaults
 (SETTLE = 120, band-search counts of 32 cycles after a settle of 4, Kvco counts of 128), counted
 in reference cycles (4 ns) from the release of rst_ni. The cycles at which the states are entered
 are those the logic bench prints for its cold-start cases (run CI-6952cbe: init 1, band 123, kvco 316,
@@ -172,8 +174,11 @@ The release comes 4 SETTLE + 474 cycles after reset (954 at the default), and th
 flag 96 cycles later (1050 cycles = 4.2 us); k is the number of 32-cycle counts that the
 acquisition spoils. A cold start at N = 28 took 4.33 us at ss in the model (1082 cycles: one
 spoiled count; section 8, cold_start). A failed calibration still goes on to acquire and run with
-the band and trim found. The sequencer's header gives the budget: lock within 1250 cycles (5 us)
-leaves 6 spoiled counts at SETTLE = 120.
+the band and trim found. Lock within 1250 cycles (5 us) leaves 6 spoiled counts at SETTLE = 120.
+
+The fine-trim code ftrim is 64 from reset. It is set to 64 again at the start of every cold start
+and every re-acquisition after a loss of lock (within two cycles of the event), so calibration and
+acquisition see the ring at its middle code. No step is taken before lock.
 Other events:
 - Loss of lock: in lock, a 32-cycle count off by more than 1, or the running sum past +-2, clears
   lock and sets lol (sticky). If lock has not come back 256 cycles later (the frequency flag has
@@ -192,6 +197,10 @@ Other events:
   'acquire' with the band and trim it had (from 'init' if it stopped during calibration).
 - Override (OVR = 1): no calibration; the pump is on from the release of rst_ni, band and trim
   from BAND_TRIM; lock detection runs.
+- Tracking: in run while locked and TRK_EN, the logic steps ftrim by one toward the window's middle
+  when a comparator reports vctrl past its tap (trk_hi, vctrl above vth: up; trk_lo, vctrl below
+  vtl: down), at most once every TRK_PERIOD cycles, each step dithered over 2^TRK_RAMP cycles. A
+  stopped reference freezes the code, and the re-acquisition that follows keeps it.
 - Monitor: armed at the first lock; the frequency flag compares the sliding 256-cycle sum with
   256 P every 32 cycles (threshold FERR_THRESH).
 

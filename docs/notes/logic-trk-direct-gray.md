@@ -15,5 +15,5 @@ logic differenced a count that was not the one the ring would give, and lock nev
 ## Fix
 The count is kept modulo 32 first and then turned into Gray code. With that, every tracking case
 locks (OVR strap: after about 100 cycles, cold start: at cycle 1050), and the ten cases pass in
-the logic bench run of 18:50 UTC (`signoff sim signoff/balro.toml logic --corner tt`, 43 cases,
+the logic bench run that ended at 18:46 UTC (`signoff sim signoff/balro.toml logic --corner tt`, 43 cases,
 0 failures).

@@ -18,9 +18,6 @@ module trk (
 
   import balro_pkg::*;
 
-  // Every code flop holds the code XOR 64, so that its reset value 0 is the middle code.
-  // A Verilated model powers up with every flop at 0 and may never see a reset edge.
-
   // ---- comparator synchronisers ----
   logic hi, lo;
   sync2 #(.Width(2)) u_cmp_sync (
@@ -31,7 +28,9 @@ module trk (
   );
 
   // ---- state ----
-  logic [6:0]  target_q, from_q, pin_q;   // code XOR 64
+  // Every code flop holds the code XOR 64, so that its reset value 0 is the middle code.
+  // A Verilated model powers up with every flop at 0 and may never see a reset edge.
+  logic [6:0]  target_q, from_q, pin_q;
   logic        active_q;
   logic [6:0]  phase_q, acc_q;
   logic [15:0] since_q;

@@ -47,7 +47,7 @@ constexpr unsigned kCtrlEn = 1u << 5, kCtrlRecal = 1u << 6, kCtrlOvr = 1u << 7;
 constexpr unsigned kStLol = 1u << 1, kStFerr = 1u << 4, kStFerrSeen = 1u << 5,
                    kStRelock = 1u << 7, kStTrkSat = 1u << 11;
 constexpr unsigned kTrkEn = 1u << 7, kTrkOvr = 1u << 8, kTrkRampShift = 9;
-constexpr unsigned kTrkMid = 64, kTrkPeriodDefault = 1024, kTrkRampDefault = 4;
+constexpr unsigned kTrkMid = 64, kTrkPeriodDefault = 1024, kTrkRampDefault = 7;
 constexpr unsigned kIdValue = 0xBA02, kTrimKDefault = 416, kSettleDefault = 120,
                    kFerrThrDefault = 328, kCalLenDefault = 0x0475;
 enum SeqState : unsigned { kSInit = 0, kSBand = 1, kSKvco = 2, kSAcq = 3, kSRun = 4 };
@@ -1616,7 +1616,7 @@ private:
         report(name, c, ok, gaps, false);
     }
 
-    // Step rate at the defaults (TRK_PERIOD 1024, TRK_RAMP 4) under comparators that toggle at
+    // Step rate at the defaults (TRK_PERIOD 1024, TRK_RAMP 7) under comparators that toggle at
     // random (seeded) every cycle: a step is the first code change after the pins held still for
     // the whole ramp, no two steps are nearer than 1024 cycles, and every settled code differs
     // from the one before by exactly one.

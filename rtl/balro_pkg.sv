@@ -109,9 +109,10 @@ package balro_pkg;
   localparam logic [11:0] AcqTimeout = 12'd512;
   localparam logic [11:0] HoldCycles = 12'd4095;
 
-  // Tracking defaults. The period is provisional until the model's temperature ramp sets it.
+  // Tracking defaults. The ramp of 128 cycles holds a step's phase error under 50 ps in the model with
+  // a stand-in g(code) (docs/notes/trk-step-phase-error.md); the period is provisional.
   localparam logic        TrkEnDefault     = 1'b1;
-  localparam logic [2:0]  TrkRampDefault   = 3'd4;
+  localparam logic [2:0]  TrkRampDefault   = 3'd7;
   localparam logic [6:0]  TrkCodeMid       = 7'd64;
   localparam logic [15:0] TrkPeriodDefault = 16'd1024;
 

@@ -149,7 +149,7 @@ CAL_LEN at the next cold start, SETTLE also at the next acquisition).
 | 8 | SETTLE | [7:0] wait after each force step, reference cycles | 120 (0x0078) | R/W |
 | 9 | CAL_LEN | [3:0] log2 of the band-search count length (4..6, clamped); [7:4] log2 of the Kvco count length (6..8, clamped); [11:8] band-search settle after each band change, cycles | 0x0475 (32-cycle counts, 128-cycle counts, 4 cycles) | R/W |
 | 10 | RELOCK | [7:0] re-acquisitions the sequencer started by itself since reset, saturating at 255; a write of any value clears it | 0 | R/W (write clears) |
-| 11 | TRK | [6:0] fine-trim code: a read gives the code on ft6..ft0, a write sets the override code; [7] TRK_EN, tracking enabled; [8] TRK_OVR, the pins carry the written code (the tracker resumes from it when TRK_OVR is cleared); [11:9] TRK_RAMP, log2 of the reference cycles over which one step is dithered from the old code to the new one (0: a raw step) | 0x08C0 (code 64, TRK_EN = 1, TRK_OVR = 0, TRK_RAMP = 4) | R/W |
+| 11 | TRK | [6:0] fine-trim code: a read gives the code on ft6..ft0, a write sets the override code; [7] TRK_EN, tracking enabled; [8] TRK_OVR, the pins carry the written code (the tracker resumes from it when TRK_OVR is cleared); [11:9] TRK_RAMP, log2 of the reference cycles over which one step is dithered from the old code to the new one (0: a raw step) | 0x0EC0 (code 64, TRK_EN = 1, TRK_OVR = 0, TRK_RAMP = 7) | R/W |
 | 12 | TRK_PERIOD | [15:0] least reference cycles between two tracking steps, counted from lock | 1024 (0x0400, provisional) | R/W |
 
 ## 7. Calibration and lock sequence

@@ -257,7 +257,7 @@ to 07:27 UTC, schematic DC) and the osc runs named:
 - Kvco at the loop's frequencies: with the filter, the ring's small-signal gain at 7 MHz and in
   the Kvco count is about 0.7 of its DC gain, and the trim would sit at the top of its range. The
   trim's range (or Iu) has to grow, or the filter goes and the lever's noise (five times
-  today's) comes back. The lead decides.
+  today's) comes back. The design review dropped the lever instead (below).
 - Start-up: after power-up or a reset of vtrk the filter needs 0.4 to 0.6 ms, and the band
   calibration starts 0.5 us after trk_rst falls. A switch across each resistor during trk_rst,
   or a calibration that waits, is needed before the blocks are wired.

@@ -2,7 +2,8 @@
 # Run from the project root. Sign-off itself is the machine's `signoff` command.
 #   make all                  balro_meas, the d_cosim logic library, the model and the logic bench
 #   make test                 the tests: balro_meas and the model against cases of known answer,
-#                             and the logic's lint (Verilator -Wall)
+#                             the logic's lint (Verilator -Wall) and the plot scripts
+#   make plots                the datasheet's plots from earlier runs (bench/plots.mk, gnuplot)
 #   make loop CORNER=tt N=28  the whole loop on transistors for 48 reference cycles or more
 #                             (bench loop; 5 to 7 minutes alone; BALRO_CYCLES=110 shows the lock flag)
 #   make blocks CORNER=ff     the block measurements of the model bench at that corner, written
@@ -35,13 +36,15 @@ include flow/flow.mk
 meas:
 	$(MAKE) -C meas
 
-# The README's test command: C++ measurement tests, the model's tests and the logic's lint.
+# The README's test command: C++ measurement tests, the model's tests, the logic's lint and the
+# plot scripts.
 test: meas model-build
 	$(MAKE) -C meas test
 	$(MAKE) model-test
 	$(MAKE) rtl-lint
 	$(MAKE) margins-test
 	$(MAKE) mismatch-test
+	$(MAKE) plots-test
 
 # bench/mismatch.awk on two decks of known answer: five transistors drawn (two instances of a
 # subcircuit copied apart), and a transistor of a model with no mismatch refused by name.

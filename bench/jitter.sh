@@ -36,7 +36,7 @@
 #     interpolated from its neighbours (counted: jitter_noise_bounded); then
 #     phase noise by source through the closed loop at N = 28 (the
 #     model's lock point, band and trim), integrated 1..125 MHz -> jitter_ps and each share;
-#     a table of L(f) by source and its plot phase_noise_<corner>_model.png (balro_plot)
+#     a table of L(f) by source, pn_<corner>.txt (its plot: make plots-phase-noise)
 # Not in the estimate (the log says so): the divider's gates before the fb driver (clock tap
 # buffer, prescaler, counters), the pfd's flops, flicker in the edge paths, and the external
 # reference's own phase noise.
@@ -56,8 +56,7 @@ jitter_env() {
   JIT_ROOT=${MEAS_ROOT:-$(pwd)}
   JIT_MODEL=$JIT_ROOT/build/model/balro_model
   JIT_BIN=$JIT_ROOT/build/model/balro_jitter
-  JIT_PLOT=$JIT_ROOT/build/model/balro_plot
-  for f in "$JIT_MODEL" "$JIT_BIN" "$JIT_PLOT"; do
+  for f in "$JIT_MODEL" "$JIT_BIN"; do
     [ -x "$f" ] || { echo "jitter: $f is not built (make model-build)" >&2; return 1; }
   done
   VDD=$SIGNOFF_VDD; FREF=$SIGNOFF_FREF; VTH=$(calc "$VDD/2")
@@ -272,22 +271,6 @@ jitter_edges() {  # writes edges.txt
   } > edges.txt
 }
 
-# The datasheet's plot of phase noise by source from the estimate's table (balro_plot, the
-# project's PNG writer): the loop filter's side and the VCO's and edges' side in two panels.
-# $3 names the run that made the table (signoff's bench folder is .../spec/BENCH/CORNER).
-jitter_plot() {  # $1 table, $2 png, $3 run
-  local t=$1
-  "${JIT_PLOT:-build/model/balro_plot}" --out "$2" \
-    --title "Phase noise by source at 7 GHz (model)" \
-    --xlabel "log10 offset (Hz); run: $3" \
-    --panel "loop side L(f) (dBc/Hz)" --series "$t:log10_f:total_dbc:total" \
-    --series "$t:log10_f:pump_dbc:pump" --series "$t:log10_f:bias_gen_dbc:bias_gen" \
-    --series "$t:log10_f:rp_dbc:Rp" \
-    --panel "VCO side L(f) (dBc/Hz)" --series "$t:log10_f:ring_dbc:ring" \
-    --series "$t:log10_f:ring_bias_dbc:ring_bias" --series "$t:log10_f:reference_dbc:ref_buffer" \
-    --series "$t:log10_f:divider_dbc:fb_driver"
-}
-
 jitter_run() {  # $1 parameter file
   local P=$1 t0 band trim vlock per stop step k np corner
   corner=$SIGNOFF_CORNER
@@ -344,15 +327,12 @@ jitter_run() {  # $1 parameter file
   # 5. the reference and feedback edges
   jitter_edges || return 1
 
-  # 6. estimate, table, plot
+  # 6. estimate and table
   "$JIT_BIN" estimate --params "$P" --n $JIT_N --isf isf_table.txt --ring-raw ring_raw.txt \
     --pump-raw pn.raw --edges edges.txt --out "pn_$corner.txt" > jitter.fig 2> jitter.err || {
     cat jitter.err >&2; echo "jitter: balro_jitter estimate failed" >&2; return 1; }
   # the spike guard's replacements (noise.h; counted in jitter.fig as jitter_noise_bounded)
   grep "spike guard" jitter.err >&2 || true
-  jitter_plot "pn_$corner.txt" "phase_noise_${corner}_model.png" \
-    "bench $(basename "$(dirname "$SIGNOFF_DIR")") $corner $(date -u +%Y-%m-%d)" > plot.log 2>&1 || {
-    cat plot.log >&2; echo "jitter: the plot failed" >&2; return 1; }
   cat isf.fig
   cat jitter.fig
   echo "jitter_run_s = $(( $(date +%s) - t0 ))"

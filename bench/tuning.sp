@@ -10,7 +10,7 @@ tuning: ring VCO tuning curves, f(out) at 9 control voltages 0.28..0.68 vdd in e
 * the last frequency + 0.1 ns); a point whose fifth rise is missing stops the run.
 * Prints f_bB_kK_ghz, vbp_bB_kK_v and vbn_bB_kK_v (mean vbp, vbn), iu_bB_kK_ua and id_bB_kK_ua
 * (a stage's source and sink current at mid-swing, from the DC copies as in osc.sp), tune_vdd_v.
-* Plots: build/model/balro_tuning_plot --log <run.log> (model/tuning_plot.cpp).
+* Plots: make plots-tuning (plots/tuning.awk, plots/tuning.gp).
 * Run: signoff sim CONFIG tuning --corner C --at temp=T (about 13 min for 16 bands).
 .include blocks/vco.sp
 .param vfr = 0.28

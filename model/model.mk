@@ -1,8 +1,7 @@
 # model/model.mk: the event-driven loop model, included by the top Makefile (run from the
 # project root). Outputs go to build/model/.
-#   make model-build   build/model/balro_model (figures, calibrate, step), build/model/balro_plot
-#                      (PNG line plots of table columns), build/model/logic_bench (from
-#                      model/logic_bench.cpp, the logic bench's cases) and the tests
+#   make model-build   build/model/balro_model (figures, calibrate, step), build/model/logic_bench
+#                      (from model/logic_bench.cpp, the logic bench's cases) and the tests
 #   make model-test    runs the model's tests (signals and loops of known answer)
 # The logic is Verilated from the RTL sources (rtl/rtl.mk's RTL_SRCS) into build/model/vobj,
 # -O2, no -march=native.
@@ -18,7 +17,7 @@ MODEL_CXX   ?= g++
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Wpedantic
 MODEL_VLFLAGS  := -I$(MODEL_VOBJ) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
 
-MODEL_LIB_SRC := params interp filter force pump pfd ring divider reference loop linear bench plot ramp
+MODEL_LIB_SRC := params interp filter force pump pfd ring divider reference loop linear bench ramp
 MODEL_LIB_OBJ := $(MODEL_LIB_SRC:%=$(MODEL_DIR)/%.o) $(MODEL_DIR)/logic.o
 # the loop bench's measurement (phase error, settling, peak) is balro_meas's own code, so the
 # model's step figures are computed exactly as the transistor run's
@@ -28,8 +27,7 @@ MODEL_VLIB := $(MODEL_VOBJ)/libVbalro_ctrl.a $(MODEL_VOBJ)/libverilated.a
 
 .PHONY: model-build model-test
 
-model-build: $(MODEL_DIR)/balro_model $(MODEL_DIR)/balro_plot $(MODEL_DIR)/test_model \
-             $(MODEL_DIR)/logic_bench $(MODEL_DIR)/balro_tuning_plot
+model-build: $(MODEL_DIR)/balro_model $(MODEL_DIR)/test_model $(MODEL_DIR)/logic_bench
 
 # Verilate balro_ctrl. Warnings are rtl-lint's business (make rtl-lint); here they do not stop
 # the build. The library's name and the generated header are checked after the build.
@@ -65,23 +63,6 @@ MODEL_LINK = $(MODEL_CXX) $(MODEL_CXXFLAGS) $^ -pthread -o $@
 $(MODEL_DIR)/balro_model: $(MODEL_DIR)/main.o $(MODEL_LIB_OBJ) $(MODEL_MEAS_OBJ) $(MODEL_VLIB)
 	$(MODEL_LINK)
 
-$(MODEL_DIR)/balro_plot: $(MODEL_DIR)/plot_main.o $(MODEL_DIR)/plot.o
-	$(MODEL_LINK)
-
-# The ring's tuning curves (f and local Kvco over the pump's window, every band of one run of
-# the tuning bench bench/tuning.sp) as a PNG: model/tuning_plot.cpp, tested against logs of
-# known answer by model/tests/tuning_plot_test.sh (part of model-test).
-#   build/model/balro_tuning_plot --log build/signoff/NAME.sim.tuning/spec/tuning/C_temp_T/run.log \
-#     --out docs/plots/tuning_C_T.png --title "... (the run)"
-$(MODEL_DIR)/balro_tuning_plot: $(MODEL_DIR)/tuning_plot.o $(MODEL_DIR)/plot.o
-	$(MODEL_LINK)
-
-.PHONY: tuning-plot-test
-tuning-plot-test: $(MODEL_DIR)/balro_tuning_plot
-	bash model/tests/tuning_plot_test.sh $(MODEL_DIR)/balro_tuning_plot $(MODEL_DIR)/tuning_test
-
-model-test: tuning-plot-test
-
 $(MODEL_DIR)/test_model: $(MODEL_DIR)/tests/test_model.o $(MODEL_LIB_OBJ) $(MODEL_MEAS_OBJ) $(MODEL_VLIB)
 	$(MODEL_LINK)
 
@@ -94,25 +75,6 @@ $(MODEL_DIR)/logic_bench: $(MODEL_DIR)/logic_bench.o $(MODEL_LIB_OBJ) $(MODEL_ME
 
 model-test: $(MODEL_DIR)/test_model
 	$(MODEL_DIR)/test_model tests/cases
-
-# The cold start at N = 28 as a PNG (the datasheet's lock transient, from the model):
-#   make model-plot MODEL_PARAMS=tests/cases/params_ss.txt
-# writes build/model/plots/cold_start_<corner>.png and its trace (the corner is the file's).
-MODEL_PARAMS ?= tests/cases/params_tt.txt
-.PHONY: model-plot
-model-plot: $(MODEL_DIR)/balro_model $(MODEL_DIR)/balro_plot
-	@test -f $(MODEL_PARAMS) || { echo "model-plot: no $(MODEL_PARAMS)" >&2; exit 1; }
-	@mkdir -p $(MODEL_DIR)/plots
-	@c=$$(awk '$$1 == "corner" { print $$2; exit }' $(MODEL_PARAMS)); \
-	tr=$(MODEL_DIR)/plots/cold_start_$$c.txt; png=$(MODEL_DIR)/plots/cold_start_$$c.png; \
-	$(MODEL_DIR)/balro_model calibrate --params $(MODEL_PARAMS) --n 28 --trace $$tr && \
-	$(MODEL_DIR)/balro_plot --out $$png \
-	  --title "Cold start, N = 28, corner $$c (model)" \
-	  --xlabel "time from power-up (us)" \
-	  --panel "ring frequency (GHz)" --series $$tr:t_us:f_ring_ghz \
-	  --panel "control voltage (V)" --series $$tr:t_us:vctrl_v:vctrl --series $$tr:t_us:vcp_v:vcp \
-	  --panel "band code" --series $$tr:t_us:band && \
-	echo "model-plot: wrote $$png"
 
 # the jitter estimate (balro_jitter) and its tests
 include model/noise.mk

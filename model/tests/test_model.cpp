@@ -20,7 +20,6 @@
 #include "loop.h"
 #include "params.h"
 #include "pfd.h"
-#include "plot.h"
 #include "ramp.h"
 #include "pump.h"
 #include "ring.h"
@@ -574,27 +573,6 @@ void test_all_bands(const std::string& text) {
     check(what.find("bands 8 15 missing") != std::string::npos, "bands 8 and 15 named (got '" + what + "')");
 }
 
-// PNG pieces against published check values, and the deflate stream through its inverse.
-void test_png() {
-    const std::string s9 = "123456789", wiki = "Wikipedia", iend = "IEND";
-    auto u8 = [](const std::string& s) { return reinterpret_cast<const std::uint8_t*>(s.data()); };
-    check(crc32(u8(s9), 9) == 0xCBF43926u, "crc32 check value of '123456789'");
-    check(crc32(u8(iend), 4) == 0xAE426082u, "crc32 of an IEND chunk");
-    check(adler32(u8(wiki), 9) == 0x11E60398u, "adler32 of 'Wikipedia'");
-    std::vector<std::uint8_t> raw;
-    for (int k = 0; k < 3000; ++k) raw.push_back(static_cast<std::uint8_t>((k / 700) % 3 == 0 ? k % 251 : 7));
-    raw.push_back(200);
-    raw.push_back(200);
-    const std::vector<std::uint8_t> z = zlib_fixed(raw);
-    check(unzlib_fixed(z) == raw, "deflate round trip (literals, runs, long runs)");
-    check(z.size() < raw.size(), "deflate shortens runs");
-    std::vector<std::uint8_t> bad = z;
-    bad[bad.size() - 1] ^= 1;
-    bool threw = false;
-    try { unzlib_fixed(bad); } catch (const std::runtime_error&) { threw = true; }
-    check(threw, "inflate refuses a wrong Adler-32");
-}
-
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -613,7 +591,6 @@ int main(int argc, char** argv) {
         test_pieces();
         test_linear();
         test_gain_window();
-        test_png();
         test_params(text);
         const Params p = parse_params(text, path);
         test_count(p);

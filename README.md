@@ -107,6 +107,7 @@ compare the two in their notes: `make model-long CORNER=C` (docs/notes/model-ben
   $PDK_ROOT.
 - OpenROAD-flow-scripts in $FLOW_HOME with Yosys (read_slang built in) and OpenROAD; a Python with
   the klayout module in $PYTHON_EXE for the layout's picture.
+- gnuplot 6 (Debian's gnuplot-nox) for the datasheet's plots and their test.
 
 ## CI
 

@@ -62,6 +62,11 @@ define plots_draw
 	mv $(PLOTS_WORK)/$(@F) $@; echo "plots: wrote $@ ($$s bytes)"
 endef
 
+# a title line longer than this would be cut at the PNG's edge
+PLOTS_TITLE_MAX ?= 90
+plots_title_check = printf '%s\n' "$$run" | awk -v n=$(PLOTS_TITLE_MAX) 'length > n { exit 1 }' || { \
+	  echo "plots: a title line of $@ is over $(PLOTS_TITLE_MAX) characters: $$run" >&2; exit 1; }
+
 plots_need_gnuplot = @command -v $(GNUPLOT) > /dev/null || { \
 	  echo "plots: no $(GNUPLOT) (apt-get install gnuplot-nox)" >&2; exit 1; }
 
@@ -87,6 +92,7 @@ $(PLOTS_DIR)/tuning_%.png:
 	[ -n "$$t" ] && [ -n "$$v" ] && [ -n "$$c" ] || { \
 	  echo "plots: no temperature, supply or process in $$d" >&2; exit 1; }; \
 	run="Tuning bench $$c $$v V $$t C, schematic, $$(date -u -r $$d/run.log '+%F %H:%M') UTC, $(PLOTS_TREE)"; \
+	$(plots_title_check); \
 	echo "plots: $@: $$run"; \
 	awk -v curves=$(PLOTS_WORK)/tuning_$*_f.txt -v gain=$(PLOTS_WORK)/tuning_$*_kvco.txt \
 	  -f plots/tuning.awk $$d/run.log > $(PLOTS_WORK)/tuning_$*_bands.txt && \
@@ -110,6 +116,7 @@ $(PLOTS_DIR)/lock_%.png: $(LOOP_RUN)/spec/loop/%/meas_pe_from0.txt \
 	name="$(LOCK_NAME)"; \
 	[ -n "$$name" ] || name="run of $(PLOTS_TREE), $$(date -u -r $$d/meas_pe_from0.txt '+%F %H:%M') UTC"; \
 	run="Loop bench $*, schematic and model, $$name"; \
+	$(plots_title_check); \
 	echo "plots: $@: $$run"; \
 	$(GNUPLOT) -c plots/lock.gp $(PLOTS_WORK)/lock_$*_meas.txt $(PLOTS_WORK)/lock_$*_model.txt \
 	  $(PLOTS_WORK)/$(@F) "$$run"
@@ -124,6 +131,7 @@ $(PLOTS_DIR)/phase_noise_ss_model.png: $(MODEL_RUN)/spec/model/ss/pn_ss.txt plot
 	t=$$(awk '$$1 == "temp" { print $$2; exit }' $$d/params.txt 2>/dev/null); \
 	[ -n "$$v" ] && [ -n "$$t" ] || { echo "plots: no supply or temperature in $$d/params.txt" >&2; exit 1; }; \
 	run="Model bench ss $$v V $$t C, model, $$(date -u -r $$d/pn_ss.txt '+%F %H:%M') UTC, $(PLOTS_TREE)"; \
+	$(plots_title_check); \
 	echo "plots: $@: $$run"; \
 	$(GNUPLOT) -c plots/phase_noise.gp $$d/pn_ss.txt $(PLOTS_WORK)/$(@F) "$$run"
 	$(plots_draw)
@@ -140,7 +148,9 @@ $(PLOTS_DIR)/cold_start_%_model.png: $(COLD_PARAMS_DIR)/params_%.txt build/model
 	tree=$$(sed -n 's/.*tree: \([^ .]*\).*/\1/p' $$p | head -1); \
 	[ -n "$$v" ] && [ -n "$$t" ] && [ -n "$$from" ] && [ -n "$$tree" ] || { \
 	  echo "plots: $$p does not name its supply, temperature, run and tree" >&2; exit 1; }; \
-	run="$* $$v V $$t C, model of $(PLOTS_TREE) on the parameters of $$from on $$tree"; \
+	run=$$(printf '%s\n%s' "$* $$v V $$t C, model of $(PLOTS_TREE), $$(date -u '+%F %H:%M') UTC" \
+	  "on the parameters of $$from, $$tree"); \
+	$(plots_title_check); \
 	echo "plots: $@: $$run"; \
 	build/model/balro_model calibrate --params $$p --n 28 --trace $(PLOTS_WORK)/cold_start_$*.txt \
 	  > $(PLOTS_WORK)/cold_start_$*.fig && \

@@ -260,7 +260,7 @@ voltages 0.28..0.68 vdd (plots in section 9).
 | ss 0.665 V 125 C | 1.402 GHz | 8.410 GHz | 3, 4, 5 | 0, 1 | 1.93..2.22; 7.92..9.22 GHz/V | T-ss |
 | ff 0.735 V -40 C | 3.680 GHz | 18.31 GHz | 14, 15 | 6, 7, 8, 9 | 3.94..4.91; 14.0..17.1 GHz/V | T-ff |
 
-The local Kvco is the slope between adjacent points from 0.33 to 0.63 vdd (balro_tuning_plot's
+The local Kvco is the slope between adjacent points from 0.33 to 0.63 vdd (plots/tuning.awk's
 kvco_cal). The osc bench (section 8, range rows, run CI-6952cbe) measures the same ring at the temperature
 ends: at ss 125 C it gives the same two frequencies (1.402 and 8.409 GHz), at ff -40 C 3.680 and
 18.28 GHz (18.31 here), and at tt its -40 and 125 C figures bracket the 25 C ones above. Every
@@ -272,11 +272,15 @@ bench with the plates started.
 
 ## 9. Plots
 
-Each plot is drawn by the project's own generators from a run's output; `make plots` (bench/plots.mk)
-remakes the tuning curves and the lock transient from the run folders it is given.
+Each plot is drawn by gnuplot (plots/*.gp) from a run's output, and its title names the run;
+`make plots` (bench/plots.mk) remakes them from the run folders it is given.
 
-**Tuning curves of all 16 bands, tt 0.70 V 25 C** (schematic, run T-tt): output frequency against
-vctrl/vdd over the pump's window 0.28..0.68 vdd, and the local gain between adjacent points.
+**Tuning curves of all 16 bands, tt 0.70 V 25 C** (schematic, `signoff sim signoff/balro.toml
+tuning --corner tt` on 06fedc6, 2026-12-22 18:34..18:59 UTC): output frequency against vctrl/vdd
+over the pump's window 0.28..0.68 vdd, and the local gain between adjacent points. The dotted lines
+mark 4.0 and 7.0 GHz. This run starts the bank's plates at their running level, so band 0 reaches
+12.28 GHz at 0.68 vdd where run T-tt read 12.54 GHz, and its local gain over vlo..vhi reads
+10.5..12.1 GHz/V (T-tt 10.6..12.3). Band 15 reads as in T-tt (2.280 GHz, 2.78..3.20 GHz/V).
 
 ![Tuning curves, tt](plots/tuning_tt.png)
 
@@ -309,8 +313,9 @@ docs/runs.md, section "Jitter estimate").
 
 ![Phase noise by source, ss](plots/phase_noise_ss_model.png)
 
-**Cold start, ss, N = 28** (model, on the parameter files of the landing before): ring frequency,
-control voltage and band code from power-up to lock.
+**Cold start, ss, N = 28** (the model of 425d944, 2026-12-22 19:32 UTC, on the ss parameters
+measured by `make blocks CORNER=ss` on c9f60e4, 2026-12-22 03:02 UTC): ring frequency, control
+voltage and band code from power-up to lock. The dotted line marks the lock flag's rise.
 
 ![Cold start, ss](plots/cold_start_ss_model.png)
 

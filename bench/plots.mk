@@ -76,6 +76,8 @@ define plots_tuning_rule
 $(if $(TUNING_RUN_$(1)),,$(error plots: PLOTS_TUNING names $(1), but TUNING_RUN_$(1) is not set))
 $(PLOTS_DIR)/tuning_$(1).png: $(TUNING_RUN_$(1))/run.log $(TUNING_RUN_$(1))/run.sp \
                               plots/tuning.awk plots/tuning.gp
+$(TUNING_RUN_$(1))/run.log $(TUNING_RUN_$(1))/run.sp:
+	@echo "plots: no $$@ (signoff sim signoff/balro.toml tuning --corner C --out DIR makes it)" >&2; exit 1
 endef
 $(foreach p,$(PLOTS_TUNING),$(eval $(call plots_tuning_rule,$(p))))
 

@@ -284,7 +284,11 @@ mark 4.0 and 7.0 GHz. This run starts the bank's plates at their running level, 
 
 ![Tuning curves, tt](plots/tuning_tt.png)
 
-**Tuning curves, ss 0.665 V 125 C** (schematic, run T-ss).
+**Tuning curves, ss 0.665 V 125 C** (schematic, the tuning bench's ss deck as `signoff sim
+signoff/balro.toml tuning --corner ss` wrote it on 06fedc6, run by hand with ngspice, 2026-12-22
+19:28..20:00 UTC, because the bench's 30-minute limit would have stopped it). Band 0 reaches
+8.200 GHz at 0.68 vdd where run T-ss read 8.410 GHz, with a local gain over vlo..vhi of
+7.79..9.07 GHz/V (T-ss 7.92..9.22). Band 15 reads as in T-ss (1.402 GHz, 1.93..2.22 GHz/V).
 
 ![Tuning curves, ss](plots/tuning_ss.png)
 

@@ -10,6 +10,7 @@ simulations (load average 5.5 to 6.5 on 8 cores):
 |---|---|---|
 | `signoff sim signoff/balro.toml tuning --corner tt --out build/runs/tuning_tt`, 2026-12-22 18:34..18:59 UTC | 144 of 144 | 24.6 min |
 | `signoff sim signoff/balro.toml tuning --corner ss --out build/runs/tuning_ss`, 19:11..19:28 UTC | 54 of 144 | 16.4 min, stopped by hand |
+| the same ss deck by hand (below), 19:28..20:00 UTC | 144 of 144 | 31.5 min, 1,870 CPU s |
 
 At ss the bench made 3.3 points a minute, so the 144 points needed about 44 minutes, while the
 bench's `minutes = 30` in signoff/balro.toml would have stopped it with bands 0 to 4 missing. We

@@ -292,7 +292,10 @@ signoff/balro.toml tuning --corner ss` wrote it on 06fedc6, run by hand with ngs
 
 ![Tuning curves, ss](plots/tuning_ss.png)
 
-**Tuning curves, ff 0.735 V -40 C** (schematic, run T-ff).
+**Tuning curves, ff 0.735 V -40 C** (schematic, `signoff sim signoff/balro.toml tuning --corner
+ff` on a51c52a, 2026-12-22 20:02..20:25 UTC). Band 0 reaches 18.00 GHz at 0.68 vdd where run T-ff
+read 18.31 GHz, with a local gain over vlo..vhi of 13.8..16.9 GHz/V (T-ff 14.0..17.1). Band 15
+reads as in T-ff (3.680 GHz, 3.94..4.91 GHz/V).
 
 ![Tuning curves, ff](plots/tuning_ff.png)
 

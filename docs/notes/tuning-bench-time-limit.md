@@ -3,7 +3,7 @@
 ## Seen
 The tuning curves of the datasheet were redrawn from new runs of the tuning bench, because the
 runs behind the old plots (T-tt, T-ss, T-ff of 2026-12-21) are no longer on this machine.
-All runs below are schematic, on 06fedc6, with one ngspice thread beside six to seven other
+All runs below are schematic, on 06fedc6 unless named (the benches read the same files on each), with one ngspice thread beside six to seven other
 simulations (load average 5.5 to 6.5 on 8 cores). CPU seconds are ngspice's, read with ps near
 the end of each run:
 
@@ -12,6 +12,7 @@ the end of each run:
 | `signoff sim signoff/balro.toml tuning --corner tt --out build/runs/tuning_tt`, 2026-12-22 18:34..18:59 UTC | 144 of 144 | 24.6 min, about 1,470 CPU s |
 | `signoff sim signoff/balro.toml tuning --corner ss --out build/runs/tuning_ss`, 19:11..19:28 UTC | 54 of 144 | 16.4 min, stopped by hand |
 | the same ss deck by hand (below), 19:28..20:00 UTC | 144 of 144 | 31.5 min, about 1,870 CPU s |
+| `signoff sim signoff/balro.toml tuning --corner ff --out build/runs/tuning_ff` on a51c52a, 20:02..20:25 UTC | 144 of 144 | 22.7 min, about 1,360 CPU s |
 
 At ss the bench made 3.3 points a minute in its first 16 minutes, which projected about 44
 minutes for the 144 points, while the bench's `minutes = 30` in signoff/balro.toml stops it at 30.

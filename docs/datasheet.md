@@ -104,6 +104,9 @@ Directions are seen from the IP. The same reference clocks the analog top (pin r
 | pump_en / pump_en_o | in | digital | 0..vdd | pump enable: rst_ni AND EN AND (override OR the sequencer's pump) AND NOT the watchdog's hold |
 | force_en / force_en_o | in | digital | 0..vdd | holds vctrl and the filter's Cp node at a level during calibration |
 | fsel1, fsel0 / fsel_o[1:0] | in | digital | 0..vdd | force level: 00 vmid (0.48 vdd), 01 vlo (0.36 vdd), 10 vhi (0.60 vdd) |
+| trk_hi / trk_hi_i | out | digital | 0..vdd | tracking comparator: vctrl above vth (0.54 vdd), decided in the reference's low half |
+| trk_lo / trk_lo_i | out | digital | 0..vdd | tracking comparator: vctrl below vtl (0.42 vdd) |
+| (none) / ftrim_o[6:0] | in | digital | 0..vdd | fine-trim code, 64 at reset; the ring has no fine-trim input yet (section 11) |
 
 In the benches the logic's outputs reach the band pins through 1 kOhm (the logic's output
 resistance, bench loop).
@@ -366,12 +369,14 @@ From the project's list of pending rows and open parts, and the runs above:
   table has not been run on this design yet.
 - Temperature drift while locked (design review M2): the model's ramp on the schematic's ring
   tables at both temperature ends shows vctrl leaving the pump's window at N = 28 at ss (0.173 V
-  cold after calibration hot, 0.461 V hot after calibration cold, window 0.186..0.452 V). The
-  tracking path (a slow switched-capacitor integrator, trk_amp, and a lever on the ring's current)
-  is designed in part: trk_amp is built and measured, the lever is not in the ring yet. Until it
-  is, a part that drifts far enough loses lock and re-acquires by itself (section 7).
-  At ff a part calibrated at one end peaks up to 2.14 dB at the other with its trim unchanged
-  (model ramp, CI-c69a30e), over the 2 dB that the peaking row holds at calibration.
+  cold after calibration hot, 0.461 V hot after calibration cold, window 0.186..0.452 V), and at
+  ff a part calibrated at one end peaks up to 2.00 dB at the other with its trim unchanged (CI of
+  9d0a39d). The tracking path is a fine trim of the ring's current stepped by the logic from two
+  clocked comparators on vctrl. The comparators (trk_cmp, rows trk_cmp_offset and trk_cmp_kick)
+  and the logic's tracker (registers TRK and TRK_PERIOD) are in the IP; the ring's fine trim is
+  not, because its first attempt missed its reach and gain targets (docs/notes/ring-fine-trim.md).
+  Until it is, the code on ftrim_o has no effect, and a part that drifts far enough loses lock and
+  re-acquires by itself (section 7).
 - The detector's slope (the pump current seen by the loop) read 5.85% (sigma, 20 seeds) at ff in
   the CI run of c69a30e against 1.47% for the DC pump current. The spread was the pfdcp bench's
   time resolution across the pump's switching (docs/notes/pfdcp-slope-spread-ff.md). With the

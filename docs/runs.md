@@ -137,28 +137,32 @@ Doubling the wire loads moves fmax at ss 125 C by -0.9% (8.409 -> 8.334 GHz): th
 04:23..05:46, blocks changing between them, not comparable) read bandwidth 11.03..12.98 ->
 10.62..12.37 MHz and peaking 1.29 -> 1.31 dB.
 
-`make crossings` runs each block's shortest bench at ss -40 C; ff 125 C at 0.665 V; and with rfac
-and cfac at the ends opposite to the process (ss with 0.85 / 0.90, ff with 1.15 / 1.10; signoff
-takes `--at rfac` only for a deck that names it, so some decks keep the corner's value, which the
-table says). Runs on 6952cbe (this session, nice 19 beside CI) and, for pfd, pump, elsamp and
-gray, the runs of 04:11..04:47 UTC on the blocks of that time (kit-flop PFD; mon_counter and
-el_sampler before their stack-node loads):
+`make crossings` runs each block's shortest bench at ss -40 C (0.665 V); ff 125 C at 0.665 V; and
+with rfac and cfac at the ends opposite to the process (ss 125 C, 0.665 V with 0.85 / 0.90; ff -40 C,
+0.735 V with 1.15 / 1.10; signoff takes `--at rfac` only for a deck that names it, so the pfd,
+pump and elsamp decks keep the corner's value there). Run on c2c4139 (the tree of 2026-12-22 before
+the tracking comparators), two processes side by side (`make crossings` with XING_ONLY="ss_cold
+ff_hot" and with "ss_fastrc ff_slowrc", MARGINS_OUT build/xa and build/xb), beside the session's
+other runs, 2026-12-22 18:03..20:25 UTC, schematic. Every run was read in full, every row met and
+every development figure inside its design target (balro_margins' tables, build/xa and
+build/xb/crossings/crossings.md):
 
 | bench | ss -40 C | ff 125 C, 0.665 V | ss, passives fast | ff, passives slow |
 |---|---|---|---|---|
-| osc (range rows) | 1.64 / 9.50 GHz / 36.5% (ring helper's run; this session's stopped at 30 min under load) | 2.70 / 13.84 GHz / 54.5%: met | 1.97 / 9.42 GHz / 40.6%: met | 3.08 / 14.18 GHz / 47.9%: met |
-| div (div_count, div_margin) | 0 / 25%: met | 0 / 25%: met (on 47f678b: three decks had no operating point and ran again from 0 V, div_uic_reruns 3; the first run on 6952cbe stopped there: docs/notes/div-op-itl1.md) | 0 / 25%: met | 0 / 25%: met |
-| pfd (zero, dead zone) | -1.86 ps, 0 | 0.38 ps, 0 | -1.41 ps, 0 | 0.70 ps, 0 |
-| pump (mismatch, leakage; design targets 2%, 10 nA) | 0.14%, 0.02 nA | **2.27%** (window bottom), 0.08 nA | 1.37%, 0.17 nA | 0.15%, 0.06 nA |
-| elsamp (sign errors, offset) | 0, -0.21 ps | 0, -0.49 ps | 0, -0.41 ps | 0, -0.18 ps |
+| osc (range_low / range_high / band_overlap) | 1.640 / 9.338 GHz / 38.66% | 2.699 / 13.54 GHz / 56.42% | 1.971 / 9.210 GHz / 42.58% | 3.079 / 13.84 GHz / 49.76% |
+| div (div_count, div_margin) | 0 / 25% | 0 / 25% | 0 / 25% | 0 / 25% |
+| pfd (zero, dead zone) | -0.15 ps, 0 | 1.28 ps, 0 | 0.33 ps, 0 | 1.49 ps, 0 |
+| pump (mismatch, leakage; targets 2%, 10 nA) | 0.63%, 0.02 nA | 1.20%, 0.15 nA | 1.96%, 0.40 nA | 0.10%, 0.06 nA |
+| force (settle cycles, switch, leakage; targets 120, 1 kOhm, 5 nA) | 114, 921 Ohm, 0.03 nA | 64, 495 Ohm, 0.91 nA | 77, 840 Ohm, 0.50 nA | 93, 386 Ohm, 0.10 nA |
+| elsamp (sign errors, offset) | 0, -0.25 ps | 0, -0.45 ps | 0, -0.41 ps | 0, -0.18 ps |
 | gray (count errors) | 0 | 0 | 0 | 0 |
-| monfe (count, sign errors) | no figure: the sign deck has no operating point (singular matrix at the PFD flop node xpfd.xffu.a57) | no figure: the count deck has no operating point (trouble with node xvco.vbn) | 0, 0: met | 0, 0: met |
-| force, pfdcp | not run through (force over 30 minutes at ss -40 C) | | | |
+| pfdcp (static_phase_error, static_pe_3sigma; 20 seeds) | 7.31, 8.76 ps | 5.26, 7.02 ps | 4.89, 8.01 ps | 6.45, 8.35 ps |
+| monfe (count, sign errors) | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 
-The monfe line is from `make crossings` with XING_BENCHES = monfe on 07c9ebd (MARGINS_OUT=build/xing,
-20:44..20:47 UTC, 179 s). Open at the crossings (pending `crossings`): the pump's up/down mismatch at ff 125 C, 0.665 V
-(docs/notes/margins-pump-ff-hot.md); the runs not done. The div run at ff 125 C, 0.665 V:
-`signoff sim <config> div --corner ff --at temp=125 --at vdd=0.665` on 47f678b's bench, 11:18 UTC.
+Run seconds (wall, beside other runs) in the two halves: osc 749 / 1311, div 1011 / 1995, pfd 409
+/ 338, pump 9 / 13, force 602 / 516, elsamp 330 / 482, gray 268 / 315, pfdcp 2158 / 2360, monfe
+1225 / 1145. The pump's mismatch with the passives fast (1.96%) is the closest to its target; at ff
+125 C, 0.665 V it is 1.20% (2.27% before the servo's resize).
 
 ## Run time of the CI run of 6039ab0 (R15)
 | run | time | what |

@@ -37,6 +37,7 @@ closes the loop. The datasheet is docs/datasheet.md.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | test inputs (tests/cases), planted faults (tests/faults), the Icarus reset test |
 | docs/ | datasheet, design review table, run records (runs.md), design notes, plots |
+| plots/ | the gnuplot scripts of the datasheet's plots (`make plots`) |
 
 ## Results
 
@@ -77,10 +78,12 @@ The planted faults are all caught: pump_mirror_half by bandwidth_high (22.7..27.
 by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow_sdc_ns by
 flow_setup (-1.91 ns).
 
-Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the doubled
-wire loads and the crossings not yet rerun on this design, the loop-gain window at the ff filter
-(a model test kept as a listed miss), and temperature tracking (design review M2: the model's ramp
-shows vctrl leaving the window at N = 28 at ss; trk_amp is built, its lever on the ring is not).
+Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the model
+bench at doubled wire loads, the ring's fine trim (its first attempt missed its reach and gain
+targets, docs/notes/ring-fine-trim.md), and with it the temperature ramp rows (design review M2,
+P1 to P4: the tracking comparators and the logic's tracker are in the IP, the ring has no trim
+input yet), the loop-gain window at the ff filter (a model test kept as a listed miss) and CI's
+CPU budget.
 
 ## Two commands
 

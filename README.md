@@ -74,6 +74,17 @@ the logic's routed layout. Nothing analog comes from a layout. Corner figures ar
 | duty_stretch | <= 3% (stretch) | 1.48 / 1.41 / 1.11%, 20 seeds | schematic | met |
 | area | reported | 4070 um2 (estimate) | model (from the netlist) | reported |
 
+With every wire load doubled (`make wireloads`, the layout's stand-in on ASAP7, at ss; run on
+c2c4139, 2026-12-22 18:03..20:40 UTC, schematic and model) every row is still met:
+
+| row | wlf = 1 | wlf = 2 |
+|---|---|---|
+| range_low / range_high / band_overlap | 1.640 / 8.199 GHz / 38.66% | 1.639 / 8.129 GHz / 39.45% |
+| static_phase_error / static_pe_3sigma | 6.16 / 8.09 ps | 6.26 / 9.87 ps |
+| bandwidth_low / bandwidth_high / peaking | 11.08 / 12.78 MHz / 1.167 dB | 11.52 / 12.75 MHz / 1.143 dB |
+| div_count, div_margin, monitor_front_count, monitor_front_sign | 0, 25%, 0, 0 | 0, 25%, 0, 0 |
+| cold_start / jitter | 4.328 us / 1.424 ps | 4.328 us / 1.425 ps |
+
 The planted faults are all caught: pump_mirror_half by bandwidth_high (22.7..27.4 MHz), bank_bit3_1x
 by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow_sdc_ns by
 flow_setup (-1.91 ns).

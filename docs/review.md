@@ -52,7 +52,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | partly: automatic re-acquisition built (STATUS.relock, RELOCK; logic bench cases); the model measures the ring at the corner's other temperature end and runs the ramp (balro_model ramp; at ss N = 28 vctrl reaches 0.173 V cold after calibration hot and 0.461 V hot after calibration cold, outside 0.186..0.452 V); the tracking path's proposal reviewed (below, T-1..T-12); trk_amp (switched-capacitor integrator, 1.46..1.53 /ms per V at seven corner and temperature pairs, docs/notes/trk-amp.md) built with its bench; lever B reached +30% / -25% in DC but moved band 15's bottom at ff -40 C over 4.0 GHz; lever C (a pair on vtrk against vmid steering a copy of the stage current, blocks/ring_stage_trk.sp and ring_bias_trk.sp, proposed and not in vco.sp) holds the ring within -1.1..+1.4% at vtrk = vmid and reaches -28.7% / +31.5% at least (cut oscillator decks, ff -40 C and ss 125 C, bands 0 and 15), its noise 0.89..1.08 of today's stage behind a filter that lowers the fast Kvco to 0.66..0.71 of the slow one (docs/notes/trk-lever.md); not in the ring, no ramp rows; pending `temp-tracking` |
 | M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | shown: a write of any of the three during the band search or the Kvco count restarts the cold start (rtl/seq.sv; latched copies were built first and cost the flow's power estimate 0.55 -> 1.46 mW, docs/notes/logic-latch-power.md); logic bench cases for each, the trim equal to the undisturbed run's after the restart (logic run of 2026-12-22 01:12 UTC: 33 cases, 0 failures; on the old RTL the CAL_LEN case gave trim 0 with lock flagged); the datasheet's register table says so |
 | M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI; the CI run of c69a30e (2026-12-22) took 4200 s wall and 18306 CPU s on the same machine, whose ngspice then ran about four times slower (the unchanged duty bench 129 against 34 CPU s), so the budget is not shown for that commit (pending `ci-time`, docs/runs.md) |
-| M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | partly: the node found by doubling one group's loads at a time: upb and dnb, driven by 1-fin gates, left both steering switches off for a few ps at the window bottom (docs/notes/pfdcp-steering-gap.md); pfd and the pump's gating sized up: pfdcp at ss, wlf = 2: static_pe 8.03 ps, static_pe_3sigma 11.53 ps (helper run of 2026-12-22 01:30 UTC, 20 seeds, before bias_gen's change); the whole make wireloads on the merged tree: docs/runs.md |
+| M5 | pfdcp at ss with doubled wire loads reads 14.18 ps | make wireloads: every row at wlf = 2 | shown: the node was upb/dnb, driven by 1-fin gates, which left both steering switches off for a few ps at the window bottom (docs/notes/pfdcp-steering-gap.md); after the detector's resize `make wireloads` on c2c4139 (2026-12-22 18:03..20:40 UTC) met every row of osc, div, pfdcp (20 seeds: static_phase_error 6.26 ps, static_pe_3sigma 9.87 ps at wlf = 2), monfe and the model bench at wlf = 2 (docs/runs.md) |
 | M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | shown: the cause was the bank's floating plates starting at 0 V in the osc bench's operating point (not the ring's own start); the osc and tuning benches start the plates at their running level and the model table's fastest bands get 36 steps a cycle: osc against model within 0.32% at both ends of bands 0 and 15 at tt, ss, ff (helper runs of 2026-12-22, docs/notes/osc-bench-early-window.md) |
 | M7 | README a run log; sources open with their history | reading | partly: the README is a product page (diagram, results with their run, the two commands, tools, CI) and the run records are in docs/runs.md; bench/loop opens with what a reader of the deck needs; the other sources' headers are not cut yet (issue 15 asks it of the blocks it touches) |
 | M8 | a note names a lead; --fpre-hz untested; mismatch.awk silent on an unknown model; layout PNG 214 kB | tests; reading | shown: the two notes mended; test_vctrl_for in model/tests (a straight ring at both sides of its centre, a frequency above the band refused); bench/mismatch.awk stops on a transistor of any other model, naming it (make mismatch-test: tests/cases/mismatch_lvt.sp draws five, mismatch_nokit.sp is refused); docs/plots/layout_balro_ctrl.png 80 kB (flow/layout_png.py, 4-bit palette; docs/notes/flow-bench-cost.md) |

@@ -119,23 +119,28 @@ within two on each side by its neighbours' mean, and prints how many it replaced
 (19.35 ps without the guard); docs/plots/phase_noise_ss_model.png.
 
 ## Wire loads (make wireloads) and the crossings (make crossings)
-`make wireloads` runs osc, div, monfe, pfdcp and model at ss with wlf = 1 and wlf = 2 (every wire
+`make wireloads` runs osc, div, pfdcp, monfe and model at ss with wlf = 1 and wlf = 2 (every wire
 load {cwl|cwg}*cfac*wlf doubled) and prints signoff's own row lines side by side with the margin
-at each and its move (bench/wireloads, balro_margins; it judges no row). Its run on 6952cbe
-(2026-12-21 06:38..08:40 UTC, at nice 19 beside CI, so slow), schematic:
+at each and its move (bench/wireloads, balro_margins; it judges no row). Run on c2c4139 (the tree
+of 2026-12-22 before the tracking comparators), 2026-12-22 18:03..20:40 UTC beside the session's
+other runs, schematic (the model rows: model on the schematic's block measurements). Every row is
+met at both:
 
 | bench | row | wlf = 1 | wlf = 2 |
 |---|---|---|---|
-| osc | range_low / range_high / band_overlap (worst of both temperatures) | 1.640 GHz / 8.409 GHz / 36.5% (from CI, which runs at wlf = 1; the make wireloads run's own ss -40 C point stopped at signoff's 30-minute limit under the load) | 1.639 GHz / 8.334 GHz / 37.3%: met |
-| div | div_count / div_margin | 0 / 25%: met | 0 / 25%: met |
-| monfe | monitor_front_count / monitor_front_sign | 0 / 0: met | 0 / 0: met |
-| pfdcp | static_phase_error | 9.55 ps: met (CI of 6952cbe; the wlf = 1 run of make wireloads the same) | 14.18 ps worst of 19 seeds (seed 15 at 0.28 vdd), over 12: the window bottom's mean zero moves -5.2 -> -8.7 ps (run on 8539ed2, 12:31 UTC, stopped by the 45-minute limit before seed 20; docs/notes/wireloads-pfdcp-ss-bottom.md; pending `wireloads`) |
-| model | all its rows | (CI) | not finished (pending `wireloads`) |
+| osc | range_low / range_high / band_overlap (worst temperature end) | 1.640 / 8.199 GHz / 38.66% | 1.639 / 8.129 GHz / 39.45% |
+| div | div_count / div_margin | 0 / 25% | 0 / 25% |
+| pfdcp | static_phase_error / static_pe_3sigma (20 seeds) | 6.16 / 8.09 ps | 6.26 / 9.87 ps |
+| monfe | monitor_front_count / monitor_front_sign | 0 / 0 | 0 / 0 |
+| model | bandwidth_low / bandwidth_high / peaking | 11.08 / 12.78 MHz / 1.167 dB | 11.52 / 12.75 MHz / 1.143 dB |
+| model | the same with the lowest-Icp seed's pump | 10.79 / 12.43 MHz / 1.184 dB | 11.21 / 12.37 MHz / 1.160 dB |
+| model | the same with the highest-Icp seed's pump | 11.23 / 12.96 MHz / 1.159 dB | 11.68 / 12.94 MHz / 1.135 dB |
+| model | cold_start / jitter / force_settle | 4.328 us / 1.424 ps / 113 cycles | 4.328 us / 1.425 ps / 113 cycles |
+| model | monitor_accuracy / dead_ref / freq_flag / false flags | 0.071% / 13 / 185 / 0 | the same |
 
-Doubling the wire loads moves fmax at ss 125 C by -0.9% (8.409 -> 8.334 GHz): the local wire is
-0.15 fF against some 135 fF on a ring node. The earlier pair of the model bench at ss (helper runs,
-04:23..05:46, blocks changing between them, not comparable) read bandwidth 11.03..12.98 ->
-10.62..12.37 MHz and peaking 1.29 -> 1.31 dB.
+Run seconds (wall): osc 1630, div 1922, pfdcp 1698, monfe 1069, model 2832 (both wlf values
+each). The largest move is the static phase error's spread at the window bottom (3 sigma 8.09 ->
+9.87 ps), 2.1 ps inside its 12 ps.
 
 `make crossings` runs each block's shortest bench at ss -40 C (0.665 V); ff 125 C at 0.665 V; and
 with rfac and cfac at the ends opposite to the process (ss 125 C, 0.665 V with 0.85 / 0.90; ff -40 C,

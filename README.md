@@ -89,8 +89,8 @@ The planted faults are all caught: pump_mirror_half by bandwidth_high (22.7..27.
 by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow_sdc_ns by
 flow_setup (-1.91 ns).
 
-Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the model
-bench at doubled wire loads, the ring's fine trim (its first attempt missed its reach and gain
+Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the ring's
+fine trim (its first attempt missed its reach and gain
 targets, docs/notes/ring-fine-trim.md), and with it the temperature ramp rows (design review M2,
 P1 to P4: the tracking comparators and the logic's tracker are in the IP, the ring has no trim
 input yet), the loop-gain window at the ff filter (a model test kept as a listed miss) and CI's

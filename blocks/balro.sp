@@ -5,7 +5,7 @@
 * The ref pin drives only the reference input buffer; its output refb clocks the PFD and the
 * early/late sampler (architecture section 1, ref_in -> buf; design review L14).
 .subckt balro ref out fb el g0 g1 g2 g3 g4 b0 b1 b2 b3 t0 t1 t2 t3 p0 p1 p2 s0 s1
-+ div_rst pump_en force_en fsel0 fsel1 en trk_hi trk_lo vdd vss
++ div_rst pump_en force_en fsel0 fsel1 en vdd vss
 * bias: pump reference current, the calibration levels vlo/vmid/vhi and the tracking taps vtl/vth
 Xbias  iref vlo vtl vmid vth vhi en vdd vss bias_gen
 * calibration force of vctrl and of the filter's Cp node
@@ -22,9 +22,6 @@ Xpfd   refb fb up upb dn dnb vdd vss pfd
 Xvco   vctrl b0 b1 b2 b3 out ck vdd vss vco
 * pulse-swallow divider N = 4P + S
 Xdiv   ck p0 p1 p2 s0 s1 div_rst fb pck vdd vss divider
-* tracking comparators: vctrl above vth, vctrl below vtl (decided in refb's low half)
-Xcmph  refb vctrl vth trk_hi vdd vss trk_cmp
-Xcmpl  refb vtl vctrl trk_lo vdd vss trk_cmp
 * monitor front end: prescaler-rate Gray counter and early/late sampler
 Xmon   pck g0 g1 g2 g3 g4 div_rst vdd vss mon_counter
 Xel    refb fb el vdd vss el_sampler
@@ -72,6 +69,4 @@ Cw_fen   force_en vss {cwg*cfac*wlf}
 Cw_fs0   fsel0 vss {cwg*cfac*wlf}
 Cw_fs1   fsel1 vss {cwg*cfac*wlf}
 Cw_en    en    vss {cwg*cfac*wlf}
-Cw_thi   trk_hi vss {cwg*cfac*wlf}
-Cw_tlo   trk_lo vss {cwg*cfac*wlf}
 .ends balro

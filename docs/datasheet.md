@@ -104,8 +104,8 @@ Directions are seen from the IP. The same reference clocks the analog top (pin r
 | pump_en / pump_en_o | in | digital | 0..vdd | pump enable: rst_ni AND EN AND (override OR the sequencer's pump) AND NOT the watchdog's hold |
 | force_en / force_en_o | in | digital | 0..vdd | holds vctrl and the filter's Cp node at a level during calibration |
 | fsel1, fsel0 / fsel_o[1:0] | in | digital | 0..vdd | force level: 00 vmid (0.48 vdd), 01 vlo (0.36 vdd), 10 vhi (0.60 vdd) |
-| trk_hi / trk_hi_i | out | digital | 0..vdd | tracking comparator: vctrl above vth (0.54 vdd), decided in the reference's low half |
-| trk_lo / trk_lo_i | out | digital | 0..vdd | tracking comparator: vctrl below vtl (0.42 vdd) |
+| trk_hi / trk_hi_i | out | digital | 0..vdd | tracking comparator: vctrl above vth (0.54 vdd), decided in the reference's low half; held low until the comparators go into the top with the ring's fine trim (section 11) |
+| trk_lo / trk_lo_i | out | digital | 0..vdd | tracking comparator: vctrl below vtl (0.42 vdd); held low as trk_hi |
 | (none) / ftrim_o[6:0] | in | digital | 0..vdd | fine-trim code, 64 at reset; the ring has no fine-trim input yet (section 11) |
 
 In the benches the logic's outputs reach the band pins through 1 kOhm (the logic's output
@@ -372,9 +372,9 @@ From the project's list of pending rows and open parts, and the runs above:
   cold after calibration hot, 0.461 V hot after calibration cold, window 0.186..0.452 V), and at
   ff a part calibrated at one end peaks up to 2.00 dB at the other with its trim unchanged (CI of
   9d0a39d). The tracking path is a fine trim of the ring's current stepped by the logic from two
-  clocked comparators on vctrl. The comparators (trk_cmp, rows trk_cmp_offset and trk_cmp_kick)
-  and the logic's tracker (registers TRK and TRK_PERIOD) are in the IP; the ring's fine trim is
-  not, because its first attempt missed its reach and gain targets (docs/notes/ring-fine-trim.md).
+  clocked comparators on vctrl. The comparator (trk_cmp, rows trk_cmp_offset and trk_cmp_kick) is
+  designed and measured, and the logic's tracker (registers TRK and TRK_PERIOD) is in the IP; the
+  comparators join the top with the ring's fine trim, which is not in the ring yet, because its first attempt missed its reach and gain targets (docs/notes/ring-fine-trim.md).
   Until it is, the code on ftrim_o has no effect, and a part that drifts far enough loses lock and
   re-acquires by itself (section 7).
 - The detector's slope (the pump current seen by the loop) read 5.85% (sigma, 20 seeds) at ff in

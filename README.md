@@ -127,28 +127,38 @@ compare the two in their notes: `make model-long CORNER=C` (docs/notes/model-ben
 
 `.ci/run` installs what it uses (apt packages too), builds, runs `make test`, then `signoff run
 signoff/balro.toml -j $(nproc)`, whole, and prints signoff/pending and the sign-off's wall and CPU
-seconds. The budget is 30 minutes on 8 cores and 9,000 CPU seconds for the sign-off, so that a
-2-core machine stays inside CI's 120 minutes.
+seconds.
 
-The CI run above: 4200 s wall, of which the spec check 2829 s and the faults 1285 s; the
-sign-off's CPU 18306 s with `-j 8`. That is over the budget, and not shown to meet it on this
-commit: on this machine ngspice ran about four times slower than in the CI run of 29d4a37 the day
-before (1151 s wall, 4713 CPU s), while the flow and the logic ran 1.2 times slower. The unchanged
-duty bench alone at tt took 129 CPU s afterwards against 34 s in that run, and that run's own
-loop bench at tt, run again, 1631 CPU s against 323 with the same figures (pending `ci-time`).
-CPU seconds of each bench (its cpu_s; osc is a deck and prints none):
+`.ci/run` first times the fixed reference deck bench/speed_ref.sp (a ring of kit inverters that
+reads no project block and is never edited) and prints its CPU seconds as the machine's speed,
+then the sign-off's CPU in that unit. The budget is 11,000 CPU s at the speed of 2026-12-22, when
+the reference cost 69 s: 159.4 reference units (design review P5, pending `ci-time`).
 
-| bench | tt | ss | ff | CI of 29d4a37 (tt / ss / ff) |
+The clean-clone CI run of 2dde8d8 (2026-12-22 from 21:19 UTC, alone on this 8-core machine):
+make test passed, the reference cost 68 CPU s, and the sign-off started at 21:23. Its spec stage
+had not ended, nor its fault stage begun, when this session had to stop (about 22:50 UTC), so its
+verdict, wall time and total CPU are not known here. The benches that had finished printed every
+row met, and these CPU seconds (cpu_s; osc is a deck and prints none), with those of the review's
+clean-clone run of 9d0a39d (16:10..17:11 UTC) beside them:
+
+| bench | tt | ss | ff | CI of 9d0a39d (tt / ss / ff) |
 |---|---|---|---|---|
-| loop | 1890 | 1613 | 2232 | 323 / 275 / 400 |
-| pfdcp (20 seeds) | 364 | 419 | 446 | 143 / 136 / 167 |
-| model | 458 | 901 | 973 | 96 / 120 / 116 |
-| monfe | 298 | 285 | 409 | 55 / 50 / 67 |
-| duty (20 seeds) | 168 | 181 | 164 | 34 / 41 / 37 |
-| div (-40 C, 125 C) | 256, 293 | 276, 279 | 286, 282 | 48, 50 / 49, 54 / 44, 45 |
-| flow (once) | 814 | | | 672 |
-| logic (once) | 31 | | | 25 |
-| faults: flow_sdc_ns 1036; pump_mirror_half 434 / 812 / 848; band_search_keep_low 26 | | | | 880; 98 / 124 / 118; 24 |
+| model | 722 | 1430 | 1490 | 379 / 735 / 784 |
+| pfdcp (20 seeds) | 488 | 715 | 756 | 308..363 |
+| monfe | 436 | 393 | 619 | 219..299 |
+| duty (20 seeds) | 225 | 271 | 277 | 131..142 |
+| div (-40 C, 125 C) | 500, 514 | 496, 459 | 411, (running) | 191..202 |
+| trkcmp (20 seeds; -40 C, 125 C) | 88, 71 | 79, 91 | 94, 105 | (new) |
+| flow (once, 2 threads) | 2229 | | | 662 |
+| logic (once) | 79 | | | |
+
+Every bench cost about 1.4 to 3.4 times its CPU of the run of 9d0a39d although the reference deck
+cost the same alone (68 against 69 s at 18:29 UTC): the benches ran eight at a time, the
+reference alone. The loop bench at tt, beside a few other runs, cost 2,967 CPU s with the tracking
+comparators in the top against 1,443 s in the run of 9d0a39d without them; with the evening's
+slowdown of the unchanged benches, how much of that the comparators add is not known. They are
+out of the top until the ring's fine trim is in, which keeps CI's wall time down while they would
+drive nothing.
 
 The model bench gained the Icp seeds' DC runs (every corner) and, at ss and ff, the ring table at
 the other temperature end and the temperature ramp.

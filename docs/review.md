@@ -48,7 +48,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | L14 | stops at the reference net | loop bench with loop_retries = 0 | shown: three causes found and removed: the unloaded buffer copies (vco.sp), the unloaded stack nodes of mon_counter and el_sampler, and the kit flops of the PFD (own flops) (docs/notes/loop-stops.md); the CI run of f98a25e (2026-12-21 10:41, clean clone) ran the loop bench's decks at tt, ss and ff with loop_retries 0, and make loop at tt on 82e0e37 ran its 48 cycles with none; the retry loop is removed from bench/loop (6a52dd3): a stop now fails the bench |
 | L15 | 64 cycles do not settle with this filter | settled value from the detector's zero | shown at tt: agree_settle_pct 13.7 / 12.5 / 11.9% and agree_peak_pct 12.6 / 11.8 / 11.1% for the settled value -1 / 0 / +1 ps (loop run tt) |
 | L16 | ring measured before its bias settled | frequency at the preset | shown at tt: the ring measured over 8..12 ns (the slow part is the off bank plates, not vbp); with 1 kOhm on the band pins the transistor run's ring is -0.0008% off N*fref at the preset (loop run tt; docs/notes/loop-ring-settling.md) |
-| M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | partly: bias_gen's mirror 1:1 at 72 fins x 1.5 um and its OTA by area (docs/notes/bias-icp-area.md); pfdcp slope sigma 1.69 / 1.38 / 2.41% at tt / ss / ff (helper runs of 2026-12-22 01:07..01:52 UTC, 20 seeds); the trim re-centred (Rb 18 kOhm, TRIM_K 416: mean calibrated trim 9.1 / 8.2 / 8.9); own rows bandwidth_low_icp_lo/hi, bandwidth_high_icp_lo/hi, peaking_icp_lo/hi met at tt, ss, ff in the model bench (lowest seed at ff 10.38..12.58 MHz, 1.90 dB); in the CI run of c69a30e the six own rows are met (lowest seed at ff 10.37 MHz, 1.90 dB) and the DC Icp spreads 1.24 / 1.01 / 1.47%, but pfdcp's slope spreads 2.30 / 1.34 / 5.85% (ff over 2.5%); that spread was the bench's 4 ps breakpoint grid across the pump's switching, and with 2 ps there the bench reads 1.28 / 1.00 / 1.69% (helper runs of 2026-12-22 07:02..07:18 UTC, schematic, docs/notes/pfdcp-slope-spread-ff.md), not yet in a CI run |
+| M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | partly: bias_gen's mirror 1:1 at 72 fins x 1.5 um and its OTA by area (docs/notes/bias-icp-area.md); pfdcp slope sigma 1.69 / 1.38 / 2.41% at tt / ss / ff (helper runs of 2026-12-22 01:07..01:52 UTC, 20 seeds); the trim re-centred (Rb 18 kOhm, TRIM_K 416: mean calibrated trim 9.1 / 8.2 / 8.9); own rows bandwidth_low_icp_lo/hi, bandwidth_high_icp_lo/hi, peaking_icp_lo/hi met at tt, ss, ff in the model bench (lowest seed at ff 10.38..12.58 MHz, 1.90 dB); in the CI run of c69a30e the six own rows are met (lowest seed at ff 10.37 MHz, 1.90 dB) and the DC Icp spreads 1.24 / 1.01 / 1.47%, but pfdcp's slope spreads 2.30 / 1.34 / 5.85% (ff over 2.5%); that spread was the bench's 4 ps breakpoint grid across the pump's switching, and with 2 ps there the bench reads 1.28 / 1.00 / 1.69% (helper runs of 2026-12-22 07:02..07:18 UTC, schematic, docs/notes/pfdcp-slope-spread-ff.md); in the CI run of 2dde8d8 (spec stage, 2026-12-22 21:23..22:05 UTC) the slope spreads 1.29 / 1.00 / 1.69% and the DC Icp 1.24 / 1.01 / 1.47%, and the six own rows are met (lowest seed at ff 10.19..13.14 MHz, 1.76 dB; highest 10.86..14.04 MHz, 1.70 dB) |
 | M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | partly: automatic re-acquisition built (STATUS.relock, RELOCK; logic bench cases); the model measures the ring at the corner's other temperature end and runs the ramp (balro_model ramp; at ss N = 28 vctrl reaches 0.173 V cold after calibration hot and 0.461 V hot after calibration cold, outside 0.186..0.452 V); the tracking path's proposal reviewed (below, T-1..T-12); trk_amp (switched-capacitor integrator, 1.46..1.53 /ms per V at seven corner and temperature pairs, docs/notes/trk-amp.md) built with its bench; lever B reached +30% / -25% in DC but moved band 15's bottom at ff -40 C over 4.0 GHz; lever C (a pair on vtrk against vmid steering a copy of the stage current, blocks/ring_stage_trk.sp and ring_bias_trk.sp, proposed and not in vco.sp) holds the ring within -1.1..+1.4% at vtrk = vmid and reaches -28.7% / +31.5% at least (cut oscillator decks, ff -40 C and ss 125 C, bands 0 and 15), its noise 0.89..1.08 of today's stage behind a filter that lowers the fast Kvco to 0.66..0.71 of the slow one (docs/notes/trk-lever.md); not in the ring, no ramp rows; pending `temp-tracking` |
 | M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | shown: a write of any of the three during the band search or the Kvco count restarts the cold start (rtl/seq.sv; latched copies were built first and cost the flow's power estimate 0.55 -> 1.46 mW, docs/notes/logic-latch-power.md); logic bench cases for each, the trim equal to the undisturbed run's after the restart (logic run of 2026-12-22 01:12 UTC: 33 cases, 0 failures; on the old RTL the CAL_LEN case gave trim 0 with lock flagged); the datasheet's register table says so |
 | M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI; the CI run of c69a30e (2026-12-22) took 4200 s wall and 18306 CPU s on the same machine, whose ngspice then ran about four times slower (the unchanged duty bench 129 against 34 CPU s), so the budget is not shown for that commit (pending `ci-time`, docs/runs.md) |
@@ -56,7 +56,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | M6 | the model's ring table reads band 0's top 2.3..2.7% below the osc bench | model bench and osc bench within 0.5% at both ends of bands 0 and 15 | shown: the cause was the bank's floating plates starting at 0 V in the osc bench's operating point (not the ring's own start); the osc and tuning benches start the plates at their running level and the model table's fastest bands get 36 steps a cycle: osc against model within 0.32% at both ends of bands 0 and 15 at tt, ss, ff (helper runs of 2026-12-22, docs/notes/osc-bench-early-window.md) |
 | M7 | README a run log; sources open with their history | reading | partly: the README is a product page (diagram, results with their run, the two commands, tools, CI) and the run records are in docs/runs.md; bench/loop opens with what a reader of the deck needs; the other sources' headers are not cut yet (issue 15 asks it of the blocks it touches) |
 | M8 | a note names a lead; --fpre-hz untested; mismatch.awk silent on an unknown model; layout PNG 214 kB | tests; reading | shown: the two notes mended; test_vctrl_for in model/tests (a straight ring at both sides of its centre, a frequency above the band refused); bench/mismatch.awk stops on a transistor of any other model, naming it (make mismatch-test: tests/cases/mismatch_lvt.sp draws five, mismatch_nokit.sp is refused); docs/plots/layout_balro_ctrl.png 80 kB (flow/layout_png.py, 4-bit palette; docs/notes/flow-bench-cost.md) |
-| M9 | static_phase_error holds only as the worst of 20 drawn seeds | own row: abs(mean) + 3 sigma at each window point | shown: own row static_pe_3sigma (pfdcp); the bottom's offset came from the steering gap of M5 and the spread from 1..3-fin gating devices; after the resize 8.47 / 9.25 / 7.98 ps at tt / ss / ff (was 14.86 at ss; helper runs of 2026-12-22, docs/notes/pfdcp-spread-area.md); in the CI run of c69a30e 7.30 / 8.12 / 6.75 ps, and 8.77 ps at ss -40 C (04:52 UTC) |
+| M9 | static_phase_error holds only as the worst of 20 drawn seeds | own row: abs(mean) + 3 sigma at each window point | shown: own row static_pe_3sigma (pfdcp); the bottom's offset came from the steering gap of M5 and the spread from 1..3-fin gating devices; after the resize 8.47 / 9.25 / 7.98 ps at tt / ss / ff (was 14.86 at ss; helper runs of 2026-12-22, docs/notes/pfdcp-spread-area.md); in the CI run of c69a30e 7.30 / 8.12 / 6.75 ps, and 8.77 ps at ss -40 C (04:52 UTC); in the CI run of 2dde8d8 (spec stage) 7.27 / 8.08 / 6.67 ps, static_phase_error 5.89 / 6.16 / 5.77 ps; make crossings 7.02..8.76 ps at the four crossings and make wireloads 9.87 ps at wlf = 2 (docs/runs.md) |
 | M10 | the loop bench's split is no longer allowed and hid a 32% disagreement at ss | loop bench at tt, ss, ff: the whole loop on transistors, agree_* <= 20% | shown: bench/loop runs the whole loop on transistors for 48 cycles at every corner (the split and bench loop_full are gone; `make loop` runs the same bench). Cause at ss: the bank's floating plates were still settling when the loop started (about 100 ns from the operating point; 2 MHz of drift after the release); every VCO and loop run now starts them at their running level, and the model takes the detector's measured zero (docs/notes/loop-plate-start.md). agree_settle_pct 0.19 / 1.82 / 0.95 %, agree_peak_pct 1.52 / 6.35 / 1.06 % (tt / ss / ff; was 3.6 / 32.7 / 0.8 and 3.6 / 32.2 / 0.2), loop runs of 92315fc (`signoff sim` of a copy of signoff/balro.toml, bench loop, 2026-12-21 19:15..19:35 UTC); CI of this issue: README |
 | M11 | make blocks printed eleven 'not measured' lines and ignored a make error | reading the target's output | shown: `make blocks CORNER=ff` runs bench `blocks` (the model bench's measurements alone), reads the file back with `balro_model params` (every key, all 16 bands, or exit 1), prints what it holds and the seconds of each measurement, and exits 0 (run of 2026-12-21 18:51..18:57 UTC, 387 s) |
 | N1 | down-spread loads P = 3, which pulse_swallow never ends | div bench: every ratio 14..29 counted | planned (spread-spectrum mode, later work; not built) |

@@ -93,8 +93,7 @@ Open items stand in signoff/pending, which CI prints: the datasheet's read-throu
 fine trim (its first attempt missed its reach and gain
 targets, docs/notes/ring-fine-trim.md), and with it the temperature ramp rows (design review M2,
 P1 to P4: the tracking comparator is designed and measured and the logic's tracker is in the IP;
-the ring has no trim input yet), the loop-gain window at the ff filter (a model test kept as a listed miss) and CI's
-CPU budget.
+the ring has no trim input yet), and CI's CPU budget.
 
 ## Two commands
 

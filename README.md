@@ -147,7 +147,7 @@ clean-clone run of 9d0a39d (16:10..17:11 UTC) beside them:
 | monfe | 436 | 393 | 619 | 219..299 |
 | duty (20 seeds) | 225 | 271 | 277 | 131..142 |
 | div (-40 C, 125 C) | 500, 514 | 496, 459 | 411, (not read) | 191..202 |
-| loop | 3372 | 2918 | (time-out expected) | 1443 / 1233 / 1919 |
+| loop | 3372 | 2918 | (time-out at 60 minutes) | 1443 / 1233 / 1919 |
 | trkcmp (20 seeds; -40 C, 125 C) | 88, 71 | 79, 91 | 94, 105 | (new) |
 | flow (once, 2 threads) | 2229 | | | 662 |
 | logic (once) | 79 | | | |
@@ -156,8 +156,9 @@ The loop bench at ss (the tracking comparators out of the top, trk_hi and trk_lo
 met its rows: lock_pe 7.79 ps, spur -59.85 dBc, power 2.16 mW, agree 11.0 / 8.46%, at 2,918 CPU s
 (1,233 s in the run of 9d0a39d); at tt lock_pe 6.77 ps, spur -57.69 dBc, power 3.306 mW, agree
 5.16 / 4.85%, at 3,372 CPU s. The ff run was still in its transient at 22:37 UTC, one minute
-before the bench's time-out of that commit (60 minutes), which was raised to 120 after it, so
-this run is expected to end in that time-out.
+before the bench's time-out of that commit (60 minutes), which was raised to 120 after it: its
+spec stage ended after 4,499 s with 36 of 39 items passed, the three others (lock_corners,
+model_settling, model_peak_error) having no ff value from that time-out.
 
 Every bench cost about 1.4 to 3.4 times its CPU of the run of 9d0a39d although the reference deck
 cost the same alone (68 against 69 s at 18:29 UTC): the benches ran eight at a time, the

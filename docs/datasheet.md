@@ -204,6 +204,8 @@ Other events:
   when a comparator reports vctrl past its tap (trk_hi, vctrl above vth: up; trk_lo, vctrl below
   vtl: down), at most once every TRK_PERIOD cycles, each step dithered over 2^TRK_RAMP cycles. A
   stopped reference freezes the code, and the re-acquisition that follows keeps it.
+  In this release the comparators are not in the analog top and the ring has no fine-trim input
+  (section 11), so trk_hi and trk_lo stay low and the code stays at 64.
 - Monitor: armed at the first lock; the frequency flag compares the sliding 256-cycle sum with
   256 P every 32 cycles (threshold FERR_THRESH).
 

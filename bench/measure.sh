@@ -27,6 +27,8 @@
 #                       loop_filter and the ring's vctrl input)
 #   meas_leak           leak_a: current into vctrl with the pump and the force path off
 #   meas_area           area_est_um2: an estimate from the netlist's devices and capacitors
+#   meas_inputs_key     the md5 of everything a measurement reads (below); meas_init writes it
+#                       into the file's header as '# Inputs: md5 KEY'
 # Run time of each function goes to $SIGNOFF_DIR/measure_times.txt.
 
 MEAS_ROOT=${MEAS_ROOT:-$(pwd)}
@@ -64,6 +66,19 @@ meas_time() {  # $1 name, $2 start (s since epoch)
   echo "$1 $(( $(date +%s) - $2 ))" >> "$SIGNOFF_DIR/measure_times.txt"
 }
 
+# What every measurement of this library reads: the corner's header (models, temperature, supply,
+# wire and corner parameters), the cells (less the netlist's first line, which names the bench),
+# the level files, this library and the ring table's form and N. Two parameter files with the
+# same key come from the same simulations (bench/loop takes the committed file of its corner
+# when the keys agree).
+meas_inputs_key() {
+  { cat "$SIGNOFF_HEADER"
+    sed '1{/^\* The cells of bench /d}' "$SIGNOFF_NETLIST"
+    cat "$MEAS_LEVELS/vco.sp" "$MEAS_LEVELS/divider.sp" "$MEAS_LEVELS/balro.sp" "$MEAS_ROOT/bench/measure.sh"
+    echo "form ${MEAS_RING_FORM:-long} n ${BALRO_N:-28}"
+  } | md5sum | cut -c1-16
+}
+
 meas_header() {
   cat <<EOD
 .include $SIGNOFF_HEADER
@@ -98,6 +113,7 @@ meas_init() {  # $1 parameter file (absolute path)
     echo "# Generated (do not edit): Balro model parameters at corner $SIGNOFF_CORNER by bench/measure.sh (bench/model); run: ${BALRO_RUN_CMD:-signoff sim, bench model, --corner $SIGNOFF_CORNER}, $(date -u +%Y-%m-%dT%H:%MZ)."
     echo "# Schematic block simulations (ngspice, ASAP7 $SIGNOFF_PROCESS models); SI units."
     echo "# Netlist: md5 $(md5sum < "$SIGNOFF_NETLIST" | cut -c1-12) of the leaf blocks; tree: $(git -C "$MEAS_ROOT" describe --always --dirty 2>/dev/null || echo 'not a git tree')."
+    echo "# Inputs: md5 $(meas_inputs_key) (header, cells, level files, bench/measure.sh, ring form ${MEAS_RING_FORM:-long}, N ${BALRO_N:-28})"
     echo "corner $SIGNOFF_CORNER"
     echo "vdd $VDD"
     echo "temp $SIGNOFF_TEMP"

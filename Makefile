@@ -14,13 +14,17 @@
 #                             form's reference, docs/notes/model-bench-cost.md)
 #   make pfdcp-long CORNER=C  the detector and pump bench in its long form
 #                             (docs/notes/pfdcp-bench-cost.md)
+#   make osc-long CORNER=C    the tuning table bench with a 150th of the period and at most 1 ps
+#                             a step, at both temperature ends (docs/notes/osc-bench-step.md)
+#   make loop-measured CORNER=C  the loop bench with its calibration's block measurements run
+#                             in the bench, not taken from tests/cases (docs/notes/loop-committed-params.md)
 SHELL := /bin/bash
 CORNER ?= tt
 N ?= 28
 CONFIG := signoff/balro.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all test meas cosim loop model model-long pfdcp-long mismatch-test signoff clean
+.PHONY: all test meas cosim loop loop-measured model model-long pfdcp-long osc-long mismatch-test signoff clean
 
 all: meas cosim model-build
 
@@ -76,6 +80,12 @@ model-long: all
 
 pfdcp-long: all
 	BALRO_PFDCP_LONG=1 signoff sim $(CONFIG) pfdcp --corner $(CORNER)
+
+osc-long: all
+	signoff sim $(CONFIG) osc --corner $(CORNER) --at osc_spp=150 --at osc_tcap=1e-12
+
+loop-measured: all
+	BALRO_LOOP_MEASURE=1 BALRO_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # The project's sign-off: only a last line SIGNOFF PASS is signed off.
 signoff: all

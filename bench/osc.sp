@@ -26,6 +26,11 @@ osc: ring VCO tuning table f(out) over bands 0..15 at vctrl = 0.28*vdd and 0.68*
 * (design review L13: at ss -40 C it read 1.67 GHz/V in the curve's flat foot).
 .include blocks/vco.sp
 .param vfr = 0.28
+* steps a period and the largest step of the transients (the long form: --at osc_spp=150,
+* --at osc_tcap=1e-12, make osc-long)
+.param osc_spp = 75 osc_tcap = 2e-12
+.csparam spp = {osc_spp}
+.csparam tcap = {osc_tcap}
 .param bs0 = 0 bs1 = 0 bs2 = 0 bs3 = 0
 Vdd vdd 0 {vdd}
 * the vco's own supply through a 0 V source, for its power
@@ -134,15 +139,15 @@ while bb < 16
   alterparam bs2 = $&q2
   alterparam bs3 = $&q3
   * window top: the next band is at most ~18% below the last one; 5 periods + start;
-  * max step a 150th of the period (0.56 ps at 12 GHz), at most 1 ps: three times the 50 a
-  * period that frequency needs; a 250th gave the same table within 0.015% at ss 125 C and ran
-  * 334 s against 261 s on the same loaded machine (docs/notes/ring-osc-bench-start.md)
+  * max step a 75th of the period (osc_spp), at most 2 ps (osc_tcap): 1.5 times the 50 a period
+  * that frequency needs. The long form, a 150th and at most 1 ps (make osc-long), read the same
+  * table within 0.13% at ss -40 C in 1.34 times the CPU (docs/notes/osc-bench-step.md)
   alterparam vfr = 0.68
   reset
   let tstop = 5.0/(0.82*fest*1e9) + 0.1e-9
-  let tmax = 1/(150*fest*1e9)
-  if tmax > 1e-12
-    let tmax = 1e-12
+  let tmax = 1/(spp*fest*1e9)
+  if tmax > tcap
+    let tmax = tcap
   end
   tran $&tmax $&tstop 0 $&tmax
   let vh = mean(v(vdd))/2
@@ -166,9 +171,9 @@ while bb < 16
   alterparam vfr = 0.28
   reset
   let tstop = 5.0/(0.66*fest*1e9) + 0.1e-9
-  let tmax = 1.4/(150*fest*1e9)
-  if tmax > 1e-12
-    let tmax = 1e-12
+  let tmax = 1.4/(spp*fest*1e9)
+  if tmax > tcap
+    let tmax = tcap
   end
   tran $&tmax $&tstop 0 $&tmax
   let vh = mean(v(vdd))/2

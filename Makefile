@@ -9,6 +9,8 @@
 #   make blocks CORNER=ff     the block measurements of the model bench at that corner, written
 #                             as the model's parameter file build/params/params_ff.txt
 #   make model CORNER=ff      the model on that file (after make blocks at the same corner)
+#   make ramp CORNER=ss       the model's temperature ramp (design review M2) on the committed
+#                             parameter file tests/cases/params_ss.txt (ss and ff)
 #   make signoff              the project's sign-off, whole (what CI runs)
 #   make model-long CORNER=C  the model bench with its ring table in the long form (the short
 #                             form's reference, docs/notes/model-bench-cost.md)
@@ -24,7 +26,7 @@ N ?= 28
 CONFIG := signoff/balro.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all test meas cosim loop loop-measured model model-long pfdcp-long osc-long mismatch-test signoff clean
+.PHONY: all test meas cosim loop loop-measured model ramp model-long pfdcp-long osc-long mismatch-test signoff clean
 
 all: meas cosim model-build
 
@@ -73,6 +75,11 @@ model: model-build
 	@test -f build/params/params_$(CORNER).txt || { \
 	  echo "make model: no build/params/params_$(CORNER).txt (run make blocks CORNER=$(CORNER) first)" >&2; exit 1; }
 	build/model/balro_model figures --params build/params/params_$(CORNER).txt
+
+# The temperature ramp on the committed parameter file of the corner (make blocks writes the ring
+# table at both temperature ends); the sign-off's model bench leaves it out while it gates no row.
+ramp: model-build
+	build/model/balro_model ramp --params tests/cases/params_$(CORNER).txt --rate-c-per-ms 100
 
 # The long forms of shortened measurements, the references of their notes.
 model-long: all

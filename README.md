@@ -90,8 +90,8 @@ by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow
 flow_setup (-1.91 ns).
 
 Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the ring's
-fine trim (its first attempt missed its reach and gain
-targets, docs/notes/ring-fine-trim.md), and with it the temperature ramp rows (design review M2,
+fine trim (three recorded attempts missed its reach, gain or step
+targets, docs/notes/ring-fine-trim.md, ring-fine-trim-2.md, ring-fine-trim-3.md), and with it the temperature ramp rows (design review M2,
 P1 to P4: the tracking comparator is designed and measured and the logic's tracker is in the IP;
 the ring has no trim input yet), and CI's CPU budget.
 

@@ -99,9 +99,9 @@ for 0.05% over the gain window), which is why T2 alone was not chosen.
 
 | id | finding | test or run | state |
 |---|---|---|---|
-| P1 | lever C's share follows vctrl only through its filter, so the loop gain moves with the lever's setting | osc bench: Kvco/f at the fine trim's lowest, middle and highest code within +-5% of the middle code's; the ramp's far-end bandwidth and peaking | partly: lever C and trk_amp removed (their notes say why); the fine trim's first attempt (binary long-fin units on each current-setting device, branch h-ring, docs/notes/ring-fine-trim.md) gave Kvco/f -16.6..+21.5% of code 64's at ss -40 C (osc bench, 2026-12-22 19:44..20:14 UTC), so it is not in the ring; pending `fine-trim` |
+| P1 | lever C's share follows vctrl only through its filter, so the loop gain moves with the lever's setting | osc bench: Kvco/f at the fine trim's lowest, middle and highest code within +-5% of the middle code's; the ramp's far-end bandwidth and peaking | partly: lever C and trk_amp removed (their notes say why); the fine trim's first attempt (binary long-fin units on each current-setting device, branch h-ring, docs/notes/ring-fine-trim.md) gave Kvco/f -16.6..+21.5% of code 64's at ss -40 C (osc bench, 2026-12-22 19:44..20:14 UTC); the second (whole slices, ring-fine-trim-2.md) within 7.9%; the third (slices for every bit, ring-fine-trim-3.md, hand deck, 2026-12-23 01:47..03:41 UTC) within 4.8% at ss -40 C but +9.0 / -8.1% at ff -40 C band 0, with the reach up short (+16.4..+20.2% at band 0); none is in the ring; pending `fine-trim` |
 | P2 | lever C's 77..127 us state cannot be held by a static ring table | model bench and osc bench within 0.5% at bands 0 and 15 at three codes | planned: the model carries one factor per code (branch h-model, not in the tree until the trim is); pending `fine-trim`, `temp-tracking` |
 | P3 | lever C's filter cannot settle inside the 5 us cold start | cold_start with the code at its middle | partly: the logic sets the code to 64 before every cold start and relock (rtl/trk.sv; logic bench cases trk_mid_after_cold_start and trk_mid_after_relock pass, `signoff sim signoff/balro.toml logic --corner tt` on the logic helper's branch, ended 2026-12-22 18:46 UTC, 43 cases, 0 failures; the same 43 cases passed in the CI run of 2dde8d8); the model's row cold_start_ftrim_mid waits for the trim (pending `temp-tracking`) |
 | P4 | the calibration's trim is stale at the far temperature end (2.001 dB at ff; vctrl out of the window at ss) | model ramp at ss and ff, N = 16, 22, 28, from either end, with tracking | planned: the ramp with tracking is built on branch h-model (on a made-up g: lock held, margin 75 / 81 mV, 30.5 / 21.2 ps at TRK_RAMP = 7, model, 19:05..19:23 UTC); its rows wait for the trim; pending `temp-tracking` |
-| P5 | CI's budget depends on the machine's speed | .ci/run prints a fixed reference's CPU and the sign-off's CPU in its unit | partly: bench/speed_ref.sp and .ci/run's speed lines built; the sign-off is over 11,000 s at today's speed (pending `ci-time`) |
+| P5 | CI's budget depends on the machine's speed | .ci/run prints a fixed reference's CPU and the sign-off's CPU in its unit | partly: bench/speed_ref.sp and .ci/run's speed lines built; osc at a 75th of the period a step (docs/notes/osc-bench-step.md), the loop's calibration from the committed parameter files (loop-committed-params.md), the ramp out of the sign-off while it gates no row; the sign-off is still over 11,000 s at that speed (README's CI section, pending `ci-time`) |
 | P6 | hand-written PNG writer; a note names a lead; long headers in rtl/seq.sv and ring_stage.sp | reading the plots and files | partly: the trk-lever note mended; seq.sv and ring_stage.sp open with one line, their histories in docs/notes/logic-seq-sequence.md and ring-stage-history.md; the plots: see the datasheet |

@@ -373,7 +373,7 @@ From the project's list of pending rows and open parts, and the runs above:
   tables at both temperature ends shows vctrl leaving the pump's window at N = 28 at ss (0.173 V
   cold after calibration hot, 0.461 V hot after calibration cold, window 0.186..0.452 V), and at
   ff a part calibrated at one end peaks up to 2.00 dB at the other with its trim unchanged (CI of
-  9d0a39d). The tracking path is a fine trim of the ring's current stepped by the logic from two
+  9d0a39d; the same by `make ramp` on the parameter files of 2314fb9, 2026-12-23, model). The tracking path is a fine trim of the ring's current stepped by the logic from two
   clocked comparators on vctrl. The comparator (trk_cmp, rows trk_cmp_offset and trk_cmp_kick) is
   designed and measured, and the logic's tracker (registers TRK and TRK_PERIOD) is in the IP; the
   comparators join the top with the ring's fine trim, which is not in the ring yet, because its first attempt missed its reach and gain targets (docs/notes/ring-fine-trim.md).

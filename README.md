@@ -133,43 +133,53 @@ reads no project block and is never edited) and prints its CPU seconds as the ma
 then the sign-off's CPU in that unit. The budget is 11,000 CPU s at the speed of 2026-12-22, when
 the reference cost 69 s: 159.4 reference units (design review P5, pending `ci-time`).
 
-The clean-clone CI run of 2dde8d8 (2026-12-22 from 21:19 UTC, alone on this 8-core machine):
-make test passed, the reference cost 68 CPU s, and the sign-off started at 21:23. Its spec stage
-had not ended, nor its fault stage begun, when this session had to stop (about 22:50 UTC), so its
-verdict, wall time and total CPU are not known here. The benches that had finished printed every
-row met, and these CPU seconds (cpu_s; osc is a deck and prints none), with those of the review's
-clean-clone run of 9d0a39d (16:10..17:11 UTC) beside them:
+The CI run after the stop of 2026-12-22, on CI's own machine (the tree of that stop): make test
+passed, the reference deck cost 36 CPU s there, and the spec stage passed 39 of 39 items in
+5,738 s wall; the fault stage did not finish inside CI's 7,200 s, so nothing of that stop landed.
+Three cuts followed, each with its long form kept as a make target and its runs in a note:
 
-| bench | tt | ss | ff | CI of 9d0a39d (tt / ss / ff) |
+- the osc bench at a 75th of the period a step, at most 2 ps (1.34 times less CPU at ss -40 C,
+  every figure within 0.13% of the long form; `make osc-long`; docs/notes/osc-bench-step.md);
+- the loop bench's calibration from the committed parameter file of its corner when its inputs
+  key agrees (tests/cases/params_CORNER.txt, made anew by the blocks bench on 2314fb9; the
+  calibration to the VCO's input capacitance took 4.4 instead of 16.5 minutes at tt and the rows
+  moved by 0.03 ps and 0.02 dB; `make loop-measured`; docs/notes/loop-committed-params.md);
+- the ring table at the other temperature end and the temperature ramp out of the sign-off's
+  model bench while they gate no row (`make ramp CORNER=ss` runs the ramp on the committed file;
+  they come back with the ramp rows of the tracking).
+
+Tried and dropped: a larger maximum step on the whole loop (4 ps cost the same, 5 ps stopped at
+70 ps), trtol (the same points), KLU on the osc deck (slower), and four flow settings (30%
+utilisation, ROUTING_LAYER_ADJUSTMENT 0.7, routing up to M9, the router's own pin access), whose
+first router iterations left as many violations.
+
+The clean-clone CI run of e9ef96a (2026-12-23 from 03:42 UTC, alone on this 8-core machine,
+`-j 8`): make test passed and the reference deck cost 67 CPU s (55 s alone at 00:47 UTC: the
+machine's speed moves through the day). The spec stage passed 39 of 39 items in 4,343 s, with
+every loop bench's calibration taken from the committed files. The fault stage caught
+all 4 faults in 1,744 s (fault 1's model bench cost 855 / 1017 / 884 CPU s, fault 4's flow 2,178).
+The last line read SIGNOFF PASS. The sign-off took 6,089 s wall and 28,504 CPU s, 425.4 reference
+units against a budget of 159.4 (29,355 s at the speed of 2026-12-22), and CI took 6,350 s wall in
+all. The budget is not met (pending ci-time). On a two-core machine with CI's reference at 36 s,
+these CPU seconds would take about 7,650 s if the benches cost there what they cost eight at a time
+here; how much less they cost two at a time is not known.
+
+| bench | tt | ss | ff | CI of 2dde8d8, 2026-12-22 (tt / ss / ff) |
 |---|---|---|---|---|
-| model | 722 | 1430 | 1490 | 379 / 735 / 784 |
-| pfdcp (20 seeds) | 488 | 715 | 756 | 308..363 |
-| monfe | 436 | 393 | 619 | 219..299 |
-| duty (20 seeds) | 225 | 271 | 277 | 131..142 |
-| div (-40 C, 125 C) | 500, 514 | 496, 459 | 411, (not read) | 191..202 |
-| loop | 3372 | 2918 | (time-out at 60 minutes) | 1443 / 1233 / 1919 |
-| trkcmp (20 seeds; -40 C, 125 C) | 88, 71 | 79, 91 | 94, 105 | (new) |
-| flow (once, 2 threads) | 2229 | | | 662 |
-| logic (once) | 79 | | | |
+| model | 810 | 1013 | 1005 | 722 / 1430 / 1490 |
+| pfdcp (20 seeds) | 691 | 900 | 673 | 488 / 715 / 756 |
+| monfe | 657 | 578 | 828 | 436 / 393 / 619 |
+| duty (20 seeds) | 212 | 205 | 199 | 225 / 271 / 277 |
+| div (-40 C, 125 C) | 355, 405 | 411, 409 | 435, 496 | 500, 514 / 496, 459 / 411, not read |
+| loop | 2547 | 1993 | 3293 | 3372 / 2918 / time-out |
+| trkcmp (20 seeds; -40 C, 125 C) | 79, 114 | 119, 115 | 107, 111 | 88, 71 / 79, 91 / 94, 105 |
+| flow (once, 2 threads) | 2057 | | | 2229 |
+| logic (once) | 46 | | | 79 |
 
-The loop bench at ss (the tracking comparators out of the top, trk_hi and trk_lo tied low)
-met its rows: lock_pe 7.79 ps, spur -59.85 dBc, power 2.16 mW, agree 11.0 / 8.46%, at 2,918 CPU s
-(1,233 s in the run of 9d0a39d); at tt lock_pe 6.77 ps, spur -57.69 dBc, power 3.306 mW, agree
-5.16 / 4.85%, at 3,372 CPU s. The ff run was still in its transient at 22:37 UTC, one minute
-before the bench's time-out of that commit (60 minutes), which was raised to 120 after it: its
-spec stage ended after 4,499 s with 36 of 39 items passed, the three others (lock_corners,
-model_settling, model_peak_error) having no ff value from that time-out.
-
-Every bench cost about 1.4 to 3.4 times its CPU of the run of 9d0a39d although the reference deck
-cost the same alone (68 against 69 s at 18:29 UTC): the benches ran eight at a time, the
-reference alone. The loop bench at tt, beside a few other runs, cost 2,967 CPU s with the tracking
-comparators in the top against 1,443 s in the run of 9d0a39d without them; with the evening's
-slowdown of the unchanged benches, how much of that the comparators add is not known. They are
-out of the top until the ring's fine trim is in, which keeps CI's wall time down while they would
-drive nothing.
-
-The model bench gained the Icp seeds' DC runs (every corner) and, at ss and ff, the ring table at
-the other temperature end and the temperature ramp.
+The loop bench met its rows at every corner: lock_pe 6.75 / 7.36 / 5.71 ps, spur -57.71 / -60.10 /
+-56.60 dBc, power 3.306 / 2.165 / 4.892 mW, agree 6.78 / 11.88 / 4.87% (settle) and 6.64 / 8.61 /
+5.38% (peak) at tt / ss / ff. osc is a deck and prints no CPU of its own. The benches ran eight at
+a time and their CPU seconds move with what runs beside them, so the columns compare loosely.
 
 Each command bench prints its own CPU seconds (cpu_s). The run records of every bench and the
 earlier CI runs are in docs/runs.md; the design reviews' findings and the runs that show them in

@@ -376,7 +376,7 @@ From the project's list of pending rows and open parts, and the runs above:
   9d0a39d; the same by `make ramp` on the parameter files of 2314fb9, 2026-12-23, model). The tracking path is a fine trim of the ring's current stepped by the logic from two
   clocked comparators on vctrl. The comparator (trk_cmp, rows trk_cmp_offset and trk_cmp_kick) is
   designed and measured, and the logic's tracker (registers TRK and TRK_PERIOD) is in the IP; the
-  comparators join the top with the ring's fine trim, which is not in the ring yet, because its first attempt missed its reach and gain targets (docs/notes/ring-fine-trim.md).
+  comparators join the top with the ring's fine trim, which is not in the ring yet, because its three recorded attempts missed their reach, gain or step targets (docs/notes/ring-fine-trim.md, ring-fine-trim-2.md, ring-fine-trim-3.md).
   Until it is, the code on ftrim_o has no effect, and a part that drifts far enough loses lock and
   re-acquires by itself (section 7).
 - The detector's slope (the pump current seen by the loop) read 5.85% (sigma, 20 seeds) at ff in

@@ -1,6 +1,6 @@
 # Balro: 4.0 to 7.0 GHz integer-N clock multiplier with frequency and phase monitor (ASAP7)
 
-*Datasheet, draft of 2026-12-22. Pre-layout: every analog figure comes from the schematic (with
+*Datasheet, draft of 2026-12-23. Pre-layout: every analog figure comes from the schematic (with
 estimated wire loads) or from the loop model fitted to it; nothing comes from an extracted layout.
 Each figure names the run that made it (section 10, "Runs"). A figure that no named run gave says
 'pending' or 'not run'.*
@@ -22,24 +22,27 @@ predictive FinFET models (low-threshold devices) for 0.7 V +-5% and -40 to 125 C
 - Output 4.0 to 7.0 GHz in 250 MHz steps from a 250 MHz reference; N = 16..28 by pulse swallow
   (TSPC 4/5 prescaler, P = 4..7, S = 0..3).
 - Ring VCO, three current-starved stages, a 4-bit binary bank on each stage node: 16 bands with
-  at least 36% overlap between adjacent bands at every corner and temperature end (schematic,
-  run CI-6952cbe).
+  at least 38.7% overlap between adjacent bands at every corner and temperature end (schematic,
+  run CI-e9ef96a).
 - Three-state PFD of two resettable flops (own transistor flops), charge pump copied from one
   reference through replica mirrors, Icp = Iu (8 + trim) with a 4-bit trim; passive second-order
   filter (Rp 3 kOhm, Cp 36.5 pF, C2 1.48 pF).
 - Start-up calibration in logic: binary band search by counting, Kvco count between two forced
-  control voltages, pump trim that holds the loop gain (bandwidth 10.85 to 13.26 MHz over N and
-  the three corners, model, run CI-c69a30e).
-- Cold start from reset to lock flag 4.33 us at N = 28, slow corner (model, run CI-c69a30e).
-- Automatic re-acquisition after a loss of lock, with a status bit and a count (RTL).
-- Monitor: output frequency over 256 reference cycles (worst error 0.074%, model, run CI-6952cbe),
-  early-minus-late phase count over 256 cycles, a 1% frequency-error flag (185 cycles), a
-  stopped-reference flag within 13 divider cycles (model, run CI-6952cbe); prescaler-rate Gray counter and
-  early/late sampler on transistors.
+  control voltages, pump trim that holds the loop gain (bandwidth 10.66 to 13.79 MHz over N and
+  the three corners, model, run CI-e9ef96a).
+- Cold start from reset to lock flag 4.33 us at N = 28, slow corner (model, run CI-e9ef96a).
+- Automatic re-acquisition after a loss of lock, with a status bit and a count (RTL, run
+  CI-e9ef96a).
+- Monitor: output frequency over 256 reference cycles (worst error 0.074%), early-minus-late phase
+  count over 256 cycles, a 1% frequency-error flag (185 cycles), a stopped-reference flag within
+  13 divider cycles (model, run CI-e9ef96a); prescaler-rate Gray counter and early/late sampler
+  on transistors.
 - Override strap and register: band and trim from pins or a register, no calibration.
-- 16-bit register port of eleven registers; straps set N, band, trim and override at reset.
-- Estimated random jitter 1.45 ps rms (1 to 125 MHz, 7 GHz, slow corner; an estimate from .noise
-  and the ring's impulse sensitivity, model, run CI-c69a30e).
+- 16-bit register port of thirteen registers; straps set N, band, trim and override at reset.
+- Estimated random jitter 1.42 ps rms (1 to 125 MHz, 7 GHz, slow corner; an estimate from .noise
+  and the ring's impulse sensitivity, model, run CI-e9ef96a).
+- Temperature tracking in the logic (registers TRK and TRK_PERIOD). It has no effect in this
+  release, because the ring has no fine-trim input yet (section 11).
 
 ## 3. Block diagram
 
@@ -62,7 +65,7 @@ The analog top is the SPICE subcircuit `balro` (thirteen leaf blocks); the logic
 ## 4. Pins
 
 Levels: every digital pin swings 0 to vdd (CMOS, vdd = 0.665 to 0.735 V); the logic's pins are
-the ports of `balro_ctrl`, on the same supply (routed on asap7: F-1).
+the ports of `balro_ctrl`, on the same supply (routed on asap7, run CI-e9ef96a).
 Directions are seen from the IP. The same reference clocks the analog top (pin ref) and the logic
 (ref_clk_i).
 
@@ -152,16 +155,17 @@ CAL_LEN at the next cold start, SETTLE also at the next acquisition).
 | 8 | SETTLE | [7:0] wait after each force step, reference cycles | 120 (0x0078) | R/W |
 | 9 | CAL_LEN | [3:0] log2 of the band-search count length (4..6, clamped); [7:4] log2 of the Kvco count length (6..8, clamped); [11:8] band-search settle after each band change, cycles | 0x0475 (32-cycle counts, 128-cycle counts, 4 cycles) | R/W |
 | 10 | RELOCK | [7:0] re-acquisitions the sequencer started by itself since reset, saturating at 255; a write of any value clears it | 0 | R/W (write clears) |
-| 11 | TRK | [6:0] fine-trim code: a read gives the code on ft6..ft0, a write sets the override code; [7] TRK_EN, tracking enabled; [8] TRK_OVR, the pins carry the written code (the tracker resumes from it when TRK_OVR is cleared); [11:9] TRK_RAMP, log2 of the reference cycles over which one step is dithered from the old code to the new one (0: a raw step) | 0x0EC0 (code 64, TRK_EN = 1, TRK_OVR = 0, TRK_RAMP = 7) | R/W |
+| 11 | TRK | [6:0] fine-trim code: a read gives the code on ftrim_o, a write sets the override code; [7] TRK_EN, tracking enabled; [8] TRK_OVR, the pins carry the written code (the tracker resumes from it when TRK_OVR is cleared); [11:9] TRK_RAMP, log2 of the reference cycles over which one step is dithered from the old code to the new one (0: a raw step) | 0x0EC0 (code 64, TRK_EN = 1, TRK_OVR = 0, TRK_RAMP = 7) | R/W |
 | 12 | TRK_PERIOD | [15:0] least reference cycles between two tracking steps, counted from lock | 1024 (0x0400, provisional) | R/W |
 
 ## 7. Calibration and lock sequence
 
-As written in the RTL, at the register defaults
-(SETTLE = 120, band-search counts of 32 cycles after a settle of 4, Kvco counts of 128), counted
-in reference cycles (4 ns) from the release of rst_ni. The cycles at which the states are entered
-are those the logic bench prints for its cold-start cases (run CI-6952cbe: init 1, band 123, kvco 316,
-acq 833, run 954, lock 1050 or 1082).
+The sequence below is the one written in the RTL, at the register defaults (SETTLE = 120,
+band-search counts of 32 cycles after a settle of 4, Kvco counts of 128). Cycles are reference
+cycles (4 ns) counted from the release of rst_ni. The cycles at which the states are entered are
+those that the logic bench prints for its six cold-start cases at tt, ss and ff, N = 16 and 28
+(RTL closed around the model, run CI-e9ef96a): init 1, band 123, kvco 316, acq 833, run 954, and
+lock 1050 (ss N = 16, ff N = 16 and 28) or 1082 (tt N = 16 and 28, ss N = 28).
 
 | step | what | cycles | from cycle | to cycle |
 |---|---|---|---|---|
@@ -176,7 +180,7 @@ acq 833, run 954, lock 1050 or 1082).
 The release comes 4 SETTLE + 474 cycles after reset (954 at the default), and the earliest lock
 flag 96 cycles later (1050 cycles = 4.2 us); k is the number of 32-cycle counts that the
 acquisition spoils. A cold start at N = 28 took 4.33 us at ss in the model (1082 cycles: one
-spoiled count; section 8, cold_start). A failed calibration still goes on to acquire and run with
+spoiled count; section 8, cold_start, run CI-e9ef96a). A failed calibration still goes on to acquire and run with
 the band and trim found. Lock within 1250 cycles (5 us) leaves 6 spoiled counts at SETTLE = 120.
 
 The fine-trim code ftrim is 64 from reset. It is set to 64 again at the start of every cold start
@@ -211,117 +215,151 @@ Other events:
 
 ## 8. Electrical characteristics
 
-Conditions as in section 5, N = 28 (7.0 GHz) unless the condition says otherwise. min and max are
-the least and the greatest figure over the corners (and temperature ends) that the row was run at;
-typ is the tt figure (both tt temperature ends where the row runs at both). A row run at one
-corner other than tt shows its figure on its limit's side. Source: **schematic** (a transistor
-bench of the blocks, estimated wire loads), **model** (the event-driven loop model on parameters
-measured on the schematic at the same corner), **RTL** (the logic's bench) or **flow** (the
-logic's routed layout). The run keys are in section 10.
+Conditions are as in section 5, at N = 28 (7.0 GHz) unless the condition says otherwise. min and
+max are the least and the greatest figure over the corners (and temperature ends) at which the row
+was run. typ is the tt figure (both tt temperature ends where the row runs at both). A row run at
+one corner other than tt shows its figure on its limit's side. The sources are **schematic** (a
+transistor bench of the blocks, estimated wire loads), **model** (the event-driven loop model on
+parameters measured on the schematic at the same corner), **RTL** (the logic's bench) and
+**flow** (the logic's routed layout). Every figure of the table comes from run CI-e9ef96a
+(section 10).
 
 | parameter | condition | min | typ | max | unit | limit | source | run |
 |---|---|---|---|---|---|---|---|---|
-| range_low: lowest output frequency reached | band 15, vctrl 0.28 vdd; every corner at -40 and 125 C | 1.402 (ss 125 C) | 2.475 (-40 C), 2.098 (125 C) | 3.680 (ff -40 C) | GHz | <= 4.0 | schematic | CI-c69a30e |
-| range_high: highest output frequency reached | band 0, vctrl 0.68 vdd; every corner at -40 and 125 C | 8.199 (ss 125 C) | 13.17 (-40 C), 11.40 (125 C) | 17.97 (ff -40 C) | GHz | >= 7.0 | schematic | CI-c69a30e |
-| band_overlap: least overlap of adjacent bands | share of the smaller span over 0.28..0.68 vdd; every corner at -40 and 125 C | 38.65 (ss -40 C) | 45.95 (-40 C), 53.91 (125 C) | 58.87 (ff 125 C) | % | >= 20 | schematic | CI-c69a30e |
-| bandwidth_low: least closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 10.85 (ff) | 12.20 | 12.20 (tt) | MHz | >= 8 | model | CI-c69a30e |
-| bandwidth_high: greatest closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 12.84 (ss) | 13.26 | 13.26 (tt) | MHz | <= 16 | model | CI-c69a30e |
-| peaking: greatest closed-loop peaking | N = 16..28 after calibration and trim | 1.28 (ss) | 1.43 | 1.85 (ff) | dB | <= 2 | model | CI-c69a30e |
-| cold_start: reset released to lock flag | N = 28, ss | | | 4.33 | us | <= 5 | model | CI-c69a30e |
-| jitter: integrated random jitter, an estimate | 1 to 125 MHz, 7.0 GHz, ss; from .noise and the ring's impulse sensitivity (ngspice has no periodic noise analysis) | | | 1.45 | ps rms | <= 5 | model | CI-c69a30e |
-| jitter_stretch | as jitter (stretch goal) | | | 1.45 | ps rms | <= 4 (stretch) | model | CI-c69a30e |
-| monitor_accuracy: worst error of the frequency read | 256 reference cycles, N = 16..28 | 0.071 (tt, ss) | 0.071 | 0.074 (ff) | % | <= 0.25 | model | CI-c69a30e |
-| monitor_dead_ref: last reference edge to the stopped-reference flag | every corner | 13 | 13 | 13 | fb cycles | <= 16 | model | CI-c69a30e |
-| monitor_freq_flag: 1% frequency error to its flag | begun at any point of a counting window; every corner | 185 | 185 | 185 | ref cycles | <= 256 | model | CI-c69a30e |
-| monitor_no_false_flag: flags while locked with no error | every N, every corner | 0 | 0 | 0 | flags | 0 | model | CI-c69a30e |
-| monitor_front_count: Gray count read wrong by the reference domain | ring at band 0, window top, whole divider at N = 27, 8 reference cycles | 0 | 0 | 0 | counts | 0 | schematic | CI-c69a30e |
-| monitor_front_sign: early/late decisions of the wrong sign | fb at -20, -10, +10, +20 ps | 0 | 0 | 0 | decisions | 0 | schematic | CI-c69a30e |
-| static_phase_error: worst static phase error before trim | 20 fixed-seed mismatch samples, vctrl 0.28, 0.48, 0.68 vdd | 5.70 (ff) | 5.94 | 6.20 (ss) | ps | <= 12 | schematic | CI-c69a30e |
-| lock_tt: largest phase error over the last 8 of 48 cycles | N = 28, tt, from the calibrated band and trim, preset vctrl, 10 degree step | | 6.60 | | ps | <= 20 | schematic (whole loop) | CI-c69a30e |
-| lock_corners: the same at every corner | as lock_tt | 5.25 (ff) | 6.60 | 7.78 (ss) | ps | <= 20 | schematic (whole loop) | CI-c69a30e |
-| ref_spur: reference spur, last 16 of 48 cycles | 7.0 GHz, ss (tt and ff for information) | -61.2 (ss) | -59.4 | -58.4 (ff) | dBc | <= -32 at ss | schematic (whole loop) | CI-c69a30e |
-| power: supply power of every transistor block in lock | 7.0 GHz, tt (ss and ff for information); logic not included | 2.16 (ss) | 3.31 | 4.89 (ff) | mW | <= 12 at tt | schematic (whole loop) | CI-c69a30e |
-| model_settling: model against transistors, settling time | phase step of 10 degrees, N = 28 | 5.89 (tt) | 5.89 | 8.88 (ss) | % | <= 20 | model against the whole loop | CI-c69a30e |
-| model_peak_error: model against transistors, peak error | as model_settling | 4.86 (tt) | 4.86 | 7.05 (ss) | % | <= 20 | model against the whole loop | CI-c69a30e |
-| logic_bench: failures of the self-checking bench | closed around the model, with a case where calibration can't succeed | | 0 | | failures | 0 | RTL | CI-c69a30e |
-| logic_cases: cases the bench ran | | | 33 | | cases | >= 10 | RTL | CI-c69a30e |
-| logic_reset: output bits unknown after reset | Icarus | | 0 | | bits | 0 | RTL | CI-c69a30e |
-| flow_setup: worst setup slack of the routed logic | slow and fast corners, 5% derate, ref 250 MHz, fb 1.2 GHz | | 0.094 | | ns | >= 0 | layout of the logic (flow) | CI-c69a30e |
-| flow_hold: worst hold slack of the routed logic | slow and fast corners, 5% derate | | 0.019 | | ns | >= 0 | layout of the logic (flow) | CI-c69a30e |
-| flow_violations: routing, placement and DRC violations | DRC, antenna, unrouted, max slew, cap, fanout | | 0 | | violations | 0 | layout of the logic (flow) | CI-c69a30e |
-| duty_stretch: output duty cycle's distance from 50% | 7 GHz, 20 fixed-seed mismatch samples (stretch) | 1.11 (ff) | 1.48 | 1.41 (ss) | % | <= 3 (stretch) | schematic | CI-c69a30e |
-| area: estimated active and capacitor area | reported, never binding | | 4070 | | um2 | reported | model (from the netlist) | CI-c69a30e |
-| force_settle (own row): force path settle after the largest step | vctrl and vcp within 1 mV, vlo to vhi | 59 (ff) | 81 | 109 (ss) | ref cycles | <= 120 | schematic | CI-c69a30e |
-| div_count (own row): divider periods miscounted | N = 16, 19, 27, 28 from 2.5 GHz to 1.25x the ring's top; the real ring at vctrl = vdd in band 0 and the bands for N = 16, 28; every corner at -40 and 125 C | 0 | 0 | 0 | periods | 0 | schematic | CI-c69a30e |
-| div_margin (own row): input frequency counted right over the ring's top | tested at 1.1x and 1.25x the ring's top (band 0, vctrl = vdd); every corner at -40 and 125 C | 25 | 25 | 25 | % | >= 10 | schematic | CI-c69a30e |
-| static_pe_3sigma (own row, design review M9): abs(mean) + 3 sigma of the static phase error | 20 fixed-seed mismatch samples, the worst of vctrl 0.28, 0.48, 0.68 vdd | 6.75 (ff) | 7.30 | 8.12 (ss) | ps | <= 12 | schematic | CI-c69a30e |
-| bandwidth_low_icp_lo / _hi (own rows, M1): least bandwidth with the pump table of the lowest / highest-Icp seed | N = 16..28 after calibration and trim; seeds' Icp by DC runs | 10.37 / 11.05 (ff) | 11.73 / 12.41 | | MHz | >= 8 | model | CI-c69a30e |
-| bandwidth_high_icp_lo / _hi (own rows, M1): greatest bandwidth, same seeds | as above | | 12.76 / 13.46 | 12.76 / 13.46 (tt) | MHz | <= 16 | model | CI-c69a30e |
-| peaking_icp_lo / _hi (own rows, M1): greatest peaking, same seeds | as above | | | 1.90 / 1.83 (ff) | dB | <= 2 | model | CI-c69a30e |
+| range_low: lowest output frequency reached | band 15, vctrl 0.28 vdd; every corner at -40 and 125 C | 1.402 (ss 125 C) | 2.474 (-40 C), 2.097 (125 C) | 3.680 (ff -40 C) | GHz | <= 4.0 | schematic | CI-e9ef96a |
+| range_high: highest output frequency reached | band 0, vctrl 0.68 vdd; every corner at -40 and 125 C | 8.192 (ss 125 C) | 13.14 (-40 C), 11.38 (125 C) | 17.90 (ff -40 C) | GHz | >= 7.0 | schematic | CI-e9ef96a |
+| band_overlap: least overlap of adjacent bands | share of the smaller span over 0.28..0.68 vdd; every corner at -40 and 125 C | 38.75 (ss -40 C) | 46.02 (-40 C), 53.95 (125 C) | 58.91 (ff 125 C) | % | >= 20 | schematic | CI-e9ef96a |
+| bandwidth_low: least closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 10.66 (ff) | 11.95 | 11.95 (tt) | MHz | >= 8 | model | CI-e9ef96a |
+| bandwidth_high: greatest closed-loop -3 dB bandwidth | N = 16..28 after calibration and trim | 12.78 (ss) | 13.18 | 13.79 (ff) | MHz | <= 16 | model | CI-e9ef96a |
+| peaking: greatest closed-loop peaking | N = 16..28 after calibration and trim | 1.17 (ss) | 1.32 | 1.72 (ff) | dB | <= 2 | model | CI-e9ef96a |
+| cold_start: reset released to lock flag | N = 28, ss | | | 4.33 | us | <= 5 | model | CI-e9ef96a |
+| jitter: integrated random jitter, an estimate | 1 to 125 MHz, 7.0 GHz, ss; from .noise and the ring's impulse sensitivity (ngspice has no periodic noise analysis) | | | 1.42 | ps rms | <= 5 | model | CI-e9ef96a |
+| jitter_stretch | as jitter (stretch goal) | | | 1.42 | ps rms | <= 4 (stretch) | model | CI-e9ef96a |
+| monitor_accuracy: worst error of the frequency read | 256 reference cycles, N = 16..28 | 0.071 (tt, ss) | 0.071 | 0.074 (ff) | % | <= 0.25 | model | CI-e9ef96a |
+| monitor_dead_ref: last reference edge to the stopped-reference flag | every corner | 13 | 13 | 13 | fb cycles | <= 16 | model | CI-e9ef96a |
+| monitor_freq_flag: 1% frequency error to its flag | begun at any point of a counting window; every corner | 185 | 185 | 185 | ref cycles | <= 256 | model | CI-e9ef96a |
+| monitor_no_false_flag: flags while locked with no error | every N, every corner | 0 | 0 | 0 | flags | 0 | model | CI-e9ef96a |
+| monitor_front_count: Gray count read wrong by the reference domain | ring at band 0, window top, whole divider at N = 27, 8 reference cycles | 0 | 0 | 0 | counts | 0 | schematic | CI-e9ef96a |
+| monitor_front_sign: early/late decisions of the wrong sign | fb at -20, -10, +10, +20 ps | 0 | 0 | 0 | decisions | 0 | schematic | CI-e9ef96a |
+| static_phase_error: worst static phase error before trim | 20 fixed-seed mismatch samples, vctrl 0.28, 0.48, 0.68 vdd | 5.77 (ff) | 5.89 | 6.16 (ss) | ps | <= 12 | schematic | CI-e9ef96a |
+| lock_tt: largest phase error over the last 8 of 48 cycles | N = 28, tt, from the calibrated band and trim, preset vctrl, 10 degree step | | 6.75 | | ps | <= 20 | schematic (whole loop) | CI-e9ef96a |
+| lock_corners: the same at every corner | as lock_tt | 5.71 (ff) | 6.75 | 7.36 (ss) | ps | <= 20 | schematic (whole loop) | CI-e9ef96a |
+| ref_spur: reference spur, last 16 of 48 cycles | 7.0 GHz, ss (tt and ff for information) | -60.1 (ss) | -57.7 | -56.6 (ff) | dBc | <= -32 at ss | schematic (whole loop) | CI-e9ef96a |
+| power: supply power of every transistor block in lock | 7.0 GHz, tt (ss and ff for information); logic not included | 2.16 (ss) | 3.31 | 4.89 (ff) | mW | <= 12 at tt | schematic (whole loop) | CI-e9ef96a |
+| model_settling: model against transistors, settling time | phase step of 10 degrees, N = 28 | 4.87 (ff) | 6.78 | 11.88 (ss) | % | <= 20 | model against the whole loop | CI-e9ef96a |
+| model_peak_error: model against transistors, peak error | as model_settling | 5.38 (ff) | 6.64 | 8.61 (ss) | % | <= 20 | model against the whole loop | CI-e9ef96a |
+| logic_bench: failures of the self-checking bench | closed around the model, with a case where calibration can't succeed | | 0 | | failures | 0 | RTL | CI-e9ef96a |
+| logic_cases: cases the bench ran | | | 43 | | cases | >= 10 | RTL | CI-e9ef96a |
+| logic_reset: output bits unknown after reset | Icarus | | 0 | | bits | 0 | RTL | CI-e9ef96a |
+| flow_setup: worst setup slack of the routed logic | slow and fast corners, 5% derate, ref 250 MHz, fb 1.2 GHz | | 0.094 (slow) | | ns | >= 0 | layout of the logic (flow) | CI-e9ef96a |
+| flow_hold: worst hold slack of the routed logic | slow and fast corners, 5% derate | | 0.018 (fast) | | ns | >= 0 | layout of the logic (flow) | CI-e9ef96a |
+| flow_violations: routing, placement and DRC violations | DRC, antenna, unrouted, max slew, cap, fanout | | 0 | | violations | 0 | layout of the logic (flow) | CI-e9ef96a |
+| duty_stretch: output duty cycle's distance from 50% | 7 GHz, 20 fixed-seed mismatch samples (stretch) | 1.11 (ff) | 1.48 | 1.48 (tt) | % | <= 3 (stretch) | schematic | CI-e9ef96a |
+| area: estimated active and capacitor area | reported, never binding | | 4214 | | um2 | reported | model (from the netlist) | CI-e9ef96a |
+| force_settle (own row): force path settle after the largest step | vctrl and vcp within 1 mV, vlo to vhi | 61 (ff) | 84 | 113 (ss) | ref cycles | <= 120 | schematic | CI-e9ef96a |
+| div_count (own row): divider periods miscounted | N = 16, 19, 27, 28 from 2.5 GHz to 1.25x the ring's top; the real ring at vctrl = vdd in band 0 and the bands for N = 16, 28; every corner at -40 and 125 C | 0 | 0 | 0 | periods | 0 | schematic | CI-e9ef96a |
+| div_margin (own row): input frequency counted right over the ring's top | tested at 1.1x and 1.25x the ring's top (band 0, vctrl = vdd); every corner at -40 and 125 C | 25 | 25 | 25 | % | >= 10 | schematic | CI-e9ef96a |
+| static_pe_3sigma (own row, design review M9): abs(mean) + 3 sigma of the static phase error | 20 fixed-seed mismatch samples, the worst of vctrl 0.28, 0.48, 0.68 vdd | 6.67 (ff) | 7.27 | 8.08 (ss) | ps | <= 12 | schematic | CI-e9ef96a |
+| bandwidth_low_icp_lo / _hi (own rows, M1): least bandwidth with the pump table of the lowest / highest-Icp seed | N = 16..28 after calibration and trim; seeds' Icp by DC runs | 10.19 / 10.86 (ff) | 11.52 / 12.14 | | MHz | >= 8 | model | CI-e9ef96a |
+| bandwidth_high_icp_lo / _hi (own rows, M1): greatest bandwidth, same seeds | as above | | 12.66 / 13.38 | 13.14 / 14.04 (ff) | MHz | <= 16 | model | CI-e9ef96a |
+| peaking_icp_lo / _hi (own rows, M1): greatest peaking, same seeds | as above | | 1.35 / 1.31 | 1.76 / 1.70 (ff) | dB | <= 2 | model | CI-e9ef96a |
+| trk_cmp_offset (own row): abs(mean) + 3 sigma of the tracking comparator's threshold | 20 fixed-seed mismatch samples; every corner at -40 and 125 C; the comparator is not in the analog top in this release | 11.44 (ss -40 C) | 11.57 (-40 C), 16.17 (125 C) | 17.69 (ff 125 C) | mV | <= 20 | schematic | CI-e9ef96a |
+| trk_cmp_kick (own row): peak-to-peak kick on vctrl of both tracking comparators | loop filter as load, vctrl 0.38, 0.48, 0.58 vdd; every corner at -40 and 125 C | 0.016 (ss -40 C) | 0.026 (-40 C), 0.050 (125 C) | 0.088 (ff 125 C) | mV | <= 0.2 | schematic | CI-e9ef96a |
 
-Jitter by source (model, ss, run CI-6952cbe, the total 1.51 ps then; 1.45 ps in CI-c69a30e after the blocks' changes, shares not rerun; an estimate): ring_bias 0.94, Rp 0.86, ring 0.73, pump 0.33,
-bias_gen 0.09, reference 0.04, divider 0.02 ps rms (root sum of squares 1.51 ps); not in it: the
-divider's gates before the fb driver, the PFD's flops, the external reference's own noise.
+The logic's routed layout in the same run has 5453 cells and 664 um2 of standard cells, and draws
+0.67 mW at 250 MHz with OpenSTA's default activity (flow, CI-e9ef96a). This is above the plan's
+0.5 mW budget for the logic. With the transistor blocks' 3.31 mW at tt (schematic) the IP draws
+about 3.98 mW, against the 12 mW of the power row.
+
+Jitter by source (model, ss, run CI-e9ef96a, an estimate): ring_bias 0.88, Rp 0.84, ring 0.69,
+pump 0.28, bias_gen 0.05, reference 0.04 and divider 0.02 ps rms, 1.42 ps as their root sum of
+squares. The closed loop's phase noise at 7.0 GHz reads -101.2, -100.3 and -123.7 dBc/Hz at 1, 10
+and 100 MHz, and the free-running ring -82.5 dBc/Hz at 1 MHz. Not in the estimate are the
+divider's gates before the fb driver, the PFD's flops and the external reference's own noise.
+
+The detector's slope (the pump current that the loop sees) is 54.7 / 44.8 / 68.0 uA at
+tt / ss / ff, and it spreads by 1.29 / 1.00 / 1.69% (sigma, 20 seeds; pfdcp bench, schematic, run
+CI-e9ef96a).
 
 ### Ring VCO tuning (tuning bench, schematic)
 
-Per corner at its own supply and temperature: the output frequency of every band at nine control
-voltages 0.28..0.68 vdd (plots in section 9).
+Each corner is run at its own supply and temperature. The bench measures the output frequency of
+every band at nine control voltages from 0.28 to 0.68 vdd (plots in section 9).
 
 | corner | band 15 at 0.28 vdd | band 0 at 0.68 vdd | bands holding 4.0 GHz | bands holding 7.0 GHz | local Kvco over vlo..vhi: band 15; band 0 | run |
 |---|---|---|---|---|---|---|
-| tt 0.70 V 25 C | 2.280 GHz | 12.54 GHz | 7, 8, 9, 10 | 2, 3, 4 | 2.78..3.20; 10.6..12.3 GHz/V | T-tt |
-| ss 0.665 V 125 C | 1.402 GHz | 8.410 GHz | 3, 4, 5 | 0, 1 | 1.93..2.22; 7.92..9.22 GHz/V | T-ss |
-| ff 0.735 V -40 C | 3.680 GHz | 18.31 GHz | 14, 15 | 6, 7, 8, 9 | 3.94..4.91; 14.0..17.1 GHz/V | T-ff |
+| tt 0.70 V 25 C | 2.280 GHz | 12.28 GHz | 7, 8, 9, 10 | 2, 3, 4 | 2.78..3.20; 10.5..12.1 GHz/V | TU-tt |
+| ss 0.665 V 125 C | 1.402 GHz | 8.200 GHz | 3, 4, 5 | 0 | 1.93..2.22; 7.79..9.07 GHz/V | TU-ss |
+| ff 0.735 V -40 C | 3.680 GHz | 18.00 GHz | 14, 15 | 6, 7, 8, 9 | 3.94..4.91; 13.8..16.9 GHz/V | TU-ff |
 
 The local Kvco is the slope between adjacent points from 0.33 to 0.63 vdd (plots/tuning.awk's
-kvco_cal). The osc bench (section 8, range rows, run CI-6952cbe) measures the same ring at the temperature
-ends: at ss 125 C it gives the same two frequencies (1.402 and 8.409 GHz), at ff -40 C 3.680 and
-18.28 GHz (18.31 here), and at tt its -40 and 125 C figures bracket the 25 C ones above. Every
-corner covers 4.0 and 7.0 GHz in at least two bands.
-The T runs predate the start of the bank's plates at their running level
-(docs/notes/osc-bench-early-window.md): their fastest bands' tops read up to 2.6% high, and the
-plots in section 9 carry the same start. The range rows of the table above come from the osc
-bench with the plates started.
+kvco_cal). At ss 125 C only band 0 holds 7.0 GHz inside the pump's window, because band 1 reaches
+6.957 GHz at 0.68 vdd. Calibration picks band 0 there and locks at vctrl = 0.306 V, inside the
+window (loop and logic benches, run CI-e9ef96a). Every other corner holds 4.0 and 7.0 GHz in at
+least two bands.
+
+The osc bench (range rows above, run CI-e9ef96a) measures the same ring at the temperature ends.
+At ss 125 C it gives 1.402 and 8.192 GHz, and at ff -40 C 3.680 and 17.90 GHz, within 0.6% of the
+tuning runs. Its tt figures at -40 and 125 C bracket the 25 C ones above.
+
+### Doubled wire loads and the crossings
+
+`make wireloads` repeats the slow-corner benches with every wire load doubled (wlf = 2), which
+stands in for the layout's wires on ASAP7. `make crossings` runs each block's shortest bench at
+ss -40 C, at ff 125 C with 0.665 V, and with the passives at the end opposite to the process.
+Both were run on c2c4139 (runs WL and XR, schematic, and model for the model rows), and every row
+was met in every case. The rows nearest their limits read as follows.
+
+| row | wlf = 1 | wlf = 2 | worst of the four crossings |
+|---|---|---|---|
+| range_high / band_overlap | 8.199 GHz / 38.66% | 8.129 GHz / 39.45% | 9.210 GHz / 38.66% |
+| static_phase_error / static_pe_3sigma | 6.16 / 8.09 ps | 6.26 / 9.87 ps | 7.31 / 8.76 ps (ss -40 C) |
+| bandwidth_low / bandwidth_high / peaking | 11.08 / 12.78 MHz / 1.167 dB | 11.52 / 12.75 MHz / 1.143 dB | not run |
+| force settle (cycles, the sequencer waits 120) | 113 | 113 | 114 (ss -40 C) |
+
+c2c4139 predates bias_gen's two tracking taps (vtl and vth with their wire loads, 9145e88) and
+the tracking comparator, which is not in the top. Neither make target has been run since.
 
 ## 9. Plots
 
-Each plot is drawn by gnuplot (plots/*.gp) from a run's output, and its title names the run;
+Each plot is drawn by gnuplot (plots/*.gp) from a run's output, and its title names the run.
 `make plots` (bench/plots.mk) remakes them from the run folders it is given.
 
-**Tuning curves of all 16 bands, tt 0.70 V 25 C** (schematic, `signoff sim signoff/balro.toml
-tuning --corner tt` on 06fedc6, 2026-12-22 18:34..18:59 UTC): output frequency against vctrl/vdd
-over the pump's window 0.28..0.68 vdd, and the local gain between adjacent points. The dotted lines
-mark 4.0 and 7.0 GHz. This run starts the bank's plates at their running level, so band 0 reaches
-12.28 GHz at 0.68 vdd where run T-tt read 12.54 GHz, and its local gain over vlo..vhi reads
-10.5..12.1 GHz/V (T-tt 10.6..12.3). Band 15 reads as in T-tt (2.280 GHz, 2.78..3.20 GHz/V).
+The three tuning runs below were made on 06fedc6 (tt, and the ss deck) and a51c52a (ff). Since
+then the files that the tuning bench reads (blocks/ring_stage.sp, ring_bias.sp, out_buffer.sp,
+vco.sp and bench/tuning.sp) have changed in comments only: ring_stage.sp's opening lines
+(f225d40) and one comment line of bench/tuning.sp (425d944). The curves therefore show the ring
+of this release. The runs start the bank's plates at their running level.
+
+**Tuning curves of all 16 bands, tt 0.70 V 25 C** (schematic, run TU-tt). The upper panel shows
+the output frequency against vctrl/vdd over the pump's window 0.28..0.68 vdd, and the lower panel
+the local gain between adjacent points. The dotted lines mark 4.0 and 7.0 GHz. Band 0 runs from
+9.19 to 12.28 GHz and band 15 from 2.280 to 3.092 GHz.
 
 ![Tuning curves, tt](plots/tuning_tt.png)
 
-**Tuning curves, ss 0.665 V 125 C** (schematic, the tuning bench's ss deck as `signoff sim
-signoff/balro.toml tuning --corner ss` wrote it on 06fedc6, run by hand with ngspice, 2026-12-22
-19:28..20:00 UTC, because the bench's 30-minute limit would have stopped it). Band 0 reaches
-8.200 GHz at 0.68 vdd where run T-ss read 8.410 GHz, with a local gain over vlo..vhi of
-7.79..9.07 GHz/V (T-ss 7.92..9.22). Band 15 reads as in T-ss (1.402 GHz, 1.93..2.22 GHz/V).
+**Tuning curves, ss 0.665 V 125 C** (schematic, run TU-ss). Band 0 runs from 6.01 to 8.20 GHz
+and band 15 from 1.402 to 1.939 GHz. Band 1 stops at 6.957 GHz, just under the 7.0 GHz line.
 
 ![Tuning curves, ss](plots/tuning_ss.png)
 
-**Tuning curves, ff 0.735 V -40 C** (schematic, `signoff sim signoff/balro.toml tuning --corner
-ff` on a51c52a, 2026-12-22 20:02..20:25 UTC). Band 0 reaches 18.00 GHz at 0.68 vdd where run T-ff
-read 18.31 GHz, with a local gain over vlo..vhi of 13.8..16.9 GHz/V (T-ff 14.0..17.1). Band 15
-reads as in T-ff (3.680 GHz, 3.94..4.91 GHz/V).
+**Tuning curves, ff 0.735 V -40 C** (schematic, run TU-ff). Band 0 runs from 13.63 to 18.00 GHz
+and band 15 from 3.680 to 4.941 GHz.
 
 ![Tuning curves, ff](plots/tuning_ff.png)
 
-**Lock transient at tt, ss and ff** (runs LB-tt, LB-ss, LB-ff: the loop bench, N = 28; drawn by
-`make plots`). The phase error at the detector against reference cycles after a 10 degree step,
-from the calibrated band and trim (band 3 trim 13 at tt, band 0 trim 12 at ss, band 7 trim 13 at
-ff) and a preset control voltage: the whole loop on transistors, the logic co-simulated
-('transistors'), and the model from the same phase error and ring frequency ('model'). Lock
-7.79 / 9.58 / 5.91 ps over the last 8 cycles; the model agrees within 0.19 / 1.82 / 0.95% on
-settling time and 1.52 / 6.35 / 1.06% on peak error (tt / ss / ff). The lock flag needs about 100
-cycles (three 32-cycle counts) and does not rise in these 48; run LT-tt, 110 cycles, raised it at
-cycle 100.
+**Lock transient at tt, ss and ff** (loop bench, N = 28, run CI-e9ef96a; drawn by `make
+plots-lock`). The plots show the phase error at the detector against reference cycles after a
+10 degree step. The whole loop runs on transistors with the logic co-simulated ('transistors'),
+and the model runs from the same phase error and ring frequency ('model'). Both start from the
+band and trim that calibration found (band 3 at tt, band 0 at ss, band 7 at ff, trim 9 at every
+corner; the loop bench took calibration's block measurements from the committed parameter files)
+and from a preset control voltage. The error falls from about 110 ps through zero near cycle 9 and
+undershoots to -16 / -13 / -18 ps near cycle 17 (tt / ss / ff). Over the last 8 cycles it stays
+within 6.75 / 7.36 / 5.71 ps. The model agrees within 6.78 / 11.88 / 4.87% on settling time and
+6.64 / 8.61 / 5.38% on peak error. The lock flag needs three good 32-cycle counts after the
+release, so it does not rise in these 48 cycles. In the logic bench's cold starts it rose 96 or
+128 cycles after the release (RTL on the model, run CI-e9ef96a).
 
 ![Lock transient at tt: transistors and model](plots/lock_tt.png)
 
@@ -329,67 +367,78 @@ cycle 100.
 
 ![Lock transient at ff: transistors and model](plots/lock_ff.png)
 
-**Phase noise by source, ss** (model, an estimate; the model runs of 2026-12-21 from 05:13 UTC,
-docs/runs.md, section "Jitter estimate").
+**Phase noise by source, ss 0.665 V 125 C** (model bench, run CI-e9ef96a, 2026-12-23 04:03 UTC;
+an estimate; drawn by `make plots-phase-noise`). Closed loop at 7 GHz, N = 28, band 0 and trim 9.
+ring_bias and Rp lead up to about 20 MHz. Above it ring_bias leads, with the ring about 2 dB
+under it and Rp falling away. The pump lies 7 to 10 dB under the leaders below 10 MHz, and
+bias_gen, the reference buffer and the fb driver lie 25 dB or more under the total. The total reads -101.2 dBc/Hz at 1 MHz and -123.7 dBc/Hz at 100 MHz.
 
 ![Phase noise by source, ss](plots/phase_noise_ss_model.png)
 
-**Cold start, ss, N = 28** (the model of 425d944, 2026-12-22 19:32 UTC, on the ss parameters
-measured by `make blocks CORNER=ss` on c9f60e4, 2026-12-22 03:02 UTC): ring frequency, control
-voltage and band code from power-up to lock. The dotted line marks the lock flag's rise.
+**Cold start, ss, N = 28** (model, run CS-ss). The plot shows the ring frequency, the control
+voltage and the band code from power-up to lock, and the dotted line marks the lock flag's rise.
+The run predates the loop filter's values of this release (Cp 36.5 pF, C2 1.48 pF; the run had
+34.8 and 1.74 pF), bias_gen's two tracking taps and the tracker in the logic, so it shows the
+sequence but not this release's figures. The cold start of this release takes
+4.33 us at ss, N = 28 (section 8, model, run CI-e9ef96a).
 
 ![Cold start, ss](plots/cold_start_ss_model.png)
 
-**Layout of the logic** (F-1: balro_ctrl routed on asap7, 4515 cells, 550 um2; power 0.55 mW at 250 MHz with OpenSTA's default activity, over the plan's 0.5 mW logic budget).
+**Layout of the logic** (flow, run F-2). The PNG shows balro_ctrl routed on asap7 before the
+tracker was added: 4515 cells, 549.94 um2, setup slack 0.094 ns, hold slack 0.019 ns and no
+violation, as its caption says. The logic of this release is larger, with 5453 cells and 664 um2
+(flow, run CI-e9ef96a). The PNG has not been drawn again from that run.
 
 ![Routed logic](plots/layout_balro_ctrl.png)
 
 ## 10. Runs
 
+The figures can be remade from a checkout. `make loop CORNER=ss N=28` runs the whole loop on
+transistors with the logic co-simulated, `make blocks CORNER=ff` runs the block benches and writes
+the model's parameter file, and `make model CORNER=ff` runs the loop model around the Verilated
+logic. `make wireloads` and `make crossings` give the margins of section 8, `make ramp CORNER=ss`
+the temperature ramp, `make plots` the plots of section 9, and `make signoff` runs what CI runs.
+
 | key | run |
 |---|---|
-| CI-c69a30e | CI run of c69a30e: `.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine, 2026-12-22 03:29..04:39 UTC (`signoff run signoff/balro.toml -j 8`): SIGNOFF PASS, spec 37 of 37 items (2829 s), faults 4 of 4 (1285 s), wall 4200 s, sign-off CPU 18306 s (over the budget on a machine whose ngspice ran about four times slower than the day before; docs/runs.md). The parameter table's figures come from it |
-| CI-29d4a37 | CI run of 29d4a37: `.ci/run` on a clean clone with an empty HOME, alone on the 8-core machine, 2026-12-21 21:44..22:03 UTC (`signoff run signoff/balro.toml -j 8`): SIGNOFF PASS, spec 30 of 30 items (559 s), faults 4 of 4 (516 s), wall 1151 s, sign-off CPU 4713 s. Every figure of the parameter table comes from it |
-| CI-6039ab0 | CI run of 6039ab0: `.ci/run` on a clean clone with an empty HOME, 2026-12-21 from 12:50 UTC (`signoff run signoff/balro.toml -j 8`): spec check PASS, 30 of 30 items, 3494 s; the faults and verdict: docs/runs.md, section "CI run". the parameter table's figures of the draft before |
-| CI-6952cbe | CI run of 6952cbe: `.ci/run` on a clean clone, 2026-12-21 06:34 UTC (`signoff run signoff/balro.toml -j 8`, spec check 2146 s). Its blocks are those of f98a25e and of the tree of this draft (the later commits changed benches, the model's code, tests and comments; no block's circuit). docs/runs.md, section "CI run" |
-| CI-f98a25e | CI run of f98a25e: `.ci/run` in a clean clone, 2026-12-21 from 10:42 UTC (`signoff run signoff/balro.toml -j 8`, on a machine also carrying the helpers' single runs). Spec check: 15 of 30 items passed in 4823 s; every figure it gave equals CI-6952cbe's or the L runs' to the digits printed; no loop retry at any corner (loop bench 3122 s at tt, 2934 s at ss, 2928 s at ff). Timed out: the model bench at ff (60 minutes), monfe at ff (15 minutes, after its count part had printed 0), pfdcp at every corner (45 minutes). Missed: model_peak_error at ff (57.4%). The fault checks and the verdict: pending at the time of this draft |
-| LB-tt, LB-ss, LB-ff | `signoff sim <config> loop --corner tt / ss / ff` on 92315fc (the loop bench: the whole loop on transistors for 48 cycles after the step, and the model from the same start), 2026-12-21 19:15..19:35 UTC, three corners side by side; docs/runs.md, "The loop bench" |
-| LT-tt | `BALRO_CYCLES=110 signoff sim <config> loop --corner tt` on 92315fc's bench, 19:33..19:47 UTC: lock flag at cycle 100, lock_pe 2.22 ps over the last 8 cycles; docs/runs.md |
-| M-tt | `signoff sim signoff/balro.toml monfe --corner tt` on aabc4bb (354 s); docs/runs.md, "Monitor front end" |
-| F-1 | `signoff sim <config> flow` (bench/flow: OpenROAD-flow-scripts on asap7, flow/config.mk) on 13a3988 with the flow files of 8539ed2, 2026-12-21 12:32..12:42 UTC, 565 s: the layout of the logic (flow) |
-| D-tt, D-ss, D-ff | `signoff sim <config> duty --corner C` (bench/duty, 20 seeds), helper runs of 2026-12-21 11:16..11:28 UTC on the blocks of f98a25e |
-| P-ff | `signoff sim <config> pfdcp --corner ff` on 8539ed2's bench (itl1 5000; the servo's nodeset in the rerun), 2026-12-21 from 12:31 UTC: see docs/runs.md, "Detector and pump over mismatch" |
-| T-tt, T-ss, T-ff | `signoff sim signoff/balro.toml tuning --corner tt`, then `ss`, then `ff` (one at a time, each corner at its own supply and temperature), 2026-12-21: tt 10:44..11:04 UTC on dcda36e, clean tree; ss 11:04..11:25 on dcda36e; ff 11:25..11:43 on 82e0e37. dcda36e and 82e0e37 carry the blocks of f98a25e (their changes: ring_bias's comments, a ring_bias bench, the model's option parser and the C++ tests' helpers); during ss and ff other helpers had uncommitted edits elsewhere in the tree (the flow, the duty and pfdcp benches), none in the files the tuning bench reads (blocks/, bench/tuning.sp, signoff/). Schematic, 16 bands x 9 points, about 20 minutes a corner on a machine loaded by CI |
+| CI-e9ef96a | CI run of e9ef96a: `.ci/run` on a clean clone, alone on the 8-core machine, 2026-12-23 03:42..05:28 UTC (`signoff run signoff/balro.toml -j 8`). make test passed. SIGNOFF PASS, spec 39 of 39 items (4,343 s), faults 4 of 4 (1,744 s). The sign-off took 6,089 s wall and 28,504 CPU s, 425.4 units of the reference deck (67 CPU s in that run). The loop bench took calibration's block measurements from the committed parameter files (tests/cases, made by the blocks bench on 2314fb9). The blocks and the RTL have not changed since e9ef96a. Every figure of the parameter table comes from it |
+| TU-tt | `signoff sim signoff/balro.toml tuning --corner tt` on 06fedc6, 2026-12-22 18:34..18:59 UTC, schematic, 16 bands x 9 points |
+| TU-ss | the tuning bench's ss deck as `signoff sim signoff/balro.toml tuning --corner ss` wrote it on 06fedc6, run by hand with ngspice, 2026-12-22 19:28..20:00 UTC, schematic. It was run by hand because the bench's 30-minute limit would have stopped it |
+| TU-ff | `signoff sim signoff/balro.toml tuning --corner ff` on a51c52a, 2026-12-22 20:02..20:25 UTC, schematic |
+| CS-ss | the model's cold start at ss, N = 28, built from 425d944, 2026-12-22 19:32 UTC, on the ss parameter file that `make blocks CORNER=ss` measured on c9f60e4 (2026-12-22 03:02 UTC) |
+| F-2 | `signoff sim signoff/balro.toml flow` (bench/flow) on 1ef4dce with the flow changes later committed as ffa1e64, 2026-12-21 20:20 UTC, 626 s: the layout of the logic before the tracker; PNG by `make flow-png` |
+| WL | `make wireloads` (osc, div, pfdcp, monfe and model at ss with wlf = 1 and 2) on c2c4139, 2026-12-22 18:03..20:40 UTC, schematic and model; the run records, section "Wire loads (make wireloads) and the crossings (make crossings)" |
+| XR | `make crossings` on c2c4139 in two halves side by side, 2026-12-22 18:03..20:25 UTC, schematic; the same section of the run records |
+| RA-ss, RA-ff | `make ramp CORNER=ss` and `make ramp CORNER=ff` (the model's temperature ramp on the committed parameter files of 2314fb9), 2026-12-23 from 03:15 UTC, model |
+| FT-3 | the third fine-trim attempt (branch h-ring3), hand decks of the ring at ss -40 C, ss 125 C and ff -40 C, 2026-12-23 01:47..03:41 UTC, schematic; the note "ring: fine trim of the stage current, third attempt (slices for every bit)" |
 
 ## 11. Open items
 
-From the project's list of pending rows and open parts, and the runs above:
-- Every row of the specification and every own row is met in CI-c69a30e (schematic and model; the
-  logic on its routed layout). The analog part has no layout: on ASAP7 its wire loads are
-  estimates, and `make wireloads` doubles them. With them doubled the detector-and-pump bench at
-  ss read 8.03 ps (abs(mean) + 3 sigma 11.53 ps) after the detector's resize; the whole wire-load
-  table has not been run on this design yet.
-- Temperature drift while locked (design review M2): the model's ramp on the schematic's ring
-  tables at both temperature ends shows vctrl leaving the pump's window at N = 28 at ss (0.173 V
-  cold after calibration hot, 0.461 V hot after calibration cold, window 0.186..0.452 V), and at
-  ff a part calibrated at one end peaks up to 2.00 dB at the other with its trim unchanged (CI of
-  9d0a39d; the same by `make ramp` on the parameter files of 2314fb9, 2026-12-23, model). The tracking path is a fine trim of the ring's current stepped by the logic from two
-  clocked comparators on vctrl. The comparator (trk_cmp, rows trk_cmp_offset and trk_cmp_kick) is
-  designed and measured, and the logic's tracker (registers TRK and TRK_PERIOD) is in the IP; the
-  comparators join the top with the ring's fine trim, which is not in the ring yet, because its three recorded attempts missed their reach, gain or step targets (docs/notes/ring-fine-trim.md, ring-fine-trim-2.md, ring-fine-trim-3.md).
-  Until it is, the code on ftrim_o has no effect, and a part that drifts far enough loses lock and
-  re-acquires by itself (section 7).
-- The detector's slope (the pump current seen by the loop) read 5.85% (sigma, 20 seeds) at ff in
-  the CI run of c69a30e against 1.47% for the DC pump current. The spread was the pfdcp bench's
-  time resolution across the pump's switching (docs/notes/pfdcp-slope-spread-ff.md). With the
-  bench mended it reads 1.28 / 1.00 / 1.69% at tt / ss / ff (helper runs of 2026-12-22,
-  schematic), not yet in a CI run.
-- At the ff filter the loop's gain window is 0.835..1.335 of nominal, not 0.76..1.32 (model test);
-  the calibrated part's peaking is 1.85 dB at ff.
-- At the crossings: every bench met its rows at the four crossings on the design before the
-  detector's, pump's and bias_gen's changes, but for pfdcp and the early/late sampler at ss -40 C,
-  which had no operating point; with their decks mended both meet their rows there on this design
-  (7.37 ps static phase error, 8.77 ps abs(mean) + 3 sigma; sign errors 0; runs of 2026-12-22
-  04:43..04:52 UTC). The other crossings of the changed blocks were not rerun.
-- The ring's DC pull-up falls 12 to 18% short of its pull-down at the window top (design review
-  L5); the output's duty over 20 mismatch seeds stays within 1.5% of 50% (CI-c69a30e).
+These items stand in signoff/pending, and CI prints them. Every row of the specification and every
+own row is met in run CI-e9ef96a.
+
+- **datasheet**: this read-through of the datasheet against the specification's list of contents
+  (issue 8). Two plots are older than the release and have not been drawn again from CI-e9ef96a:
+  the cold start (run CS-ss) and the routed logic (run F-2).
+- **fine-trim**: the ring has no fine trim (ft0..ft6) yet. Three attempts have been recorded, and
+  each missed one of its reach, gain or step targets. The third comes closest (run FT-3). At
+  ss -40 C it holds code 64 within 1% of the ring of this release and Kvco/f within 4.8% at band 0
+  and 1.3% at band 15, but it reaches only +18.6% at band 0's window top and +20.2% at its bottom
+  against the +21% needed, and its step 31 to 32 is +0.52% against at most 0.5%. At ss 125 C and
+  ff -40 C its Kvco/f at band 0 moves by up to +9.0 / -8.1% (limit 5%), and at ff -40 C code 64
+  lies 2.93% off at band 0's window bottom. Its ring deck costs 4.7 times the CPU of the ring of
+  this release.
+- **temp-tracking**: there are no temperature ramp rows yet, because they need the fine trim.
+  Without tracking, a part calibrated at one temperature end and taken to the other leaves the
+  pump's window at ss, N = 28: vctrl reaches 0.173 V at -40 C after calibration at 125 C (window
+  bottom 0.186 V) and 0.461 V at 125 C after calibration at -40 C (window top 0.452 V) (run RA-ss).
+  At ff, N = 22, the far end peaks at 2.00 dB with the trim unchanged (run RA-ff). The tracking
+  comparator is designed and meets its rows (trk_cmp_offset, trk_cmp_kick, run CI-e9ef96a), and
+  the logic's tracker is in the IP. The comparators join the analog top together with the ring's
+  fine trim. Until then trk_hi and trk_lo are low and the code on ftrim_o has no effect, so a part
+  that drifts far enough loses lock and re-acquires by itself (section 7). The model's ramp and
+  the ring table at the other temperature end are left out of the sign-off until the ramp rows
+  come in, and `make ramp` runs them.
+- **ci-time**: the sign-off's CPU must stay within 11,000 s at the machine speed of 2026-12-22,
+  which is 159.4 units of the reference deck (design review P5). Run CI-e9ef96a cost 425.4 units
+  (28,504 CPU s), so the budget is not met.

@@ -295,8 +295,8 @@ every band at nine control voltages from 0.28 to 0.68 vdd (plots in section 9).
 The local Kvco is the slope between adjacent points from 0.33 to 0.63 vdd (plots/tuning.awk's
 kvco_cal). At ss 125 C only band 0 holds 7.0 GHz inside the pump's window, because band 1 reaches
 6.957 GHz at 0.68 vdd. Calibration picks band 0 there and locks at vctrl = 0.306 V, inside the
-window (loop and logic benches, run CI-e9ef96a). Every other corner holds 4.0 and 7.0 GHz in at
-least two bands.
+window (loop and logic benches, run CI-e9ef96a). At tt and ff, and for 4.0 GHz at ss, at least two
+bands hold each frequency.
 
 The osc bench (range rows above, run CI-e9ef96a) measures the same ring at the temperature ends.
 At ss 125 C it gives 1.402 and 8.192 GHz, and at ff -40 C 3.680 and 17.90 GHz, within 0.6% of the
@@ -312,7 +312,7 @@ was met in every case. The rows nearest their limits read as follows.
 
 | row | wlf = 1 | wlf = 2 | worst of the four crossings |
 |---|---|---|---|
-| range_high / band_overlap | 8.199 GHz / 38.66% | 8.129 GHz / 39.45% | 9.210 GHz / 38.66% |
+| range_high / band_overlap | 8.199 GHz / 38.66% | 8.129 GHz / 39.45% | 9.210 GHz (ss, passives fast) / 38.66% (ss -40 C) |
 | static_phase_error / static_pe_3sigma | 6.16 / 8.09 ps | 6.26 / 9.87 ps | 7.31 / 8.76 ps (ss -40 C) |
 | bandwidth_low / bandwidth_high / peaking | 11.08 / 12.78 MHz / 1.167 dB | 11.52 / 12.75 MHz / 1.143 dB | not run |
 | force settle (cycles, the sequencer waits 120) | 113 | 113 | 114 (ss -40 C) |
@@ -371,7 +371,8 @@ release, so it does not rise in these 48 cycles. In the logic bench's cold start
 an estimate; drawn by `make plots-phase-noise`). Closed loop at 7 GHz, N = 28, band 0 and trim 9.
 ring_bias and Rp lead up to about 20 MHz. Above it ring_bias leads, with the ring about 2 dB
 under it and Rp falling away. The pump lies 7 to 10 dB under the leaders below 10 MHz, and
-bias_gen, the reference buffer and the fb driver lie 25 dB or more under the total. The total reads -101.2 dBc/Hz at 1 MHz and -123.7 dBc/Hz at 100 MHz.
+bias_gen, the reference buffer and the fb driver lie 25 dB or more under the total. The total
+reads -101.2 dBc/Hz at 1 MHz and -123.7 dBc/Hz at 100 MHz.
 
 ![Phase noise by source, ss](plots/phase_noise_ss_model.png)
 
@@ -379,8 +380,8 @@ bias_gen, the reference buffer and the fb driver lie 25 dB or more under the tot
 voltage and the band code from power-up to lock, and the dotted line marks the lock flag's rise.
 The run predates the loop filter's values of this release (Cp 36.5 pF, C2 1.48 pF; the run had
 34.8 and 1.74 pF), bias_gen's two tracking taps and the tracker in the logic, so it shows the
-sequence but not this release's figures. The cold start of this release takes
-4.33 us at ss, N = 28 (section 8, model, run CI-e9ef96a).
+sequence but not this release's figures. The cold start of this release takes 4.33 us at ss,
+N = 28 (section 8, model, run CI-e9ef96a).
 
 ![Cold start, ss](plots/cold_start_ss_model.png)
 
@@ -432,7 +433,8 @@ own row is met in run CI-e9ef96a.
   Without tracking, a part calibrated at one temperature end and taken to the other leaves the
   pump's window at ss, N = 28: vctrl reaches 0.173 V at -40 C after calibration at 125 C (window
   bottom 0.186 V) and 0.461 V at 125 C after calibration at -40 C (window top 0.452 V) (run RA-ss).
-  At ff, N = 22, the far end peaks at 2.00 dB with the trim unchanged (run RA-ff). The tracking
+  At ff, N = 22, the far end peaks at 2.001 dB with the trim unchanged, over the peaking row's
+  2 dB (run RA-ff). The tracking
   comparator is designed and meets its rows (trk_cmp_offset, trk_cmp_kick, run CI-e9ef96a), and
   the logic's tracker is in the IP. The comparators join the analog top together with the ring's
   fine trim. Until then trk_hi and trk_lo are low and the code on ftrim_o has no effect, so a part

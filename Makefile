@@ -20,13 +20,16 @@
 #                             a step, at both temperature ends (docs/notes/osc-bench-step.md)
 #   make loop-measured CORNER=C  the loop bench with its calibration's block measurements run
 #                             in the bench, not taken from tests/cases (docs/notes/loop-committed-params.md)
+#   make model-measured CORNER=C  the model bench with its ring group (ring table, settle, input
+#                             charge, divider delay) run in the bench, not taken from tests/cases
+#                             (docs/notes/model-ring-group-committed.md)
 SHELL := /bin/bash
 CORNER ?= tt
 N ?= 28
 CONFIG := signoff/balro.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all test meas cosim loop loop-measured model ramp model-long pfdcp-long osc-long mismatch-test signoff clean
+.PHONY: all test meas cosim loop loop-measured model-measured model ramp model-long pfdcp-long osc-long mismatch-test signoff clean
 
 all: meas cosim model-build
 
@@ -93,6 +96,9 @@ osc-long: all
 
 loop-measured: all
 	BALRO_LOOP_MEASURE=1 BALRO_N=$(N) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+model-measured: all
+	BALRO_MODEL_MEASURE=1 signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The project's sign-off: only a last line SIGNOFF PASS is signed off.
 signoff: all

@@ -29,6 +29,9 @@
 #   meas_area           area_est_um2: an estimate from the netlist's devices and capacitors
 #   meas_inputs_key     the md5 of everything a measurement reads (below); meas_init writes it
 #                       into the file's header as '# Inputs: md5 KEY'
+#   meas_ring_group     meas_ring, meas_ring_settle, meas_cin and meas_div, or their lines from
+#                       the committed parameter file of the corner when its ring key (below)
+#                       equals this run's
 # Run time of each function goes to $SIGNOFF_DIR/measure_times.txt.
 
 MEAS_ROOT=${MEAS_ROOT:-$(pwd)}
@@ -67,16 +70,94 @@ meas_time() {  # $1 name, $2 start (s since epoch)
 }
 
 # What every measurement of this library reads: the corner's header (models, temperature, supply,
-# wire and corner parameters), the cells (less the netlist's first line, which names the bench),
-# the level files, this library and the ring table's form and N. Two parameter files with the
+# wire and corner parameters), the kit's model files and ngspice's version (meas_kit_id), the
+# cells (less the netlist's first line, which names the bench), the level files, this library
+# and the ring table's form and N. Two parameter files with the
 # same key come from the same simulations (bench/loop takes the committed file of its corner
 # when the keys agree).
 meas_inputs_key() {
   { cat "$SIGNOFF_HEADER"
+    meas_kit_id
     sed '1{/^\* The cells of bench /d}' "$SIGNOFF_NETLIST"
     cat "$MEAS_LEVELS/vco.sp" "$MEAS_LEVELS/divider.sp" "$MEAS_LEVELS/balro.sp" "$MEAS_ROOT/bench/measure.sh"
     echo "form ${MEAS_RING_FORM:-long} n ${BALRO_N:-28}"
   } | md5sum | cut -c1-16
+}
+
+# The kit's files that the header includes and ngspice's version, for the keys: a key made on
+# another kit or simulator differs.
+meas_kit_id() {
+  local f
+  for f in $(awk 'tolower($1) == ".include" || tolower($1) == ".lib" { print $2 }' "$SIGNOFF_HEADER"); do
+    echo "kit file $(basename "$f") $(md5sum < "$f" | cut -c1-32)"
+  done
+  ngspice -v 2>/dev/null | grep -Eo 'ngspice-[0-9][0-9.]*' | head -1
+}
+
+# What the ring group (meas_ring, meas_ring_settle, meas_cin, meas_div) reads: the header and the
+# kit, the cells that vco.sp and divider.sp instantiate (and the cells those instantiate) with
+# the netlist's lines outside any cell, the two level files, this library and the form and N.
+# The other cells (the pump, bias_gen, the pfd, ...) are not in it, so a change there, a planted
+# fault for one, leaves the ring's lines valid.
+meas_ring_key() {
+  { cat "$SIGNOFF_HEADER"
+    meas_kit_id
+    awk -v lv="$MEAS_LEVELS/vco.sp $MEAS_LEVELS/divider.sp" '
+      function refs(line,   n, t, k) {   # the cell an X line names: its last word without "="
+        n = split(line, t, /[ \t]+/)
+        for (k = n; k > 1; k--) if (t[k] != "" && t[k] !~ /=/) return tolower(t[k])
+        return ""
+      }
+      FNR == 1 && FILENAME == ARGV[1] { next }          # the first line names the bench
+      FILENAME == ARGV[1] {
+        if (tolower($1) == ".subckt") { cur = tolower($2); order[++nc] = cur; next }
+        if (tolower($1) == ".ends") { cur = ""; next }
+        if (cur == "") { if ($0 !~ /^\*/ && NF) glob = glob $0 "\n"; next }
+        body[cur] = body[cur] $0 "\n"
+        if ($1 ~ /^[Xx]/) { r = refs($0); if (r != "") uses[cur] = uses[cur] " " r }
+        next
+      }
+      $1 ~ /^[Xx]/ { r = refs($0); if (r != "") want[r] = 1 }
+      END {
+        do { grew = 0
+          for (c in want) { m = split(uses[c], u, " "); for (k = 1; k <= m; k++) if (!(u[k] in want)) { want[u[k]] = 1; grew = 1 } }
+        } while (grew)
+        printf "%s", glob
+        for (k = 1; k <= nc; k++) if (order[k] in want) printf ".subckt %s\n%s", order[k], body[order[k]]
+      }' "$SIGNOFF_NETLIST" "$MEAS_LEVELS/vco.sp" "$MEAS_LEVELS/divider.sp"
+    cat "$MEAS_LEVELS/vco.sp" "$MEAS_LEVELS/divider.sp" "$MEAS_ROOT/bench/measure.sh"
+    echo "form ${MEAS_RING_FORM:-long} n ${BALRO_N:-28}"
+  } | md5sum | cut -c1-16
+}
+
+# The ring group. Its lines in the parameter file lie between '# Ring group: md5 KEY ...' and
+# '# Ring group end', with the figures its callers print on '# ring_group_vars ...'. With
+# MEAS_RING_COMMITTED=FILE, and FILE holding the group under this run's ring key, those lines
+# are copied from FILE (the same simulations, run when FILE was made: make blocks); otherwise the
+# four functions run here. MEAS_RING_GROUP_FROM says which (committed or measured).
+meas_ring_group() {
+  local key t0 f=${MEAS_RING_COMMITTED:-}
+  t0=$(date +%s)
+  key=$(meas_ring_key)
+  if [ -n "$f" ] && [ -f "$f" ] && grep -q "^# Ring group: md5 $key " "$f" \
+     && awk -v k="$key" '$0 ~ "^# Ring group: md5 " k " " { g = 1 } g && /^# Ring group end/ { e = 1 } END { exit !e }' "$f"; then
+    awk -v k="$key" '$0 ~ "^# Ring group: md5 " k " " { g = 1 } g { print } g && /^# Ring group end/ { exit }' "$f" \
+      | sed "1s|\$| (lines from ${f#$MEAS_ROOT/})|" >> "$PARAMS"
+    eval "$(awk '$1 == "#" && $2 == "ring_group_vars" { for (k = 3; k <= NF; k++) if ($k ~ /^RING_[A-Z_]+=[-+0-9.eE]+$/) print $k }' "$PARAMS")"
+    [ -n "${RING_SETTLE_NS:-}" ] && [ -n "${RING_VBP_NS:-}" ] && [ -n "${RING_SETTLE_BAND:-}" ] \
+      || die "the ring group in $f has no ring_group_vars line"
+    MEAS_RING_GROUP_FROM=committed
+    meas_time ring_group_committed "$t0"
+    return 0
+  fi
+  echo "# Ring group: md5 $key (header, kit, the VCO's and divider's cells, vco.sp, divider.sp, bench/measure.sh, ring form ${MEAS_RING_FORM:-long}, N ${BALRO_N:-28})" >> "$PARAMS"
+  meas_ring
+  meas_ring_settle
+  meas_cin
+  meas_div
+  echo "# ring_group_vars RING_SETTLE_NS=$RING_SETTLE_NS RING_VBP_NS=$RING_VBP_NS RING_SETTLE_BAND=$RING_SETTLE_BAND" >> "$PARAMS"
+  echo "# Ring group end" >> "$PARAMS"
+  MEAS_RING_GROUP_FROM=measured
 }
 
 meas_header() {
@@ -113,7 +194,7 @@ meas_init() {  # $1 parameter file (absolute path)
     echo "# Generated (do not edit): Balro model parameters at corner $SIGNOFF_CORNER by bench/measure.sh (bench/model); run: ${BALRO_RUN_CMD:-signoff sim, bench model, --corner $SIGNOFF_CORNER}, $(date -u +%Y-%m-%dT%H:%MZ)."
     echo "# Schematic block simulations (ngspice, ASAP7 $SIGNOFF_PROCESS models); SI units."
     echo "# Netlist: md5 $(md5sum < "$SIGNOFF_NETLIST" | cut -c1-12) of the leaf blocks; tree: $(git -C "$MEAS_ROOT" describe --always --dirty 2>/dev/null || echo 'not a git tree')."
-    echo "# Inputs: md5 $(meas_inputs_key) (header, cells, level files, bench/measure.sh, ring form ${MEAS_RING_FORM:-long}, N ${BALRO_N:-28})"
+    echo "# Inputs: md5 $(meas_inputs_key) (header, kit, cells, level files, bench/measure.sh, ring form ${MEAS_RING_FORM:-long}, N ${BALRO_N:-28})"
     echo "corner $SIGNOFF_CORNER"
     echo "vdd $VDD"
     echo "temp $SIGNOFF_TEMP"

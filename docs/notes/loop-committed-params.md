@@ -10,7 +10,8 @@ same inputs.
 
 ## Design
 - bench/measure.sh writes a line `# Inputs: md5 KEY` into every parameter file. The key is the md5
-  of the corner's header (models, temperature, supply, wire and corner parameters), the cells
+  of the corner's header (models, temperature, supply, wire and corner parameters), the kit's
+  model files and ngspice's version (since 2026-12-23, with the model bench's ring group), the cells
   less the netlist's first line (which names the bench), the level files vco.sp, divider.sp and
   balro.sp, bench/measure.sh itself, the ring table's form and N.
 - The loop bench computes the key of its own run for the short form and N and takes the

@@ -146,7 +146,7 @@ $(PLOTS_DIR)/cold_start_%_model.png: $(COLD_PARAMS_DIR)/params_%.txt build/model
 	@p=$(COLD_PARAMS_DIR)/params_$*.txt; \
 	v=$$(awk '$$1 == "vdd" { print $$2; exit }' $$p); \
 	t=$$(awk '$$1 == "temp" { print $$2; exit }' $$p); \
-	from=$$(sed -n '1s/.*run: \(.*\)\.$$/\1/p' $$p); \
+	from=$$(sed -n '1s/.*run: \(.*\)\.$$/\1/p' $$p | sed 's/^signoff sim .*, as \(make blocks CORNER=[a-z]*\) runs it/\1/'); \
 	tree=$$(sed -n 's/.*tree: \([^ .]*\).*/\1/p' $$p | head -1); \
 	[ -n "$$v" ] && [ -n "$$t" ] && [ -n "$$from" ] && [ -n "$$tree" ] || { \
 	  echo "plots: $$p does not name its supply, temperature, run and tree" >&2; exit 1; }; \

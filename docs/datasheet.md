@@ -378,17 +378,15 @@ reads -101.2 dBc/Hz at 1 MHz and -123.7 dBc/Hz at 100 MHz.
 
 **Cold start, ss, N = 28** (model, run CS-ss). The plot shows the ring frequency, the control
 voltage and the band code from power-up to lock, and the dotted line marks the lock flag's rise.
-The run predates the loop filter's values of this release (Cp 36.5 pF, C2 1.48 pF; the run had
-34.8 and 1.74 pF), bias_gen's two tracking taps and the tracker in the logic, so it shows the
-sequence but not this release's figures. The cold start of this release takes 4.33 us at ss,
-N = 28 (section 8, model, run CI-e9ef96a).
+The band search steps down from band 8 to band 0, the Kvco count forces vlo and vhi, and the loop
+is released at about 3.8 us. The cold start takes 4.33 us from the release of reset to the lock
+flag (section 8, model, run CI-e9ef96a).
 
 ![Cold start, ss](plots/cold_start_ss_model.png)
 
-**Layout of the logic** (flow, run F-2). The PNG shows balro_ctrl routed on asap7 before the
-tracker was added: 4515 cells, 549.94 um2, setup slack 0.094 ns, hold slack 0.019 ns and no
-violation, as its caption says. The logic of this release is larger, with 5453 cells and 664 um2
-(flow, run CI-e9ef96a). The PNG has not been drawn again from that run.
+**Layout of the logic** (flow, run CI-e9ef96a). The PNG shows balro_ctrl routed on asap7 with
+5453 cells and 664 um2 of standard cells, setup slack 0.094 ns, hold slack 0.018 ns and no
+violation. It was drawn by `make flow-png` from that run's routed GDS.
 
 ![Routed logic](plots/layout_balro_ctrl.png)
 
@@ -406,8 +404,7 @@ the temperature ramp, `make plots` the plots of section 9, and `make signoff` ru
 | TU-tt | `signoff sim signoff/balro.toml tuning --corner tt` on 06fedc6, 2026-12-22 18:34..18:59 UTC, schematic, 16 bands x 9 points |
 | TU-ss | the tuning bench's ss deck as `signoff sim signoff/balro.toml tuning --corner ss` wrote it on 06fedc6, run by hand with ngspice, 2026-12-22 19:28..20:00 UTC, schematic. It was run by hand because the bench's 30-minute limit would have stopped it |
 | TU-ff | `signoff sim signoff/balro.toml tuning --corner ff` on a51c52a, 2026-12-22 20:02..20:25 UTC, schematic |
-| CS-ss | the model's cold start at ss, N = 28, built from 425d944, 2026-12-22 19:32 UTC, on the ss parameter file that `make blocks CORNER=ss` measured on c9f60e4 (2026-12-22 03:02 UTC) |
-| F-2 | `signoff sim signoff/balro.toml flow` (bench/flow) on 1ef4dce with the flow changes later committed as ffa1e64, 2026-12-21 20:20 UTC, 626 s: the layout of the logic before the tracker; PNG by `make flow-png` |
+| CS-ss | `make plots-cold-start` (balro_model calibrate at N = 28 built from 4ff7410), 2026-12-23 08:00 UTC, model, on tests/cases/params_ss.txt, which the blocks bench made on cfb2397 with the ring group's change to bench/measure.sh then uncommitted (the file says cfb2397-dirty), 2026-12-23 07:30 UTC. Its value lines equal those of the file made on 2314fb9 that CI-e9ef96a's loop bench used |
 | WL | `make wireloads` (osc, div, pfdcp, monfe and model at ss with wlf = 1 and 2) on c2c4139, 2026-12-22 18:03..20:40 UTC, schematic and model; the run records, section "Wire loads (make wireloads) and the crossings (make crossings)" |
 | XR | `make crossings` on c2c4139 in two halves side by side, 2026-12-22 18:03..20:25 UTC, schematic; the same section of the run records |
 | RA-ss, RA-ff | `make ramp CORNER=ss` and `make ramp CORNER=ff` (the model's temperature ramp on the committed parameter files of 2314fb9), 2026-12-23 from 03:15 UTC, model |
@@ -419,8 +416,7 @@ These items stand in signoff/pending, and CI prints them. Every row of the speci
 own row is met in run CI-e9ef96a.
 
 - **datasheet**: this read-through of the datasheet against the specification's list of contents
-  (issue 8). Two plots are older than the release and have not been drawn again from CI-e9ef96a:
-  the cold start (run CS-ss) and the routed logic (run F-2).
+  (issue 8).
 - **fine-trim**: the ring has no fine trim (ft0..ft6) yet. Three attempts have been recorded, and
   each missed one of its reach, gain or step targets. The third comes closest (run FT-3). At
   ss -40 C it holds code 64 within 1% of the ring of this release and Kvco/f within 4.8% at band 0

@@ -44,7 +44,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | L10 | comments against device lines; 'lead' in notes; two bench folders | reading | shown: comments mended, the word gone from the notes, and the decks moved from benches/ into bench/ (one folder; paths in the configuration, scripts and notes follow) |
 | L11 | figures with no run | each gets a run or goes | partly: the running ring's vctrl capacitance is measured (45.3 fF tt, 35.9 ss, 63.3 ff; model bench); bandwidth and peaking come from the model; the filter comment's crossover and margin, 'about 4 us at ss' (cold start is 4.20 us at ss in the model) and the bias start-up at ss -40 C still stand in comments and notes |
 | L12 | PFD overlap over the plan's 30..45 ps | pfd bench; pfdcp | shown: the pending row is gone (the plan asks for no dead zone); with the own-flop PFD the overlap is 47.7 (tt), 66.7 (ss), 35.6 ps (ff), zero -0.56 / -1.98 / 0.48 ps, dead zone 0 (pfd bench runs of the loop helper, 2026-12-21); its cost in static_phase_error: pfdcp (R5) |
-| L13 | flat tuning curve at ss -40 C | tuning curves; model bandwidth | shown: both were wrong. The curve: the vctrl-gated nmos was cut off over the window's lower part when cold (band 0 flat at 6.44..6.59 GHz over 0.28..0.43 vdd at ss -40 C, local gain 0.95..16.3 GHz/V over vlo..vhi). The figure: it took the gain where a straight line crossed 7 GHz. Mend: the tuned nmos split into a vctrl-gated and a vbn-gated half (vbn = vctrl + about one pmos threshold, ring_bias's follower): every band's local gain over vlo..vhi within +-9% of its mean at ss -40 C (tuning bench, 16 bands, docs/plots/tuning_ss_m40.png); Kvco at 7 GHz 7.64..9.38 GHz/V over the six pairs (was 1.67..14.07); model bandwidth 11.7..12.4 (tt), 10.9..12.4 (ss), 10.6..13.2 MHz (ff) (model bench runs of 2026-12-21 05:13, README) |
+| L13 | flat tuning curve at ss -40 C | tuning curves; model bandwidth | shown: both were wrong. The curve: the vctrl-gated nmos was cut off over the window's lower part when cold (band 0 flat at 6.44..6.59 GHz over 0.28..0.43 vdd at ss -40 C, local gain 0.95..16.3 GHz/V over vlo..vhi). The figure: it took the gain where a straight line crossed 7 GHz. Mend: the tuned nmos split into a vctrl-gated and a vbn-gated half (vbn = vctrl + about one pmos threshold, ring_bias's follower): every band's local gain over vlo..vhi within +-9% of its mean at ss -40 C (tuning bench, 16 bands; docs/plots/tuning_ss_m40.png, drawn again with gnuplot from the tuning bench at ss -40 C on cfb2397, 2026-12-23 07:29..07:56 UTC); Kvco at 7 GHz 7.64..9.38 GHz/V over the six pairs (was 1.67..14.07); model bandwidth 11.7..12.4 (tt), 10.9..12.4 (ss), 10.6..13.2 MHz (ff) (model bench runs of 2026-12-21 05:13, README) |
 | L14 | stops at the reference net | loop bench with loop_retries = 0 | shown: three causes found and removed: the unloaded buffer copies (vco.sp), the unloaded stack nodes of mon_counter and el_sampler, and the kit flops of the PFD (own flops) (docs/notes/loop-stops.md); the CI run of f98a25e (2026-12-21 10:41, clean clone) ran the loop bench's decks at tt, ss and ff with loop_retries 0, and make loop at tt on 82e0e37 ran its 48 cycles with none; the retry loop is removed from bench/loop (6a52dd3): a stop now fails the bench |
 | L15 | 64 cycles do not settle with this filter | settled value from the detector's zero | shown at tt: agree_settle_pct 13.7 / 12.5 / 11.9% and agree_peak_pct 12.6 / 11.8 / 11.1% for the settled value -1 / 0 / +1 ps (loop run tt) |
 | L16 | ring measured before its bias settled | frequency at the preset | shown at tt: the ring measured over 8..12 ns (the slow part is the off bank plates, not vbp); with 1 kOhm on the band pins the transistor run's ring is -0.0008% off N*fref at the preset (loop run tt; docs/notes/loop-ring-settling.md) |

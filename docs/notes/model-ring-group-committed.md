@@ -30,8 +30,9 @@ them from there when they came from the same inputs.
 
 ## Runs (schematic)
 - The parameter files: `signoff sim signoff/balro.toml blocks --corner C --out
-  build/runs/blocks_C` with BALRO_PARAMS_OUT, as `make blocks CORNER=C` runs it, on f8e93bb with
-  this change, 2026-12-23 07:30..07:57 UTC, tt, ss and ff at once beside two tuning runs. Every
+  build/runs/blocks_C` with BALRO_PARAMS_OUT, as `make blocks CORNER=C` runs it, on cfb2397 with
+  this change not yet committed (the files say cfb2397-dirty; committed as 4ff7410), 2026-12-23
+  07:30..07:57 UTC, tt, ss and ff at once beside two tuning runs. Every
   value line of the three files equals the files made on 2314fb9 (the circuits did not change);
   the files differ in their header, the group's marks and the order of the divider's lines.
 - Model bench at tt, `signoff sim signoff/balro.toml model --corner tt --out build/runs/model_tt`,

@@ -87,10 +87,14 @@ Tuning curves, ss 0.665 V -40 C, schematic, `signoff sim CONFIG tuning --corner 
 | 15 | 1.64 .. 2.17 | 1.85 .. 2.21 | 0.25 .. 4.31 |
 
 Every band's largest local gain over vlo..vhi is 1.18..1.20 times its smallest (was 17 in band
-0): within +-9% of the band's mean, inside the trim's reach. Plots: docs/plots/tuning_ss_m40.png
-(after, 16 bands) and docs/plots/tuning_ss_m40_before.png (before, bands 0, 1, 2, 15).
+0): within +-9% of the band's mean, inside the trim's reach. The plot of these runs and the
+"before" plot were drawn by the project's old PNG writer; their run data are gone, so they were
+removed. docs/plots/tuning_ss_m40.png and tuning_ff_m40.png now show the 16-band curves of today's
+ring at -40 C (gnuplot, `signoff sim signoff/balro.toml tuning --corner ss --at temp=-40` and the
+same at ff on cfb2397, 2026-12-23 07:29..07:56 UTC, schematic), with the bank's plates started at
+their running level, so band 0's top reads lower than in the table above.
 ff 0.735 V -40 C (`signoff sim CONFIG tune --corner ff --at temp=-40`, the tuning bench's deck with
-bands 15 8 7 6 0 only, 296 s; docs/plots/tuning_ff_m40.png): band 7, which holds 7 GHz, 6.15 .. 8.29
+bands 15 8 7 6 0 only, 296 s): band 7, which holds 7 GHz, 6.15 .. 8.29
 GHz, kvco_cal 6.64 .. 8.30 GHz/V (before: 2.6 .. 14.6 GHz/V over the same steps, from band 7's
 curve under Seen); band 0 13.99 .. 17.12, band 15 3.94 .. 4.91 GHz/V.
 Not run: the 16-band curves at tt, ss 125 C, ff 125 C, ff -40 C and tt -40 C (issue 8); the

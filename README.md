@@ -41,38 +41,41 @@ closes the loop. The datasheet is docs/datasheet.md.
 
 ## Results
 
-Every row of the specification and the project's own rows, from the CI run named below
-(`.ci/run` on a clean clone of c69a30e with an empty HOME, 2026-12-22 03:29 UTC, alone on this 8-core machine: SIGNOFF PASS, 37 of 37 rows and 4 of 4 faults). "Schematic" is a transistor-level run with estimated wire loads; "model" is the loop
-model with parameters measured on the schematic at the same corner in the same bench; "layout" is
-the logic's routed layout. Nothing analog comes from a layout. Corner figures are tt / ss / ff.
+Every row of the specification and the project's own rows, from the CI run of e9ef96a (`.ci/run`
+on a clean clone with an empty HOME, 2026-12-23 03:42 UTC, alone on this 8-core machine: SIGNOFF
+PASS, 39 of 39 rows and 4 of 4 faults). The blocks and the RTL have not changed since. "Schematic"
+is a transistor-level run with estimated wire loads; "model" is the loop model with parameters
+measured on the schematic at the same corner; "layout" is the logic's routed layout. Nothing
+analog comes from a layout. Corner figures are tt / ss / ff.
 
 | row | limit | figure (tt / ss / ff) | from | state |
 |---|---|---|---|---|
-| range_low | fmin <= 4.0 GHz | 2.475, 2.098 / 1.640, 1.402 / 3.680, 3.092 GHz (-40, 125 C) | schematic | met |
-| range_high | fmax >= 7.0 GHz | 13.17, 11.40 / 9.337, 8.199 / 17.97, 15.36 GHz (-40, 125 C) | schematic | met |
-| band_overlap | >= 20% | 45.95, 53.91 / 38.65, 49.29 / 53.02, 58.87% (-40, 125 C) | schematic | met |
-| bandwidth_low, bandwidth_high | 8..16 MHz, N = 16..28 | 12.20..13.26 / 11.20..12.84 / 10.85..13.14 MHz | model | met |
-| peaking | <= 2 dB | 1.43 / 1.28 / 1.85 dB | model | met |
+| range_low | fmin <= 4.0 GHz | 2.474, 2.097 / 1.640, 1.402 / 3.680, 3.092 GHz (-40, 125 C) | schematic | met |
+| range_high | fmax >= 7.0 GHz | 13.14, 11.38 / 9.328, 8.192 / 17.90, 15.32 GHz (-40, 125 C) | schematic | met |
+| band_overlap | >= 20% | 46.02, 53.95 / 38.75, 49.34 / 53.07, 58.91% (-40, 125 C) | schematic | met |
+| bandwidth_low, bandwidth_high | 8..16 MHz, N = 16..28 | 11.95..13.18 / 11.08..12.78 / 10.66..13.79 MHz | model | met |
+| peaking | <= 2 dB | 1.32 / 1.17 / 1.72 dB | model | met |
 | cold_start | <= 5 us at ss | 4.33 us | model | met |
-| jitter, jitter_stretch | <= 5 ps (4 ps) at ss | 1.45 ps, an estimate from .noise and the ring's impulse sensitivity | model | met |
+| jitter, jitter_stretch | <= 5 ps (4 ps) at ss | 1.42 ps, an estimate from .noise and the ring's impulse sensitivity | model | met |
 | monitor_accuracy | <= 0.25% | 0.071 / 0.071 / 0.074% | model | met |
 | monitor_dead_ref | <= 16 fb cycles | 13 / 13 / 13 | model | met |
 | monitor_freq_flag | <= 256 cycles | 185 / 185 / 185 | model | met |
 | monitor_no_false_flag | 0 | 0 / 0 / 0 | model | met |
 | monitor_front_count, monitor_front_sign | 0, 0 | 0, 0 at every corner | schematic | met |
-| static_phase_error | <= 12 ps, 20 seeds | 5.94 / 6.20 / 5.70 ps (mean 0.79 / 0.06 / 0.77 ps, sigma 2.04 / 2.44 / 1.82 ps) | schematic, 20 Pelgrom seeds | met |
-| lock_tt, lock_corners | <= 20 ps | 6.60 / 7.78 / 5.25 ps over the last 8 of 48 cycles | schematic (whole loop) | met |
-| ref_spur | <= -32 dBc at ss | -61.2 dBc (tt -59.4, ff -58.4) | schematic (whole loop) | met |
+| static_phase_error | <= 12 ps, 20 seeds | 5.89 / 6.16 / 5.77 ps (mean 0.79 / 0.05 / 0.90 ps, sigma 2.01 / 2.43 / 1.78 ps) | schematic, 20 Pelgrom seeds | met |
+| lock_tt, lock_corners | <= 20 ps | 6.75 / 7.36 / 5.71 ps over the last 8 of 48 cycles | schematic (whole loop) | met |
+| ref_spur | <= -32 dBc at ss | -60.1 dBc (tt -57.7, ff -56.6) | schematic (whole loop) | met |
 | power | <= 12 mW at tt | 3.31 mW (ss 2.16, ff 4.89; the logic not included) | schematic (whole loop) | met |
-| model_settling, model_peak_error | <= 20% | 5.89 / 8.88 / 6.45%, 4.86 / 7.05 / 5.51% | model against the whole loop | met |
-| logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | 0 failures, 33 cases, 0 unknown bits | RTL | met |
-| flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | 0.094 ns (slow), 0.019 ns (fast), 0; 4703 cells, 573 um2, 0.57 mW | layout of the logic | met |
-| force_settle (own) | <= 120 cycles | 81 / 109 / 59 | schematic | met |
+| model_settling, model_peak_error | <= 20% | 6.78 / 11.88 / 4.87%, 6.64 / 8.61 / 5.38% | model against the whole loop | met |
+| logic_bench, logic_cases, logic_reset | 0, >= 10, 0 | 0 failures, 43 cases, 0 unknown bits | RTL | met |
+| flow_setup, flow_hold, flow_violations | >= 0, >= 0, 0 | 0.094 ns (slow), 0.018 ns (fast), 0; 5453 cells, 664 um2, 0.67 mW | layout of the logic | met |
+| force_settle (own) | <= 120 cycles | 84 / 113 / 61 | schematic | met |
 | div_count, div_margin (own) | 0, >= 10% | 0, 25% at all six corner and temperature pairs | schematic | met |
-| static_pe_3sigma (own, M9) | <= 12 ps | 7.30 / 8.12 / 6.75 ps, abs(mean) + 3 sigma at the worst window point, 20 seeds | schematic, 20 Pelgrom seeds | met |
-| bandwidth and peaking at the lowest- and highest-Icp seed (own, M1) | 8..16 MHz, <= 2 dB | lowest: 11.73..12.76 / 10.92..12.51 / 10.37..12.58 MHz, 1.90 dB at ff; highest: 12.41..13.46 / 11.33..13.00 / 11.05..13.38 MHz, 1.83 dB at ff | model on the seeds' pump tables (DC, 20 seeds) | met |
+| static_pe_3sigma (own, M9) | <= 12 ps | 7.27 / 8.08 / 6.67 ps, abs(mean) + 3 sigma at the worst window point, 20 seeds | schematic, 20 Pelgrom seeds | met |
+| bandwidth and peaking at the lowest- and highest-Icp seed (own, M1) | 8..16 MHz, <= 2 dB | lowest: 11.52..12.66 / 10.79..12.43 / 10.19..13.14 MHz, 1.76 dB at ff; highest: 12.14..13.38 / 11.23..12.96 / 10.86..14.04 MHz, 1.70 dB at ff | model on the seeds' pump tables (DC, 20 seeds) | met |
+| trk_cmp_offset, trk_cmp_kick (own) | <= 20 mV, <= 0.2 mV | 11.57, 16.17 / 11.44, 15.22 / 11.87, 17.69 mV; 0.026, 0.050 / 0.016, 0.031 / 0.046, 0.088 mV (-40, 125 C) | schematic, 20 Pelgrom seeds (the comparator's own bench; it is not in the top yet) | met |
 | duty_stretch | <= 3% (stretch) | 1.48 / 1.41 / 1.11%, 20 seeds | schematic | met |
-| area | reported | 4070 um2 (estimate) | model (from the netlist) | reported |
+| area | reported | 4214 um2 (estimate) | model (from the netlist) | reported |
 
 With every wire load doubled (`make wireloads`, the layout's stand-in on ASAP7, at ss; run on
 c2c4139, 2026-12-22 18:03..20:40 UTC, schematic and model) every row is still met:
@@ -85,11 +88,11 @@ c2c4139, 2026-12-22 18:03..20:40 UTC, schematic and model) every row is still me
 | div_count, div_margin, monitor_front_count, monitor_front_sign | 0, 25%, 0, 0 | 0, 25%, 0, 0 |
 | cold_start / jitter | 4.328 us / 1.424 ps | 4.328 us / 1.425 ps |
 
-The planted faults are all caught: pump_mirror_half by bandwidth_high (22.7..27.4 MHz), bank_bit3_1x
-by band_overlap (-100%), band_search_keep_low by logic_bench (12 failures), flow_sdc_ns by
-flow_setup (-1.91 ns).
+The planted faults are all caught (CI run of e9ef96a): pump_mirror_half by bandwidth_high (26.9 /
+23.7 / 29.5 MHz), bank_bit3_1x by band_overlap (-100% at all six pairs), band_search_keep_low by
+logic_bench (15 failures), flow_sdc_ns by flow_setup (-1.73 ns).
 
-Open items stand in signoff/pending, which CI prints: the datasheet's read-through, the ring's
+Open items stand in signoff/pending, which CI prints: the ring's
 fine trim (three recorded attempts missed its reach, gain or step
 targets, docs/notes/ring-fine-trim.md, ring-fine-trim-2.md, ring-fine-trim-3.md), and with it the temperature ramp rows (design review M2,
 P1 to P4: the tracking comparator is designed and measured and the logic's tracker is in the IP;
@@ -103,13 +106,18 @@ On a fresh machine of this kind, from the project root:
     make test                    # builds and runs the tests (balro_meas, the model, the logic's lint, balro_margins)
 
 `make loop` runs bench loop: every analog block on transistors, the logic co-simulated, 48
-reference cycles after a 10 degree step from the calibrated band and trim (5 to 7 minutes a corner alone in the CI run of 29d4a37, about four times that on this machine on 2026-12-22;
-`BALRO_CYCLES=110` runs long enough for the lock flag). Other targets: `make blocks CORNER=ff` (the
+reference cycles after a 10 degree step from the calibrated band and trim (2,547 CPU s, 44 minutes,
+at tt in the CI run of e9ef96a beside the other benches; `BALRO_CYCLES=110` runs long enough for
+the lock flag). Other targets: `make blocks CORNER=ff` (the
 model's parameter file from block simulations), `make model CORNER=ff`, `make wireloads`, `make
 crossings`, `make flow` and `make flow-png`, `make plots`, and `make signoff` (what CI runs).
 The measurements that CI runs in a short form keep their long form as a target, with the runs that
-compare the two in their notes: `make model-long CORNER=C` (docs/notes/model-bench-cost.md) and
-`make pfdcp-long CORNER=C` (docs/notes/pfdcp-bench-cost.md).
+compare the two in their notes: `make model-long CORNER=C` (docs/notes/model-bench-cost.md),
+`make pfdcp-long CORNER=C` (docs/notes/pfdcp-bench-cost.md) and `make osc-long CORNER=C`
+(docs/notes/osc-bench-step.md). Two benches take block measurements from the committed parameter
+files (tests/cases, made by `make blocks`) when those were made from the same inputs, and measure
+them in the bench otherwise: `make loop-measured CORNER=C` (docs/notes/loop-committed-params.md)
+and `make model-measured CORNER=C` (docs/notes/model-ring-group-committed.md).
 
 ## Tools
 

@@ -415,8 +415,6 @@ the temperature ramp, `make plots` the plots of section 9, and `make signoff` ru
 These items stand in signoff/pending, and CI prints them. Every row of the specification and every
 own row is met in run CI-e9ef96a.
 
-- **datasheet**: this read-through of the datasheet against the specification's list of contents
-  (issue 8).
 - **fine-trim**: the ring has no fine trim (ft0..ft6) yet. Three attempts have been recorded, and
   each missed one of its reach, gain or step targets. The third comes closest (run FT-3). At
   ss -40 C it holds code 64 within 1% of the ring of this release and Kvco/f within 4.8% at band 0

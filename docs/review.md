@@ -17,7 +17,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | R2 | PFD reset polarity; a flat charge curve would still show a zero | pfd bench: slope, sign, dead zone, reset width | shown: RESETN = NAND2(up, dn), up = INV(QN); slope 46.8 uA, +-5 ps move the charge with the right sign, dead zone 0 (`signoff sim signoff/balro.toml pfd --corner tt`); the loop bench's detector slope 46 uA and zero 0.18 ps (loop run tt); the overlap (68 ps at tt) is counted in static_phase_error and ref_spur as the corrected plan says (L12) |
 | R3 | loop-gain window; Kvco count length | model bench: bandwidth and peaking over N and corners, trim quantised | shown by the model: 8.42..14.47 (tt), 8.69..14.59 (ss), 11.27..15.22 MHz (ff), peaking <= 1.82 dB, with TRIM_K 512 (`balro_model figures` on tests/cases/params_{tt,ss,ff}.txt; docs/notes/model-trim-k.md). Kvco counts of 128 cycles in trim_cal. The test at gain 0.76 and 1.32 of nominal at each rfac/cfac pair (make model-test, test_gain_window): with the first filter nine of ten cases passed (at rfac 0.85, cfac 0.90 a gain of 0.76 peaked 2.11 dB); with Cp 36.5 pF and C2 1.48 pF all ten pass (window 0.735..1.330 at the worst pair; make model-test, 2026-12-22), and the model bench gives peaking 1.17 dB at ss and 1.72 dB at ff (build/filter runs, docs/notes/model-gain-window-ff.md) |
 | R4 | monitor 1% flag latency with fixed windows | model and logic bench, sliding sum | shown: monitor.sv compares the sliding sum of eight 32-cycle counts every 32 cycles; mon_ferr_cycles 185 at tt, ss, ff (model bench); the logic bench's 1% cases flag within 162 (N = 28) and 186 (N = 16) cycles (logic run) |
-| R5 | static phase error from mirror mismatch | pfdcp over 20 seeds at 3 corners; leakage at ss 125 C | partly: the pfdcp bench (20 seeds, Pelgrom draws on every transistor, the flops included) is built; with the kit-flop PFD tt gave 15.85 ps (seed 20, 10.5 ps of it from the kit flops' 1..3-fin devices, docs/notes/pfdcp-pfd-flop-mismatch.md); with the own-flop PFD the CI run of 6952cbe gives 5.89 ps (tt) and 9.55 ps (ss) over 20 seeds, and no figure at ff (seed 2 has no operating point, docs/notes/pfdcp-ff-seed2-op.md; pending); leakage 0.15 nA at 25 C, 0.53..0.61 nA at 125 C (pfdcp runs tt) |
+| R5 | static phase error from mirror mismatch | pfdcp over 20 seeds at 3 corners; leakage at ss 125 C | shown: the pfdcp bench (20 seeds, Pelgrom draws on every transistor, the own-flop PFD) meets static_phase_error at every corner in the CI run of e9ef96a: 5.89 / 6.16 / 5.77 ps at tt / ss / ff (mean 0.79 / 0.05 / 0.90 ps, sigma 2.01 / 2.43 / 1.78 ps), abs(mean) + 3 sigma 7.27 / 8.08 / 6.67 ps (static_pe_3sigma); the ff seed without an operating point was mended earlier (docs/notes/pfdcp-ff-seed2-op.md); leakage 0.15 nA at 25 C, 0.53..0.61 nA at 125 C (pfdcp runs tt) |
 | R6 | cal_fail at rail codes | logic bench | shown: cal_fail only from counts (trim_cal.sv); N = 28 at ss calibrates to band 0 with no cal_fail; a ring 10% slower than band 0 allows raises cal_fail (logic bench cases) |
 | R7 | one-sided band search | model: lock-point vctrl per N and corner | shown: lock_vctrl_v_nNN for every N; 0.296..0.351 V (tt), 0.277..0.363 (ss), 0.335..0.368 (ff), all inside vlo..vhi (model runs) |
 | R8 | settling judged against zero | loop bench figures relative to the settled value | shown: balro_meas pe takes the settled value given (--settled) or the mean of the last 8; the loop bench settles against the detector's measured zero; model and transistors in one plot (docs/plots/lock_tt.png, lock_ss.png, lock_ff.png: the whole loop on transistors since M10); the model now starts where its ring runs at the measured ring's preset frequency (a phase step with no frequency error): agree_peak_pct at ff 57.4% -> 0.7%, replayed on the CI run of f98a25e's data, and in the CI run of 6039ab0 agree_peak_pct 2.23 / 9.78 / 0.69% (tt / ss / ff) (docs/notes/loop-model-start-frequency.md) |
@@ -48,7 +48,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | L14 | stops at the reference net | loop bench with loop_retries = 0 | shown: three causes found and removed: the unloaded buffer copies (vco.sp), the unloaded stack nodes of mon_counter and el_sampler, and the kit flops of the PFD (own flops) (docs/notes/loop-stops.md); the CI run of f98a25e (2026-12-21 10:41, clean clone) ran the loop bench's decks at tt, ss and ff with loop_retries 0, and make loop at tt on 82e0e37 ran its 48 cycles with none; the retry loop is removed from bench/loop (6a52dd3): a stop now fails the bench |
 | L15 | 64 cycles do not settle with this filter | settled value from the detector's zero | shown at tt: agree_settle_pct 13.7 / 12.5 / 11.9% and agree_peak_pct 12.6 / 11.8 / 11.1% for the settled value -1 / 0 / +1 ps (loop run tt) |
 | L16 | ring measured before its bias settled | frequency at the preset | shown at tt: the ring measured over 8..12 ns (the slow part is the off bank plates, not vbp); with 1 kOhm on the band pins the transistor run's ring is -0.0008% off N*fref at the preset (loop run tt; docs/notes/loop-ring-settling.md) |
-| M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | partly: bias_gen's mirror 1:1 at 72 fins x 1.5 um and its OTA by area (docs/notes/bias-icp-area.md); pfdcp slope sigma 1.69 / 1.38 / 2.41% at tt / ss / ff (helper runs of 2026-12-22 01:07..01:52 UTC, 20 seeds); the trim re-centred (Rb 18 kOhm, TRIM_K 416: mean calibrated trim 9.1 / 8.2 / 8.9); own rows bandwidth_low_icp_lo/hi, bandwidth_high_icp_lo/hi, peaking_icp_lo/hi met at tt, ss, ff in the model bench (lowest seed at ff 10.38..12.58 MHz, 1.90 dB); in the CI run of c69a30e the six own rows are met (lowest seed at ff 10.37 MHz, 1.90 dB) and the DC Icp spreads 1.24 / 1.01 / 1.47%, but pfdcp's slope spreads 2.30 / 1.34 / 5.85% (ff over 2.5%); that spread was the bench's 4 ps breakpoint grid across the pump's switching, and with 2 ps there the bench reads 1.28 / 1.00 / 1.69% (helper runs of 2026-12-22 07:02..07:18 UTC, schematic, docs/notes/pfdcp-slope-spread-ff.md); in the CI run of 2dde8d8 (spec stage, 2026-12-22 21:23..22:05 UTC) the slope spreads 1.29 / 1.00 / 1.69% and the DC Icp 1.24 / 1.01 / 1.47%, and the six own rows are met (lowest seed at ff 10.19..13.14 MHz, 1.76 dB; highest 10.86..14.04 MHz, 1.70 dB) |
+| M1 | Icp spreads 12.8% (sigma) over the 20 seeds; a 3 sigma part leaves 8..16 MHz | own rows: bandwidth and peaking with the lowest and highest seed's pump tables; sigma(Icp) <= 2.5% in pfdcp | shown: bias_gen's mirror 1:1 at 72 fins x 1.5 um and its OTA by area (docs/notes/bias-icp-area.md), the trim re-centred (Rb 18 kOhm, TRIM_K 416); the pfdcp bench's slope spread was its 4 ps breakpoint grid across the pump's switching, read at 2 ps now (docs/notes/pfdcp-slope-spread-ff.md). In the CI run of e9ef96a (2026-12-23) the slope spreads 1.29 / 1.00 / 1.69% at tt / ss / ff and the DC Icp 1.24 / 1.01 / 1.47% (limit 2.5%), and the six own rows are met (lowest-Icp seed at ff 10.19..13.14 MHz, 1.76 dB; highest 10.86..14.04 MHz, 1.70 dB) |
 | M2 | a part calibrated at one temperature end leaves the pump's window at the other; no way out of SRun | tracking path, automatic re-acquisition; own rows from a model temperature ramp at ss and ff | partly: automatic re-acquisition built (STATUS.relock, RELOCK; logic bench cases); the model measures the ring at the corner's other temperature end and runs the ramp (balro_model ramp; at ss N = 28 vctrl reaches 0.173 V cold after calibration hot and 0.461 V hot after calibration cold, outside 0.186..0.452 V); the tracking path's proposal reviewed (below, T-1..T-12); trk_amp (switched-capacitor integrator, 1.46..1.53 /ms per V at seven corner and temperature pairs, docs/notes/trk-amp.md) built with its bench; lever B reached +30% / -25% in DC but moved band 15's bottom at ff -40 C over 4.0 GHz; lever C (a pair on vtrk against vmid steering a copy of the stage current, blocks/ring_stage_trk.sp and ring_bias_trk.sp, proposed and not in vco.sp) holds the ring within -1.1..+1.4% at vtrk = vmid and reaches -28.7% / +31.5% at least (cut oscillator decks, ff -40 C and ss 125 C, bands 0 and 15), its noise 0.89..1.08 of today's stage behind a filter that lowers the fast Kvco to 0.66..0.71 of the slow one (docs/notes/trk-lever.md); not in the ring, no ramp rows; pending `temp-tracking` |
 | M3 | CAL_LEN, SETTLE, TRIM_K written mid-calibration give trim 0 with no cal_fail | logic bench cases | shown: a write of any of the three during the band search or the Kvco count restarts the cold start (rtl/seq.sv; latched copies were built first and cost the flow's power estimate 0.55 -> 1.46 mW, docs/notes/logic-latch-power.md); logic bench cases for each, the trim equal to the undisturbed run's after the restart (logic run of 2026-12-22 01:12 UTC: 33 cases, 0 failures; on the old RTL the CAL_LEN case gave trim 0 with lock flagged); the datasheet's register table says so |
 | M4 | CI over 30 minutes and 9,000 CPU seconds | CI's wall time and each bench's CPU seconds in the README | shown: `.ci/run` on a clean clone of 29d4a37, alone on the 8-core machine: 1151 s wall, sign-off CPU 4713 s with `-j $(nproc)`, SIGNOFF PASS, every row, corner, temperature end, seed and fault kept; the shortened measurements agree with their long forms (docs/notes/model-bench-cost.md, pfdcp-bench-cost.md; make model-long, make pfdcp-long); README, section CI; the CI run of c69a30e (2026-12-22) took 4200 s wall and 18306 CPU s on the same machine, whose ngspice then ran about four times slower (the unchanged duty bench 129 against 34 CPU s), so the budget is not shown for that commit (pending `ci-time`, docs/runs.md) |
@@ -104,4 +104,4 @@ for 0.05% over the gain window), which is why T2 alone was not chosen.
 | P3 | lever C's filter cannot settle inside the 5 us cold start | cold_start with the code at its middle | partly: the logic sets the code to 64 before every cold start and relock (rtl/trk.sv; logic bench cases trk_mid_after_cold_start and trk_mid_after_relock pass, `signoff sim signoff/balro.toml logic --corner tt` on the logic helper's branch, ended 2026-12-22 18:46 UTC, 43 cases, 0 failures; the same 43 cases passed in the CI run of 2dde8d8); the model's row cold_start_ftrim_mid waits for the trim (pending `temp-tracking`) |
 | P4 | the calibration's trim is stale at the far temperature end (2.001 dB at ff; vctrl out of the window at ss) | model ramp at ss and ff, N = 16, 22, 28, from either end, with tracking | planned: the ramp with tracking is built on branch h-model (on a made-up g: lock held, margin 75 / 81 mV, 30.5 / 21.2 ps at TRK_RAMP = 7, model, 19:05..19:23 UTC); its rows wait for the trim; pending `temp-tracking` |
 | P5 | CI's budget depends on the machine's speed | .ci/run prints a fixed reference's CPU and the sign-off's CPU in its unit | partly: bench/speed_ref.sp and .ci/run's speed lines built; osc at a 75th of the period a step (docs/notes/osc-bench-step.md), the loop's calibration from the committed parameter files (loop-committed-params.md), the ramp out of the sign-off while it gates no row; the sign-off is still over 11,000 s at that speed (README's CI section, pending `ci-time`) |
-| P6 | hand-written PNG writer; a note names a lead; long headers in rtl/seq.sv and ring_stage.sp | reading the plots and files | partly: the trk-lever note mended; seq.sv and ring_stage.sp open with one line, their histories in docs/notes/logic-seq-sequence.md and ring-stage-history.md; the plots: see the datasheet |
+| P6 | hand-written PNG writer; a note names a lead; long headers in rtl/seq.sv and ring_stage.sp | reading the plots and files | shown: the trk-lever note mended; seq.sv and ring_stage.sp open with one line, their histories in docs/notes/logic-seq-sequence.md and ring-stage-history.md; every plot of the datasheet and the notes is drawn by gnuplot from a named run (plots/*.gp, make plots; the lock transients, phase noise and routed logic from the CI run of e9ef96a, the cold start and the -40 C tuning curves from runs of 2026-12-23), the layout by KLayout; the old writer is gone |

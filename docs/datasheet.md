@@ -288,7 +288,8 @@ every band at nine control voltages from 0.28 to 0.68 vdd (plots in section 9).
 
 | corner | band 15 at 0.28 vdd | band 0 at 0.68 vdd | bands holding 4.0 GHz | bands holding 7.0 GHz | local Kvco over vlo..vhi: band 15; band 0 | run |
 |---|---|---|---|---|---|---|
-| tt 0.70 V 25 C | 2.280 GHz | 12.28 GHz | 7, 8, 9, 10 | 2, 3, 4 | 2.78..3.20; 10.5..12.1 GHz/V | TU-tt |
+| tt 0.70 V 25 C | 2.280 GHz | 12.28 GHz | 7, 8, 9, 10 | 2, 3, 4 | 2.78..3.20; 10.5..12.1 GHz/V | REL-cb972d3 | `signoff run signoff/balro.toml --release -j 8` on a clean clone of cb972d3, 2026-12-23 08:01..09:23 UTC, alone on the 8-core machine: SIGNOFF PASS, exit 0, spec 39 of 39 items, faults 4 of 4, 4,838 s wall, 22,450 CPU s. Its table of figures equals CI-e9ef96a's value for value (the model bench's ring group and the loop bench's calibration came from the committed parameter files, made on the same blocks) |
+| TU-tt |
 | ss 0.665 V 125 C | 1.402 GHz | 8.200 GHz | 3, 4, 5 | 0 | 1.93..2.22; 7.79..9.07 GHz/V | TU-ss |
 | ff 0.735 V -40 C | 3.680 GHz | 18.00 GHz | 14, 15 | 6, 7, 8, 9 | 3.94..4.91; 13.8..16.9 GHz/V | TU-ff |
 
@@ -413,7 +414,11 @@ the temperature ramp, `make plots` the plots of section 9, and `make signoff` ru
 ## 11. Open items
 
 These items stand in signoff/pending, and CI prints them. Every row of the specification and every
-own row is met in run CI-e9ef96a.
+own row is met in run CI-e9ef96a, and the release run REL-cb972d3 reads SIGNOFF PASS with the same
+figures. The project cuts no release while the items below are open.
+
+- **ssc-mode**: the spread-spectrum mode with its depth monitor, the specification's later work,
+  is not built.
 
 - **fine-trim**: the ring has no fine trim (ft0..ft6) yet. Three attempts have been recorded, and
   each missed one of its reach, gain or step targets. The third comes closest (run FT-3). At

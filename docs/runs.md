@@ -187,6 +187,17 @@ Run seconds (wall, beside other runs) in the two halves: osc 749 / 1311, div 101
 | whole CI (.ci/run, -j 8) | 6829 s (114 min; near the 120-minute limit, far over the 30-minute aim) | CI of 6039ab0 |
 
 ## CI runs
+`signoff run signoff/balro.toml --release -j 8` on a clean clone of cb972d3 (`make all` first, an
+empty HOME), 2026-12-23 08:01..09:23 UTC, alone on this 8-core machine: lock PASS, spec **PASS,
+39 of 39 items, 3554 s**, faults **PASS, 4 of 4, 1284 s**, **SIGNOFF PASS**, exit 0. Wall 4,838 s,
+CPU 22,450 s (user 22,163 s, system 287 s, /usr/bin/time; the reference deck is not timed in a
+release run). The model bench took its ring group from the committed parameter files at every
+corner, under fault 1 too (model 224 / 435 / 250 CPU s, and 212 / 386 / 244 under fault 1,
+against 810 / 1013 / 1005 and 855 / 1017 / 884 in the CI run of e9ef96a); the loop bench took its
+calibration's block measurements from them (loop 2213 / 1787 / 2770 CPU s). The command's release
+bars hold. The project still cuts no release while signoff/pending lists the ring's fine trim,
+the temperature ramp rows, CI's CPU budget and the spread-spectrum mode.
+
 `.ci/run` on a clean clone of c69a30e with an empty HOME and CI=true, beside a read-only copy of
 shared/, 2026-12-22 03:29..04:39 UTC, alone on this 8-core machine (every helper had stopped):
 `make test` 216 (balro_meas), 33 (graycheck), 9 (tuning_plot), 89 (noise), 287 (model; 1 listed

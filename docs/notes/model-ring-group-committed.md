@@ -42,3 +42,9 @@ them from there when they came from the same inputs.
   roughly).
 - The loop bench's key, computed from the CI run of e9ef96a's loop header and cells at tt and ss,
   equals the new files' `# Inputs` lines.
+- The release run on cb972d3 (`signoff run signoff/balro.toml --release -j 8`, clean clone,
+  2026-12-23 08:01..09:23 UTC, alone on the machine) took the group from the committed files at
+  every corner and under fault 1: its table of figures (spec/values.csv, 123 values of 39 rows)
+  equals the CI run of e9ef96a's line for line, and fault 1 still fails bandwidth_high. The model
+  bench cost 224 / 435 / 250 CPU s at tt / ss / ff and 212 / 386 / 244 under fault 1, against
+  810 / 1013 / 1005 and 855 / 1017 / 884 in the CI run of e9ef96a.

@@ -161,33 +161,38 @@ Tried and dropped: a larger maximum step on the whole loop (4 ps cost the same, 
 utilisation, ROUTING_LAYER_ADJUSTMENT 0.7, routing up to M9, the router's own pin access), whose
 first router iterations left as many violations.
 
-The clean-clone CI run of e9ef96a (2026-12-23 from 03:42 UTC, alone on this 8-core machine,
-`-j 8`): make test passed and the reference deck cost 67 CPU s (55 s alone at 00:47 UTC: the
-machine's speed moves through the day). The spec stage passed 39 of 39 items in 4,343 s, with
-every loop bench's calibration taken from the committed files. The fault stage caught
-all 4 faults in 1,744 s (fault 1's model bench cost 855 / 1017 / 884 CPU s, fault 4's flow 2,178).
-The last line read SIGNOFF PASS. The sign-off took 6,089 s wall and 28,504 CPU s, 425.4 reference
-units against a budget of 159.4 (29,355 s at the speed of 2026-12-22), and CI took 6,350 s wall in
-all. The budget is not met (pending ci-time). On a two-core machine with CI's reference at 36 s,
-these CPU seconds would take about 7,650 s if the benches cost there what they cost eight at a time
-here; how much less they cost two at a time is not known.
+The CI run after the stop of 2026-12-23 05:40 UTC (the tree of cfb2397) passed on CI's machine in
+6,234 s and landed. A fourth cut followed: the model bench takes its ring group (ring table,
+settle, input charge, divider delay) from the committed parameter files when their ring key
+agrees, under fault 1 too (`make model-measured`; docs/notes/model-ring-group-committed.md).
 
-| bench | tt | ss | ff | CI of 2dde8d8, 2026-12-22 (tt / ss / ff) |
+The clean-clone CI run of b3f4766 (2026-12-23 09:26..11:02 UTC, alone on this 8-core machine,
+`-j 8`): make test passed and the reference deck cost 45 CPU s. The spec stage passed 39 of 39
+items in 4,177 s, the fault stage caught all 4 faults in 1,391 s, and the last line read SIGNOFF
+PASS. Its table of figures equals that of the CI run of e9ef96a value for value. The sign-off took
+5,570 s wall and 26,773 CPU s, 595.0 reference units against a budget of 159.4, and CI took
+5,746 s wall in all. The budget is not met (pending ci-time). The machine's speed moved during the
+run: unchanged benches cost 1.1 to 1.4 times what they cost in the release run two hours before
+(duty 333 / 352 / 314 against 234 / 246 / 254 CPU s), whose sign-off took 22,450 CPU s, so the
+unit figure of one run is only as good as the reference timed before it.
+
+| bench | tt | ss | ff | CI of e9ef96a (tt / ss / ff) |
 |---|---|---|---|---|
-| model | 810 | 1013 | 1005 | 722 / 1430 / 1490 |
-| pfdcp (20 seeds) | 691 | 900 | 673 | 488 / 715 / 756 |
-| monfe | 657 | 578 | 828 | 436 / 393 / 619 |
-| duty (20 seeds) | 212 | 205 | 199 | 225 / 271 / 277 |
-| div (-40 C, 125 C) | 355, 405 | 411, 409 | 435, 496 | 500, 514 / 496, 459 / 411, not read |
-| loop | 2547 | 1993 | 3293 | 3372 / 2918 / time-out |
-| trkcmp (20 seeds; -40 C, 125 C) | 79, 114 | 119, 115 | 107, 111 | 88, 71 / 79, 91 / 94, 105 |
-| flow (once, 2 threads) | 2057 | | | 2229 |
-| logic (once) | 46 | | | 79 |
+| model | 255 | 427 | 254 | 810 / 1013 / 1005 |
+| model under fault 1 | 292 | 503 | 259 | 855 / 1017 / 884 |
+| pfdcp (20 seeds) | 720 | 915 | 905 | 691 / 900 / 673 |
+| monfe | 631 | 570 | 750 | 657 / 578 / 828 |
+| duty (20 seeds) | 333 | 352 | 314 | 212 / 205 / 199 |
+| div (-40 C, 125 C) | 514, 509 | 512, 541 | 493, 455 | 355, 405 / 411, 409 / 435, 496 |
+| loop | 2714 | 2223 | 3255 | 2547 / 1993 / 3293 |
+| trkcmp (20 seeds; -40 C, 125 C) | 124, 100 | 86, 82 | 79, 84 | 79, 114 / 119, 115 / 107, 111 |
+| flow (once, 2 threads) | 2395 | | | 2057 |
+| flow under fault 4 | 2327 | | | 2178 |
+| logic (once) | 58 | | | 46 |
 
-The loop bench met its rows at every corner: lock_pe 6.75 / 7.36 / 5.71 ps, spur -57.71 / -60.10 /
--56.60 dBc, power 3.306 / 2.165 / 4.892 mW, agree 6.78 / 11.88 / 4.87% (settle) and 6.64 / 8.61 /
-5.38% (peak) at tt / ss / ff. osc is a deck and prints no CPU of its own. The benches ran eight at
-a time and their CPU seconds move with what runs beside them, so the columns compare loosely.
+osc is a deck and prints no CPU of its own. The whole loop's transient alone (about 6,500 CPU s
+for the three corners in the CI run of e9ef96a) and the flow's two runs (about 4,200 s) cost about
+160 reference units between them, the whole budget, before any other bench (pending ci-time).
 
 Each command bench prints its own CPU seconds (cpu_s). The run records of every bench and the
 earlier CI runs are in docs/runs.md; the design reviews' findings and the runs that show them in

@@ -442,4 +442,7 @@ figures. The project cuts no release while the items below are open.
   come in, and `make ramp` runs them.
 - **ci-time**: the sign-off's CPU must stay within 11,000 s at the machine speed of 2026-12-22,
   which is 159.4 units of the reference deck (design review P5). Run CI-e9ef96a cost 425.4 units
-  (28,504 CPU s), so the budget is not met.
+  (28,504 CPU s), and the CI run of b3f4766 (2026-12-23, after the model bench's ring group moved
+  to the committed parameter files) 595.0 units at a faster reference (26,773 CPU s), so the
+  budget is not met. The whole loop's transient at three corners and the flow's two runs alone
+  cost about the whole budget (README, CI).

@@ -103,5 +103,5 @@ for 0.05% over the gain window), which is why T2 alone was not chosen.
 | P2 | lever C's 77..127 us state cannot be held by a static ring table | model bench and osc bench within 0.5% at bands 0 and 15 at three codes | planned: the model carries one factor per code (branch h-model, not in the tree until the trim is); pending `fine-trim`, `temp-tracking` |
 | P3 | lever C's filter cannot settle inside the 5 us cold start | cold_start with the code at its middle | partly: the logic sets the code to 64 before every cold start and relock (rtl/trk.sv; logic bench cases trk_mid_after_cold_start and trk_mid_after_relock pass, `signoff sim signoff/balro.toml logic --corner tt` on the logic helper's branch, ended 2026-12-22 18:46 UTC, 43 cases, 0 failures; the same 43 cases passed in the CI run of 2dde8d8); the model's row cold_start_ftrim_mid waits for the trim (pending `temp-tracking`) |
 | P4 | the calibration's trim is stale at the far temperature end (2.001 dB at ff; vctrl out of the window at ss) | model ramp at ss and ff, N = 16, 22, 28, from either end, with tracking | planned: the ramp with tracking is built on branch h-model (on a made-up g: lock held, margin 75 / 81 mV, 30.5 / 21.2 ps at TRK_RAMP = 7, model, 19:05..19:23 UTC); its rows wait for the trim; pending `temp-tracking` |
-| P5 | CI's budget depends on the machine's speed | .ci/run prints a fixed reference's CPU and the sign-off's CPU in its unit | partly: bench/speed_ref.sp and .ci/run's speed lines built; osc at a 75th of the period a step (docs/notes/osc-bench-step.md), the loop's calibration from the committed parameter files (loop-committed-params.md), the ramp out of the sign-off while it gates no row; the sign-off is still over 11,000 s at that speed (README's CI section, pending `ci-time`) |
+| P5 | CI's budget depends on the machine's speed | .ci/run prints a fixed reference's CPU and the sign-off's CPU in its unit | partly: bench/speed_ref.sp and .ci/run's speed lines built; osc at a 75th of the period a step (docs/notes/osc-bench-step.md), the loop's calibration and the model bench's ring group from the committed parameter files (loop-committed-params.md, model-ring-group-committed.md), the ramp out of the sign-off while it gates no row; the sign-off is still over 11,000 s at that speed (CI of b3f4766: SIGNOFF PASS, 26,773 CPU s, 595.0 units; README's CI section, pending `ci-time` with its three attempts and the analysis) |
 | P6 | hand-written PNG writer; a note names a lead; long headers in rtl/seq.sv and ring_stage.sp | reading the plots and files | shown: the trk-lever note mended; seq.sv and ring_stage.sp open with one line, their histories in docs/notes/logic-seq-sequence.md and ring-stage-history.md; every plot of the datasheet and the notes is drawn by gnuplot from a named run (plots/*.gp, make plots; the lock transients, phase noise and routed logic from the CI run of e9ef96a, the cold start and the -40 C tuning curves from runs of 2026-12-23), the layout by KLayout; the old writer is gone |

@@ -187,6 +187,13 @@ Run seconds (wall, beside other runs) in the two halves: osc 749 / 1311, div 101
 | whole CI (.ci/run, -j 8) | 6829 s (114 min; near the 120-minute limit, far over the 30-minute aim) | CI of 6039ab0 |
 
 ## CI runs
+`.ci/run` on a clean clone of b3f4766 with an empty HOME and CI=true, 2026-12-23 09:26..11:02 UTC,
+alone on this 8-core machine: make test passed (216 balro_meas, 33 graycheck, 89 noise, 282 model,
+50 margins, 2 mismatch, 18 plots); reference deck 45 CPU s; lock PASS, spec **PASS, 39 of 39 items,
+4177 s**, faults **PASS, 4 of 4, 1391 s**, **SIGNOFF PASS**. Sign-off 5,570 s wall, 26,773 CPU s,
+595.0 reference units; CI 5,746 s wall. Its table of figures equals the CI run of e9ef96a's value
+for value. Each bench's CPU seconds are in the README. Pending `ci-time`.
+
 `signoff run signoff/balro.toml --release -j 8` on a clean clone of cb972d3 (`make all` first, an
 empty HOME), 2026-12-23 08:01..09:23 UTC, alone on this 8-core machine: lock PASS, spec **PASS,
 39 of 39 items, 3554 s**, faults **PASS, 4 of 4, 1284 s**, **SIGNOFF PASS**, exit 0. Wall 4,838 s,

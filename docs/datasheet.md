@@ -288,8 +288,7 @@ every band at nine control voltages from 0.28 to 0.68 vdd (plots in section 9).
 
 | corner | band 15 at 0.28 vdd | band 0 at 0.68 vdd | bands holding 4.0 GHz | bands holding 7.0 GHz | local Kvco over vlo..vhi: band 15; band 0 | run |
 |---|---|---|---|---|---|---|
-| tt 0.70 V 25 C | 2.280 GHz | 12.28 GHz | 7, 8, 9, 10 | 2, 3, 4 | 2.78..3.20; 10.5..12.1 GHz/V | REL-cb972d3 | `signoff run signoff/balro.toml --release -j 8` on a clean clone of cb972d3, 2026-12-23 08:01..09:23 UTC, alone on the 8-core machine: SIGNOFF PASS, exit 0, spec 39 of 39 items, faults 4 of 4, 4,838 s wall, 22,450 CPU s. Its table of figures equals CI-e9ef96a's value for value (the model bench's ring group and the loop bench's calibration came from the committed parameter files, made on the same blocks) |
-| TU-tt |
+| tt 0.70 V 25 C | 2.280 GHz | 12.28 GHz | 7, 8, 9, 10 | 2, 3, 4 | 2.78..3.20; 10.5..12.1 GHz/V | TU-tt |
 | ss 0.665 V 125 C | 1.402 GHz | 8.200 GHz | 3, 4, 5 | 0 | 1.93..2.22; 7.79..9.07 GHz/V | TU-ss |
 | ff 0.735 V -40 C | 3.680 GHz | 18.00 GHz | 14, 15 | 6, 7, 8, 9 | 3.94..4.91; 13.8..16.9 GHz/V | TU-ff |
 
@@ -402,6 +401,7 @@ the temperature ramp, `make plots` the plots of section 9, and `make signoff` ru
 | key | run |
 |---|---|
 | CI-e9ef96a | CI run of e9ef96a: `.ci/run` on a clean clone, alone on the 8-core machine, 2026-12-23 03:42..05:28 UTC (`signoff run signoff/balro.toml -j 8`). make test passed. SIGNOFF PASS, spec 39 of 39 items (4,343 s), faults 4 of 4 (1,744 s). The sign-off took 6,089 s wall and 28,504 CPU s, 425.4 units of the reference deck (67 CPU s in that run). The loop bench took calibration's block measurements from the committed parameter files (tests/cases, made by the blocks bench on 2314fb9). The blocks and the RTL have not changed since e9ef96a. Every figure of the parameter table comes from it |
+| REL-cb972d3 | `signoff run signoff/balro.toml --release -j 8` on a clean clone of cb972d3, 2026-12-23 08:01..09:23 UTC, alone on the 8-core machine: SIGNOFF PASS, exit 0, spec 39 of 39 items, faults 4 of 4, 4,838 s wall, 22,450 CPU s. Its table of figures equals CI-e9ef96a's value for value (the model bench's ring group and the loop bench's calibration came from the committed parameter files, made on the same blocks) |
 | TU-tt | `signoff sim signoff/balro.toml tuning --corner tt` on 06fedc6, 2026-12-22 18:34..18:59 UTC, schematic, 16 bands x 9 points |
 | TU-ss | the tuning bench's ss deck as `signoff sim signoff/balro.toml tuning --corner ss` wrote it on 06fedc6, run by hand with ngspice, 2026-12-22 19:28..20:00 UTC, schematic. It was run by hand because the bench's 30-minute limit would have stopped it |
 | TU-ff | `signoff sim signoff/balro.toml tuning --corner ff` on a51c52a, 2026-12-22 20:02..20:25 UTC, schematic |

@@ -96,7 +96,10 @@ Open items stand in signoff/pending, which CI prints: the ring's
 fine trim (three recorded attempts missed its reach, gain or step
 targets, docs/notes/ring-fine-trim.md, ring-fine-trim-2.md, ring-fine-trim-3.md), and with it the temperature ramp rows (design review M2,
 P1 to P4: the tracking comparator is designed and measured and the logic's tracker is in the IP;
-the ring has no trim input yet), and CI's CPU budget.
+the ring has no trim input yet), and CI's CPU budget. Until the ring tracks, band and trim are held
+from calibration, so a change of temperature between its ends at any corner, or of supply across
+its range (at ff, -40 C, from 0.735 V to 0.665 V: failing), can take vctrl out of the pump's
+window; the loop then loses lock and re-acquires by itself (datasheet, section 11).
 
 ## Two commands
 

@@ -64,6 +64,7 @@ Figures here come from schematic runs unless marked; each names the command that
 | N3 | lock detection and monitor count against 32*P, 256*P | logic bench cases in SSC mode | planned (spread-spectrum mode; not built) |
 | N4 | a bleed current big enough costs -33..-29 dBc of spur | the mode's spur and jitter rows | planned (spread-spectrum mode; not built) |
 | N5 | MASH-2 noise 5.1 ps at 1.2x loop gain | the model's jitter estimate in SSC mode | planned (spread-spectrum mode; not built) |
+| I29 | issue 29: held codes leave the pump's window after a supply change, or a temperature change at any corner | none yet: documented (datasheet sections 5, 11; README; pending) | planned: failing, in words; waits for tracking, pending `temp-tracking` |
 
 ## Review of the tracking path proposal (M2, 2026-12-22)
 

@@ -99,7 +99,7 @@ P1 to P4: the tracking comparator is designed and measured and the logic's track
 the ring has no trim input yet), and CI's CPU budget. Until the ring tracks, band and trim are held
 from calibration, so a change of temperature between its ends at any corner, or of supply across
 its range (at ff, -40 C, from 0.735 V to 0.665 V: failing), can take vctrl out of the pump's
-window; the loop then loses lock and re-acquires by itself (datasheet, section 11).
+window; a loop that loses lock there re-acquires by itself (datasheet, section 11).
 
 ## Two commands
 

@@ -130,10 +130,10 @@ resistance, bench loop).
 
 Recommended range: vdd 0.665 to 0.735 V, junction temperature -40 to 125 C, reference 250 MHz,
 N 16 to 28. Band and trim are calibrated at start-up and held, so a later change of supply across
-its range, or of temperature between its ends, can take vctrl out of the pump's window, and the
-loop then loses lock and re-acquires by itself (section 11). The benches feed the reference through
-1 kOhm with 20 ps edges. Resistors and capacitors are ideal elements scaled by rfac and cfac (the
-kit has none).
+its range, or of temperature between its ends, can take vctrl out of the pump's window, outside
+which no row is measured; a loop that loses lock there re-acquires by itself (section 11). The
+benches feed the reference through 1 kOhm with 20 ps edges. Resistors and capacitors are ideal
+elements scaled by rfac and cfac (the kit has none).
 
 ## 6. Register map
 
@@ -438,13 +438,15 @@ figures. The project cuts no release while the items below are open.
   (window top 0.452 V) (run RA-ss). At ff, N = 22, the far end peaks at 2.001 dB with the trim
   unchanged, over the peaking row's 2 dB (run RA-ff). A supply that moves across its range after
   calibration does the same: at ff, -40 C, a part calibrated at 0.735 V and run at 0.665 V cannot
-  reach 5.5 or 7.0 GHz in its held band inside the window (failing). The tracking comparator is
-  designed and meets its rows (trk_cmp_offset, trk_cmp_kick, run CI-e9ef96a), and the logic's
-  tracker is in the IP. The comparators join the analog top together with the ring's fine trim.
-  Until then trk_hi and trk_lo are low and the code on ftrim_o has no effect, so a part whose supply
-  or temperature moves that far loses lock and re-acquires by itself (section 7). The model's ramp
-  and the ring table at the other temperature end are left out of the sign-off until the ramp rows
-  come in, and `make ramp` runs them.
+  reach 5.5 or 7.0 GHz in its held band inside the window (failing; both cases from issue 29's runs:
+  codes from the RTL's cold start around the model, the ring on transistors, schematic, at the new
+  condition; docs/notes/held-codes-supply-temperature.md). The tracking comparator is designed and
+  meets its rows (trk_cmp_offset, trk_cmp_kick, run CI-e9ef96a), and the logic's tracker is in the
+  IP. The comparators join the analog top together with the ring's fine trim. Until then trk_hi and
+  trk_lo are low and the code on ftrim_o has no effect, so a part whose supply or temperature takes
+  vctrl out of the window can lose lock; it then re-acquires by itself, the last attempt a whole
+  cold start (section 7). The model's ramp and the ring table at the other temperature end are left
+  out of the sign-off until the ramp rows come in, and `make ramp` runs them.
 - **ci-time**: the sign-off's CPU must stay within 11,000 s at the machine speed of 2026-12-22,
   which is 159.4 units of the reference deck (design review P5). Run CI-e9ef96a cost 425.4 units
   (28,504 CPU s), and the CI run of b3f4766 (2026-12-23, after the model bench's ring group moved

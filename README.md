@@ -169,29 +169,29 @@ The CI run after the stop of 2026-12-23 05:40 UTC (the tree of cfb2397) passed o
 settle, input charge, divider delay) from the committed parameter files when their ring key
 agrees, under fault 1 too (`make model-measured`; docs/notes/model-ring-group-committed.md).
 
-The clean-clone CI run of b3f4766 (2026-12-23 09:26..11:02 UTC, alone on this 8-core machine,
-`-j 8`): make test passed and the reference deck cost 45 CPU s. The spec stage passed 39 of 39
-items in 4,177 s, the fault stage caught all 4 faults in 1,391 s, and the last line read SIGNOFF
-PASS. Its table of figures equals that of the CI run of e9ef96a value for value. The sign-off took
-5,570 s wall and 26,773 CPU s, 595.0 reference units against a budget of 159.4, and CI took
-5,746 s wall in all. The budget is not met (pending ci-time). The machine's speed moved during the
-run: unchanged benches cost 1.1 to 1.4 times what they cost in the release run two hours before
-(duty 333 / 352 / 314 against 234 / 246 / 254 CPU s), whose sign-off took 22,450 CPU s, so the
-unit figure of one run is only as good as the reference timed before it.
+The clean-clone CI run of 48ca775 (2026-12-23 22:43..23:32 UTC, alone on this 8-core machine,
+`-j 8`, an empty HOME, CI=true): make test passed and the reference deck cost 30 CPU s. The spec
+stage passed 39 of 39 items in 2,221 s, the fault stage caught all 4 faults in 615 s, and the last
+line read SIGNOFF PASS. The sign-off took 2,837 s wall and 13,527 CPU s, 450.9 reference units
+against a budget of 159.4, and CI took 2,945 s wall in all. The budget is not met (pending
+ci-time). The same benches on f88f3a1 an hour before (documents apart, the same tree) cost
+12,684 CPU s at a reference of 33 s, 384.4 units, with the same table of figures value for value:
+the unit figure of one run is only as good as the reference timed before it.
 
 | bench | tt | ss | ff | CI of e9ef96a (tt / ss / ff) |
 |---|---|---|---|---|
-| model | 255 | 427 | 254 | 810 / 1013 / 1005 |
-| model under fault 1 | 292 | 503 | 259 | 855 / 1017 / 884 |
-| pfdcp (20 seeds) | 720 | 915 | 905 | 691 / 900 / 673 |
-| monfe | 631 | 570 | 750 | 657 / 578 / 828 |
-| duty (20 seeds) | 333 | 352 | 314 | 212 / 205 / 199 |
-| div (-40 C, 125 C) | 514, 509 | 512, 541 | 493, 455 | 355, 405 / 411, 409 / 435, 496 |
-| loop | 2714 | 2223 | 3255 | 2547 / 1993 / 3293 |
-| trkcmp (20 seeds; -40 C, 125 C) | 124, 100 | 86, 82 | 79, 84 | 79, 114 / 119, 115 / 107, 111 |
-| flow (once, 2 threads) | 2395 | | | 2057 |
-| flow under fault 4 | 2327 | | | 2178 |
-| logic (once) | 58 | | | 46 |
+| model | 135 | 227 | 132 | 810 / 1013 / 1005 |
+| model under fault 1 | 128 | 218 | 129 | 855 / 1017 / 884 |
+| pfdcp (20 seeds) | 364 | 448 | 439 | 691 / 900 / 673 |
+| monfe | 312 | 257 | 410 | 657 / 578 / 828 |
+| duty (20 seeds) | 157 | 169 | 162 | 212 / 205 / 199 |
+| div (-40 C, 125 C) | 246, 255 | 247, 253 | 244, 248 | 355, 405 / 411, 409 / 435, 496 |
+| loop | 1475 | 1181 | 1794 | 2547 / 1993 / 3293 |
+| trkcmp (20 seeds; -40 C, 125 C) | 61, 53 | 52, 60 | 55, 55 | 79, 114 / 119, 115 / 107, 111 |
+| flow (once, 2 threads) | 1111 | | | 2057 |
+| flow under fault 4 | 1049 | | | 2178 |
+| logic (once) | 39 | | | 46 |
+| logic under fault 3 | 25 | | | |
 
 osc is a deck and prints no CPU of its own. The whole loop's transient alone (about 6,500 CPU s
 for the three corners in the CI run of e9ef96a) and the flow's two runs (about 4,200 s) cost about

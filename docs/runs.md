@@ -187,6 +187,16 @@ Run seconds (wall, beside other runs) in the two halves: osc 749 / 1311, div 101
 | whole CI (.ci/run, -j 8) | 6829 s (114 min; near the 120-minute limit, far over the 30-minute aim) | CI of 6039ab0 |
 
 ## CI runs
+`.ci/run` on a clean clone of 48ca775 with an empty HOME and CI=true, beside a read-only copy of
+shared/, 2026-12-23 22:43..23:32 UTC, alone on this 8-core machine: make test passed (216
+balro_meas, 33 graycheck, 89 noise, 282 model, 50 margins, 2 mismatch, 18 plots); reference deck
+30 CPU s; lock PASS, spec **PASS, 39 of 39 items, 2221 s**, faults **PASS, 4 of 4, 615 s**,
+**SIGNOFF PASS**. Sign-off 2,837 s wall, 13,527 CPU s, 450.9 reference units; CI 2,945 s wall.
+The same on f88f3a1 (the same tree but for documents), 21:51..22:39 UTC: reference 33 CPU s, spec
+39 of 39 in 2052 s, faults 4 of 4 in 680 s, SIGNOFF PASS, sign-off 2,732 s wall, 12,684 CPU s,
+384.4 units, CI 2,852 s wall. The two runs' tables of figures (values.csv) are equal value for
+value. Each bench's CPU seconds are in the README. Pending `ci-time`.
+
 `.ci/run` on a clean clone of b3f4766 with an empty HOME and CI=true, 2026-12-23 09:26..11:02 UTC,
 alone on this 8-core machine: make test passed (216 balro_meas, 33 graycheck, 89 noise, 282 model,
 50 margins, 2 mismatch, 18 plots); reference deck 45 CPU s; lock PASS, spec **PASS, 39 of 39 items,
